@@ -1,0 +1,74 @@
+#!/usr/bin/env python3
+"""THD of V(XA) in the conveyor THD bench, from the coherent record that its deck writes."""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from spicedata import DataError, column, read_table  # noqa: E402
+
+RECORD_FILE = "conveyor_thd.txt"
+FUNDAMENTAL_HZ = 10e3
+HARMONICS = range(2, 10)
+MIN_PERIODS = 2
+MIN_SAMPLES_PER_PERIOD = 64
+
+
+def coherent_record(time, values, path):
+    """The samples of a whole number of periods on a fixed step, the closing sample left out."""
+    if len(time) < 2:
+        raise DataError(f"{path}: {len(time)} sample")
+    steps = np.diff(time)
+    step = (time[-1] - time[0]) / (len(time) - 1)
+    if step <= 0 or np.max(np.abs(steps - step)) > 1e-3 * step:
+        raise DataError(f"{path}: time is not on a fixed rising step")
+
+    periods = (time[-1] - time[0]) * FUNDAMENTAL_HZ
+    whole = round(periods)
+    if abs(periods - whole) > 1e-3 * step * FUNDAMENTAL_HZ:
+        raise DataError(f"{path}: the record holds {periods:.6g} periods of {FUNDAMENTAL_HZ:g} Hz, not a whole number")
+    if whole < MIN_PERIODS:
+        raise DataError(f"{path}: the record holds {periods:.3g} periods, fewer than {MIN_PERIODS}")
+    samples = len(time) - 1
+    if samples < MIN_SAMPLES_PER_PERIOD * whole:
+        raise DataError(f"{path}: {samples / whole:.3g} samples a period, fewer than {MIN_SAMPLES_PER_PERIOD}")
+    return values[:-1], whole
+
+
+def thd_pct(folder):
+    path = Path(folder) / RECORD_FILE
+    table = read_table(path)
+    time = column(table, "time", path)
+    volts = column(table, "v(xa)", path)
+    if np.iscomplexobj(time) or np.iscomplexobj(volts):
+        raise DataError(f"{path}: time and v(xa) must be real")
+    record, periods = coherent_record(time, volts, path)
+
+    spectrum = np.abs(np.fft.rfft(record))
+    tone = spectrum[1:]
+    if int(np.argmax(tone)) + 1 != periods:
+        raise DataError(f"{path}: the largest tone of v(xa) is not at {FUNDAMENTAL_HZ:g} Hz")
+    harmonics = [spectrum[k * periods] for k in HARMONICS]
+    return math.sqrt(sum(h * h for h in harmonics)) / spectrum[periods] * 100
+
+
+def main(argv):
+    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("conveyor_thd_post: give the run folder as an argument or in SIGNOFF_DIR", file=sys.stderr)
+        return 2
+    try:
+        value = thd_pct(folder)
+    except DataError as error:
+        print(f"conveyor_thd_post: {error}", file=sys.stderr)
+        return 1
+    print(f"thd_xa_pct = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

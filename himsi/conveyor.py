@@ -1,0 +1,1228 @@
+"""Sizing of the FDCCII conveyor from targets of X impedance, noise and current.
+
+The conveyor is sized side by side with a model of its own: a DC model that walks the bias
+chains with the gm/ID tables, and a small-signal network of every device at that operating
+point. Each choice is logged with its reason, and the finished sizing is checked for headroom at
+both swing extremes of the THD condition at every corner.
+"""
+
+from __future__ import annotations
+
+import math
+import multiprocessing
+import os
+import tomllib
+from dataclasses import dataclass, field
+
+import numpy as np
+from scipy.optimize import brentq
+
+from himsi import circuit, passives
+from himsi.circuit import FINGER_W, NFET, PFET, RES, CAP, SIDES
+from himsi.smallsignal import Network, drain_noise, integrate_log, thermal
+
+
+class SizingError(RuntimeError):
+    """A target or a check that the sizing cannot meet."""
+
+
+@dataclass
+class Case:
+    corners: list
+    filter: dict
+    thd: dict
+    resistor: dict
+    conveyor: dict
+    source: str = ""
+
+    def corner(self, name):
+        for corner in self.corners:
+            if corner["name"] == name:
+                return corner
+        raise KeyError(f"no corner {name}")
+
+    def swing(self, corner):
+        """Peak swing of the C1, C2 and U2.XA nodes under the THD condition, on silicon."""
+        factor = passives.silicon_factor(corner, self.resistor)
+        return self.thd["peak_ua"] * 1e-6 * self.filter["r_ohm"] * factor
+
+
+def load_case(path):
+    with open(path, "rb") as handle:
+        data = tomllib.load(handle)
+    for key in ("corner", "filter", "thd", "resistor", "conveyor"):
+        if key not in data:
+            raise SizingError(f"{path}: no [{key}] in the worked case")
+    names = [c["name"] for c in data["corner"]]
+    if "tt" not in names:
+        raise SizingError(f"{path}: the corners must include tt")
+    return Case(data["corner"], data["filter"], data["thd"], data["resistor"],
+                data["conveyor"], str(path))
+
+
+# operating point of one transistor, in magnitudes (VSG, VSD, VBS for a pfet)
+
+@dataclass
+class Op:
+    vgs: float
+    vds: float
+    vsb: float
+    current: float
+    values: dict = field(default_factory=dict)
+
+    @property
+    def margin(self):
+        return self.vds - self.values["vdsat"]
+
+
+KIND = {NFET: "n", PFET: "p"}
+VDS_RANGE = (0.05, 2.0)
+VSB_RANGE = (0.0, 1.0)
+
+
+def _on_grid(value, limits):
+    return min(max(value, limits[0]), limits[1])
+
+
+class Model:
+    """DC and small-signal model of a sized conveyor at one corner."""
+
+    def __init__(self, tech, devices, case, corner):
+        self.tech = tech
+        self.devices = {d.name: d for d in devices}
+        self.case = case
+        self.corner = corner
+        self.vdd = corner["vdd"] / 2
+        self.vss = -corner["vdd"] / 2
+        self.res_factor = passives.simulated_factor(corner, case.resistor)
+        self.v = {"VDD": self.vdd, "VSS": self.vss}
+        self.ops = {}
+
+    # single devices
+
+    def _kind(self, name):
+        return KIND[self.devices[name].model]
+
+    def vgs(self, name, current, vds, vsb=0.0):
+        dev = self.devices[name]
+        if not current > 0:
+            raise SizingError(f"{name} carries no current at {self.corner['name']}")
+        return self.tech.vgs(KIND[dev.model], self.corner["name"], dev.l, current / dev.nf,
+                             _on_grid(vds, VDS_RANGE), _on_grid(vsb, VSB_RANGE))
+
+    def op(self, name, vgs, vds, vsb=0.0):
+        """Operating point; a VDS under the tables' floor is looked up at the floor, so the
+        margin it reports (VDS - VDSAT) is still the device's own and negative."""
+        dev = self.devices[name]
+        vals = self.tech.op(KIND[dev.model], self.corner["name"], dev.l, vgs,
+                            _on_grid(vds, VDS_RANGE), _on_grid(vsb, VSB_RANGE))
+        op = Op(vgs, vds, vsb, vals["id"] * dev.nf, vals)
+        self.ops[name] = op
+        return op
+
+    def current(self, name, vgs, vds, vsb=0.0):
+        return self.op(name, vgs, vds, vsb).current
+
+    def diode(self, name, current, vsb=0.0):
+        """VGS of a diode-connected device carrying current."""
+        vgs = 0.5
+        for _ in range(60):
+            new = self.vgs(name, current, vgs, vsb)
+            if abs(new - vgs) < 2e-6:
+                break
+            vgs = new
+        self.op(name, vgs, vgs, vsb)
+        return vgs
+
+    def stacked(self, cascode, current, gate_over_rail, vsb_of_source):
+        """Source voltage (over the rail) of a cascode with its gate at gate_over_rail.
+
+        Returns the VDS of the device beneath it; the cascode's own VDS is set later.
+        """
+        below = 0.2
+        for _ in range(60):
+            vgs = self.vgs(cascode, current, 0.4, below + vsb_of_source)
+            new = gate_over_rail - vgs
+            if abs(new - below) < 2e-6:
+                break
+            below = new
+        if below <= 0:
+            dev = self.devices[cascode]
+            raise SizingError(f"{dev.name}: its gate leaves no room for the device below it "
+                              f"at {self.corner['name']}")
+        return below
+
+    # bias network
+
+    def res(self, name):
+        dev = self.devices[name]
+        return passives.res_value(dev.l, dev.w) * self.res_factor
+
+    def solve_bias(self):
+        """Reference branches: sink and tail diodes, replica cascode biases, VBP."""
+        c = self.case.conveyor
+        ib, isb = c["ib_ua"] * 1e-6, c["isb_ua"] * 1e-6
+        rail = self.vdd - self.vss
+        vcn, vcp, vcm = 0.7, 0.7, 0.7
+        for _ in range(200):
+            nbs = self.stacked("MBSC", isb, vcn, 0.0)
+            vbn = self.vgs("MBS", isb, nbs)
+            # VCP: a replica of the driven PMOS plus I R below VDD
+            i_cp = self.current("MCPN", vbn, rail - vcp)
+            vrp = self.diode("MCP", i_cp)
+            vcq = vrp + i_cp * self.res("RCQ")
+            vcp_new = vcq + i_cp * self.res("RCP")
+            # VCN: a replica of the sink plus I R above VSS, fed by a mirror of MCP
+            i_cn = self.current("MCNP", vrp, rail - vcn)
+            vrn = self.diode("MCN", i_cn)
+            vcn_new = vrn + i_cn * self.res("RCN")
+            # VCM: the same for the mirror, with a replica of its lower device
+            i_cm = self.current("MCMN", vbn, rail - vcm)
+            vrm = self.diode("MCM", i_cm)
+            vcm = vrm + i_cm * self.res("RCM")
+            done = abs(vcn_new - vcn) < 2e-6 and abs(vcp_new - vcp) < 2e-6
+            # damped, because the replica loop gains can exceed one at the slow corner
+            vcn, vcp = 0.5 * (vcn + vcn_new), 0.5 * (vcp + vcp_new)
+            if done:
+                break
+        else:
+            raise SizingError(f"bias network does not settle at {self.corner['name']}")
+        self.op("MBS", vbn, nbs)
+        self.op("MBSC", vcn - nbs, vbn - nbs, nbs)
+        self.op("MCPN", vbn, rail - vcp)
+        self.op("MCNP", vrp, rail - vcn)
+        self.op("MCMN", vbn, rail - vcm)
+        # VBP: cascoded NMOS sink into a wide-swing PMOS diode
+        nbp = self.stacked("MBPNC", isb, vcn, 0.0)
+        i_bp = self.current("MBPN", vbn, nbp)
+        pbp = self.stacked("MBPC", i_bp, vcq, 0.0)
+        vbp = self.vgs("MBP", i_bp, pbp)
+        self.op("MBP", vbp, pbp)
+        self.op("MBPC", vcq - pbp, vbp - pbp, pbp)
+        self.op("MBPNC", vcn - nbp, rail - vbp - nbp, nbp)
+        vbt = self.diode("MBT", ib)
+        self.bias = {"vbn": vbn, "vcn": vcn, "vcp": vcp, "vcq": vcq, "vbp": vbp, "vbt": vbt,
+                     "vrp": vrp, "vrn": vrn, "vcm": vcm, "vrm": vrm}
+        self.v.update({"ISB": self.vss + vbn, "VCN": self.vss + vcn, "VCP": self.vdd - vcp,
+                       "VBP": self.vdd - vbp, "IB": self.vss + vbt, "VRP": self.vdd - vrp,
+                       "VRN": self.vss + vrn, "VCQ": self.vdd - vcq, "VCM": self.vdd - vcm, "VRM": self.vdd - vrm,
+                       "NBS": self.vss + nbs, "NBP": self.vss + nbp,
+                       "PBP": self.vdd - pbp})
+        return self.bias
+
+    def cascode_gate(self, pair, centre):
+        """Gate of a pair's cascodes: the centre tap, plus I R, plus the replica's VGS."""
+        b = self.bias
+        res = self.res(f"RK{pair}")
+        gate = self._guess(f"K{pair}", centre + 0.6)
+        for _ in range(100):
+            i_r = self.current(f"MS{pair}", b["vbp"], self.vdd - gate)
+            drop = i_r * res
+            vgs = self.vgs(f"MR{pair}", i_r, gate - centre - drop, drop)
+            new = centre + drop + vgs
+            if abs(new - gate) < 2e-6:
+                break
+            gate = 0.5 * (gate + new)
+        else:
+            raise SizingError(f"MR{pair} does not settle at {self.corner['name']}")
+        self.op(f"MS{pair}", b["vbp"], self.vdd - gate)
+        self.op(f"MR{pair}", vgs, vgs, drop)
+        self.v[f"K{pair}"] = gate
+        self.v[f"Q{pair}"] = centre + drop
+        return gate, i_r
+
+    def _guess(self, node, default):
+        return self.v.get(node, default)
+
+    def solve_side(self, side, level, load_current):
+        """Every device of one side with the inputs, X and Z pins at level (volts).
+
+        Drain voltages that are only known later (the Miller node, the mirror input) are taken
+        from the previous pass, so solve() runs this twice.
+        """
+        b = self.bias
+        vdd, vss = self.vdd, self.vss
+        gnode, dnode = f"G{side}", f"D{side}"
+        tails = 0.0
+        currents = []
+        for k in (1, 2):
+            pair = f"{side}{k}"
+            halves = {}
+            centre = self._guess(f"C{pair}", level - 0.45)
+            for _ in range(40):
+                gate, i_r = self.cascode_gate(pair, centre)
+                sources = []
+                for half, top in (("P", gnode), ("N", dnode)):
+                    tag = f"{pair}{half}"
+                    source = self._guess(f"S{tag}", level - 0.45)
+                    j_node = self._guess(f"J{tag}", source + 0.2)
+                    top_v = self._guess(top, vdd - 0.6)
+                    for _ in range(80):
+                        # the replica's current leaves through the centre tap, half a side
+                        i_t = self.current(f"MT{tag}", b["vbt"], source - vss) - i_r / 2
+                        i_k = i_t - self.current(f"MJ{tag}", b["vbp"], vdd - j_node)
+                        vgs_k = self.vgs(f"MK{tag}", i_k, top_v - j_node, j_node - source)
+                        j_new = gate - vgs_k
+                        vgs_p = self.vgs(f"M{tag}", i_t, j_new - source, 0.0)
+                        s_new = level - vgs_p
+                        done = abs(s_new - source) < 2e-6 and abs(j_new - j_node) < 2e-6
+                        source, j_node = s_new, j_new
+                        if done:
+                            break
+                    else:
+                        raise SizingError(f"M{tag} does not settle at {self.corner['name']}")
+                    self.v[f"S{tag}"] = source
+                    self.v[f"J{tag}"] = j_node
+                    halves[tag] = (i_k, top_v)
+                    sources.append(source)
+                new = float(np.mean(sources))
+                if abs(new - centre) < 2e-6:
+                    break
+                centre = new
+            self.v[f"C{pair}"] = centre
+            for tag, (i_t, top_v) in halves.items():
+                source, j_node = self.v[f"S{tag}"], self.v[f"J{tag}"]
+                self.op(f"MT{tag}", b["vbt"], source - vss)
+                self.op(f"M{tag}", level - source, j_node - source, 0.0)
+                self.op(f"MK{tag}", gate - j_node, top_v - j_node, j_node - centre)
+                self.op(f"MJ{tag}", b["vbp"], vdd - j_node)
+                tails += i_t
+                currents.append(i_t)
+        i_mirror = 2 * float(np.mean(currents))
+        # wide-swing PMOS mirror, both lower devices at the same VSD
+        ld = self.stacked(f"ML{side}DC", i_mirror, b["vcm"], 0.0)
+        vsg_m = self.vgs(f"ML{side}D", i_mirror, ld)
+        self.op(f"ML{side}D", vsg_m, ld)
+        self.op(f"ML{side}O", vsg_m, ld)
+        self.v[dnode] = vdd - vsg_m
+        self.v[f"LD{side}"] = vdd - ld
+        self.v[f"LO{side}"] = vdd - ld
+        # output stacks: the sinks set the class-A current, the loop sets the Miller node
+        outputs = SIDES[side]["outputs"]
+        x_pin = outputs[0][0]
+        sink_currents = []
+        for pin, kind in outputs:
+            if kind in ("x", "zp"):
+                n_node = self.stacked(f"MNC{pin}", self._sink_current(pin), b["vcn"], 0.0)
+                sink_currents.append(self.current(f"MN{pin}", b["vbn"], n_node))
+                self.v[f"N{pin}"] = vss + n_node
+                self.op(f"MNC{pin}", b["vcn"] - n_node, level - vss - n_node, n_node)
+        i_sink = sink_currents[0]
+        i_driven = i_sink + load_current
+        p_x = self.stacked(f"MPC{x_pin}", i_driven, b["vcp"], 0.0)
+        vsg_x = self.vgs(f"MP{x_pin}", i_driven, p_x)
+        self.v[gnode] = vdd - vsg_x
+        for pin, kind in outputs:
+            p_node = self.stacked(f"MPC{pin}", i_driven, b["vcp"], 0.0)
+            self.op(f"MP{pin}", vsg_x, p_node)
+            self.v[f"P{pin}"] = vdd - p_node
+            if kind in ("x", "zp"):
+                self.op(f"MPC{pin}", b["vcp"] - p_node, vdd - p_node - level, p_node)
+                continue
+            k_node = self.stacked(f"MM{pin}DC", i_driven, b["vcn"], 0.0)
+            vgs_m = self.vgs(f"MM{pin}D", i_driven, k_node)
+            self.op(f"MM{pin}D", vgs_m, k_node)
+            self.op(f"MM{pin}DC", b["vcn"] - k_node, vgs_m - k_node, k_node)
+            mid = vss + vgs_m
+            self.op(f"MPC{pin}", b["vcp"] - p_node, vdd - p_node - mid, p_node)
+            o_node = self.stacked(f"MM{pin}OC", i_driven, b["vcn"], 0.0)
+            self.op(f"MM{pin}O", vgs_m, o_node)
+            self.op(f"MM{pin}OC", b["vcn"] - o_node, level - vss - o_node, o_node)
+            b_node = self.stacked(f"MBC{pin}", i_sink, b["vcq"], 0.0)
+            self.op(f"MB{pin}", b["vbp"], b_node)
+            self.op(f"MBC{pin}", b["vcq"] - b_node, vdd - b_node - level, b_node)
+            self.v.update({f"M{pin}": mid, f"K{pin}": vss + k_node, f"O{pin}": vss + o_node,
+                           f"B{pin}": vdd - b_node})
+        self.op(f"ML{side}DC", b["vcm"] - ld, vdd - ld - self.v[dnode], ld)
+        self.op(f"ML{side}OC", b["vcm"] - ld, vdd - ld - self.v[gnode], ld)
+        return tails
+
+    def _sink_current(self, pin):
+        return self.case.conveyor["isb_ua"] * 1e-6 * self.devices[f"MN{pin}"].nf / self.devices["MBS"].nf
+
+    def solve(self, level=0.0, load_current=0.0):
+        self.ops = {}
+        self.solve_bias()
+        for _ in range(2):
+            for side in SIDES:
+                self.solve_side(side, level, load_current)
+        return self.ops
+
+    def supply_current(self):
+        """The larger supply current at the balanced point: VSS returns IB and ISB as well."""
+        total = 0.0
+        for name, dev in self.devices.items():
+            if dev.model == PFET and dev.pins["s"] == "VDD":
+                total += self.ops[name].current
+        c = self.case.conveyor
+        return total + (c["ib_ua"] + c["isb_ua"]) * 1e-6
+
+
+def margins(model):
+    out = []
+    for name, op in model.ops.items():
+        out.append((op.margin, name, op.vds, op.values["vdsat"]))
+    return sorted(out)
+
+
+# small-signal network
+
+def build_network(model, drives=None, sense_ohm=1.0):
+    """The whole conveyor linearised at the model's operating point.
+
+    Y pins are held at their drive (0 by default), Z pins are returned to ground through a
+    sense resistor so that their current can be read, X pins carry the bench load.
+    """
+    case = model.case
+    fixed = {"VDD": 0.0, "VSS": 0.0, "GND": 0.0}
+    for pin in ("Y1", "Y2", "Y3", "Y4"):
+        fixed[pin] = (drives or {}).get(pin, 0.0)
+    net = Network(fixed)
+    temp = model.corner["temp"]
+    for name, dev in model.devices.items():
+        p = dev.pins
+        if dev.is_fet:
+            op = model.ops[name]
+            vals = {k: v * dev.nf for k, v in op.values.items() if k not in ("vth", "vdsat")}
+            d, g, s, b = p["d"], p["g"], p["s"], p["b"]
+            net.transconductance(d, s, g, s, vals["gm"])
+            net.transconductance(d, s, b, s, vals["gmb"])
+            net.conductance(d, s, vals["gds"])
+            net.capacitor(g, s, vals["cgs"])
+            net.capacitor(g, d, vals["cgd"])
+            net.capacitor(g, b, max(vals["cgg"] - vals["cgs"] - vals["cgd"], 0.0))
+            density = model.tech.noise(KIND[dev.model], model.corner["name"], dev.l,
+                                       op.vgs, op.vds)
+            net.noise_current(d, s, drain_noise(density[0] * dev.nf, density[1] * dev.nf), name)
+        elif dev.model == RES:
+            value = passives.res_value(dev.l, dev.w) * model.res_factor
+            net.conductance(p["r0"], p["r1"], 1 / value)
+            net.noise_current(p["r0"], p["r1"], thermal(value, temp), name)
+        elif dev.model == CAP:
+            net.capacitor(p["c0"], p["c1"], dev.w * dev.l * passives.MIM_CA)
+    load_r, load_c = case.conveyor["load_ohm"], case.conveyor["load_pf"] * 1e-12
+    for pin in ("XA", "XB"):
+        net.conductance(pin, "GND", 1 / load_r)
+        net.capacitor(pin, "GND", load_c)
+        net.noise_current(pin, "GND", thermal(load_r, temp), f"load {pin}")
+    for pin in ("ZAP1", "ZAP2", "ZAN", "ZBP", "ZBN"):
+        net.conductance(pin, "GND", 1 / sense_ohm)
+    return net
+
+
+@dataclass
+class Prediction:
+    corner: str
+    zx_10k: float
+    zx_250k: float
+    peak_db: float
+    z_err_pct: float
+    noise_na: float
+    idd_ua: float
+    noise_share: dict = field(default_factory=dict)
+
+
+def x_impedance(model, net, pin, freq):
+    v = net.solve(freq, [(pin, 1.0)])[pin]
+    case = model.case
+    y_load = 1 / case.conveyor["load_ohm"] + 2j * np.pi * freq * case.conveyor["load_pf"] * 1e-12
+    return abs(1 / (1 / v - y_load))
+
+
+def predict(model, sense_ohm=1.0, noise=True):
+    """Figures of the conveyor bench from the small-signal network at this corner; noise
+    (slower) can be left out while searching."""
+    case = model.case
+    net = build_network(model, sense_ohm=sense_ohm)
+    zx = {f: max(x_impedance(model, net, pin, f) for pin in ("XA", "XB")) for f in (1e4, 2.5e5)}
+    # Y-to-X gain: Y1 drives XA with +1 and XB with -1
+    driven = build_network(model, drives={"Y1": 1.0}, sense_ohm=sense_ohm)
+    freqs = np.logspace(2, 8, 151)
+    gains = {"XA": [], "XB": []}
+    for f in freqs:
+        v = driven.solve(f)
+        gains["XA"].append(abs(v["XA"]))
+        gains["XB"].append(abs(v["XB"]))
+    peak = max(20 * math.log10(max(g) / g[0]) for g in gains.values())
+    # copy error at 10 kHz
+    v = driven.solve(1e4)
+    y_load = 1 / case.conveyor["load_ohm"] + 2j * np.pi * 1e4 * case.conveyor["load_pf"] * 1e-12
+    i_x = {"A": v["XA"] * y_load, "B": v["XB"] * y_load}
+    errors = []
+    for pin, side, sign in (("ZAP1", "A", 1), ("ZAP2", "A", 1), ("ZAN", "A", -1),
+                            ("ZBP", "B", 1), ("ZBN", "B", -1)):
+        i_z = sign * v[pin] / sense_ohm
+        errors.append(abs(i_z / i_x[side] - 1) * 100)
+    if not noise:
+        return Prediction(model.corner["name"], zx[1e4], zx[2.5e5], peak, max(errors),
+                          float("nan"), model.supply_current() * 1e6)
+    # ZA+ noise, 1 kHz to 1 MHz
+    nfreq = np.logspace(3, 6, 61)
+    out = net.nodes["ZAP1"]
+    parts = np.zeros((len(net.noise), len(nfreq)))
+    for j, f in enumerate(nfreq):
+        zm = net.transfer_matrix(f)
+        for i, (a, b, density, _) in enumerate(net.noise):
+            h = 0.0
+            if b in net.nodes:
+                h += zm[out, net.nodes[b]]
+            if a in net.nodes:
+                h -= zm[out, net.nodes[a]]
+            parts[i, j] = abs(h / sense_ohm) ** 2 * density(f)
+    power = {label: integrate_log(nfreq, parts[i]) for i, (_, _, _, label) in enumerate(net.noise)}
+    total = sum(power.values())
+    noise = math.sqrt(total) * 1e9
+    share = {label: value / total for label, value in power.items()}
+    return Prediction(model.corner["name"], zx[1e4], zx[2.5e5], peak, max(errors), noise,
+                      model.supply_current() * 1e6, share)
+
+
+# sizing
+
+LENGTHS = (0.35, 0.5, 0.7, 1.0, 1.5, 2.0, 3.0, 4.0)
+NOMINAL_VDS = 0.3
+
+
+@dataclass
+class Choice:
+    role: str
+    text: str
+
+
+_WORKER = {}
+
+
+def _margins_job(job):
+    """One corner and swing extreme of one setting, in a worker: {device: VDS - VDSAT}."""
+    roles, passive, currents, corner_name, sign = job
+    sizer = _WORKER["sizer"]
+    sizer.roles, sizer.passive = roles, passive
+    sizer.i_x, sizer.i_t, sizer.i_k = currents
+    corner = sizer.case.corner(corner_name)
+    try:
+        model = sizer.model(sizer.devices(), corner, sign)
+    except Exception:
+        return None
+    return {name: op.margin for name, op in model.ops.items()}
+
+
+def _predict_job(job):
+    roles, passive, currents, corner_name, noise = job
+    sizer = _WORKER["sizer"]
+    sizer.roles, sizer.passive = roles, passive
+    sizer.i_x, sizer.i_t, sizer.i_k = currents
+    model = Model(sizer.tech, sizer.devices(), sizer.case, sizer.case.corner(corner_name))
+    model.solve()
+    return predict(model, noise=noise)
+
+
+def _start_worker(sizer):
+    _WORKER["sizer"] = sizer
+
+
+class Sizer:
+    """Picks every L, finger count and passive of the conveyor for a worked case."""
+
+    def __init__(self, case, tech):
+        self.case = case
+        self.tech = tech
+        self.c = case.conveyor
+        self.pick = case.conveyor.get("choices", {})
+        self.log = []
+        self.roles = {}
+        self.passive = {}
+        self.pool = None
+
+    def say(self, role, text):
+        self.log.append(Choice(role, text))
+
+    # primitive choices
+
+    def for_gm_id(self, kind, gm_id, current, min_area=0.0, lengths=LENGTHS, corner="tt"):
+        """(L, nf) nearest gm_id at current with at least min_area of gate; the shorter L wins
+        a tie within 5 %."""
+        found = []
+        for length in lengths:
+            try:
+                vgs = self.tech.vgs_for_gm_id(kind, corner, gm_id, length, NOMINAL_VDS)
+                per_finger = self.tech.op(kind, corner, length, vgs, NOMINAL_VDS, 0.0)["id"]
+            except Exception:
+                continue
+            nf = max(1, round(current / per_finger))
+            if nf * FINGER_W * length < min_area:
+                nf = math.ceil(min_area / (FINGER_W * length))
+            if nf * FINGER_W * length < min_area - 1e-9:
+                continue
+            got = self.gm_id_at(kind, corner, length, current / nf)
+            if abs(got - gm_id) / gm_id > 0.25:
+                continue
+            found.append((length, nf, got))
+        best = None
+        for item in found:
+            if best is None or abs(item[2] - gm_id) < abs(best[2] - gm_id) - 0.05 * gm_id:
+                best = item
+        if best is None:
+            raise SizingError(f"no length in the tables gives gm/ID {gm_id} at "
+                              f"{current*1e6:.1f} uA with {min_area} um2 of gate")
+        return best
+
+    def gm_id_at(self, kind, corner, length, per_finger, vds=NOMINAL_VDS, vsb=0.0):
+        vgs = self.tech.vgs(kind, corner, length, per_finger, vds, vsb)
+        op = self.tech.op(kind, corner, length, vgs, vds, vsb)
+        return op["gm"] / op["id"]
+
+    def set_role(self, role, length, nf):
+        self.roles[role] = (length, int(nf))
+
+    # the steps
+
+    def output_stage(self):
+        c, pick = self.c, self.pick
+        self.i_x = c["class_a_ratio"] * self.case.thd["peak_ua"] * 1e-6
+        self.say("driven", f"class-A current {self.i_x*1e6:.0f} uA, {c['class_a_ratio']} times "
+                 f"the {self.case.thd['peak_ua']} uA peak of the THD condition")
+        l, nf, g = self.for_gm_id("p", pick["driven_gm_id"], self.i_x, c["copy_gate_um2"])
+        self.set_role("driven", l, nf)
+        self.say("driven", f"L {l} um, {nf} fingers: gm/ID {g:.1f} at {self.i_x*1e6:.0f} uA with "
+                 f"{nf*FINGER_W*l:.0f} um2 of gate, the shortest L that holds "
+                 f"{c['copy_gate_um2']} um2 for copy matching")
+        isb = c["isb_ua"] * 1e-6
+        ratio = self.i_x / isb
+        if abs(ratio - round(ratio)) > 1e-9:
+            raise SizingError(f"class-A current {self.i_x*1e6:.1f} uA is not a whole multiple "
+                              f"of ISB {c['isb_ua']} uA")
+        ratio = round(ratio)
+        l, nf, g = self.for_gm_id("n", pick["sink_gm_id"], self.i_x, c["copy_gate_um2"])
+        nf = ratio * math.ceil(nf / ratio)
+        self.set_role("sink", l, nf)
+        self.set_role("sink_ref", l, nf // ratio)
+        self.set_role("zmirror", l, nf)
+        self.set_role("pbias_sink", l, nf // ratio)
+        self.set_role("vcp_sink", l, 1)
+        self.say("sink", f"L {l} um, {nf} fingers: gm/ID {g:.1f}, low so that its noise, which "
+                 f"reaches the Z pin unshaped, stays small; the ISB diode has 1/{ratio} of the "
+                 f"fingers")
+        l, nf, g = self.for_gm_id("p", pick["driven_gm_id"], self.i_x, c["copy_gate_um2"])
+        nf = ratio * math.ceil(nf / ratio)
+        self.set_role("zbias", l, nf)
+        self.set_role("pbias_ref", l, nf // ratio)
+        self.say("zbias", f"L {l} um, {nf} fingers: the Z- bias source returns the class-A "
+                 f"current at gm/ID {g:.1f}, the driven devices' density, so that one VCP "
+                 f"serves both")
+        for role, kind, current in (("driven_cascode", "p", self.i_x),
+                                    ("sink_cascode", "n", self.i_x),
+                                    ("zmirror_cascode", "n", self.i_x),
+                                    ("zbias_cascode", "p", self.i_x),
+                                    ("sink_ref_cascode", "n", isb),
+                                    ("pbias_sink_cascode", "n", isb),
+                                    ("pbias_ref_cascode", "p", isb)):
+            l, nf, g = self.for_gm_id(kind, pick["cascode_gm_id"], current, 0.0,
+                                      lengths=(0.5, 0.7, 1.0))
+            self.set_role(role, l, nf)
+        self.say("cascodes", f"output cascodes at gm/ID {pick['cascode_gm_id']}, L of 0.5 um "
+                 f"or more, so that their VDSAT stays small")
+
+    def compensation(self):
+        """gm2 and the capacitance on the Miller node and on X, for the explanations and the
+        nulling resistor."""
+        length, nf = self.roles["driven"]
+        per_finger = self.i_x / nf
+        vgs = self.tech.vgs("p", "tt", length, per_finger, NOMINAL_VDS, 0.0)
+        op = self.tech.op("p", "tt", length, vgs, NOMINAL_VDS, 0.0)
+        self.gm2 = op["gm"] * nf
+        copies = max(len(s["outputs"]) for s in SIDES.values())
+        self.c1 = copies * op["cgg"] * nf
+        self.c2 = self.c["load_pf"] * 1e-12
+        self.say("miller", f"gm2 {self.gm2*1e6:.0f} uS, {self.c1*1e12:.2f} pF of copy gates on "
+                 f"the Miller node and {self.c2*1e12:.1f} pF on X")
+
+    def set_miller(self, cc):
+        """Miller capacitor and its nulling resistor, whose left-half-plane zero sits on the
+        estimated second pole."""
+        self.passive["miller"] = cc
+        p2 = self.gm2 * cc / (self.c1 * self.c2 + cc * (self.c1 + self.c2))
+        shortest = passives.res_value(1.0, circuit.RES_W)
+        self.passive["nulling"] = max(1 / self.gm2 + 1 / (cc * p2), shortest)
+        return p2
+
+    def linear_resistance(self, length, nf, i_tail, corner="tt"):
+        """Degeneration (both halves) that puts linear_input_v at linear_share of the tail."""
+        c = self.c
+        share = c["linear_share"]
+        i_r = share * i_tail
+        hi = self.tech.vgs("n", corner, length, (i_tail + i_r) / nf, NOMINAL_VDS, 0.0)
+        lo = self.tech.vgs("n", corner, length, (i_tail - i_r) / nf, NOMINAL_VDS, 0.0)
+        resistance = (c["linear_input_v"] - (hi - lo)) / i_r
+        if resistance <= 0:
+            raise SizingError(f"the pair alone spends {hi-lo:.3f} V of the "
+                              f"{c['linear_input_v']} V linear range")
+        return resistance
+
+    def input_stage(self, tail_nf):
+        """Pairs, degeneration and tails for a tail of tail_nf fingers on the IB diode."""
+        c, pick = self.c, self.pick
+        ib = c["ib_ua"] * 1e-6
+        ref = pick["tail_ref_fingers"]
+        i_t = ib * tail_nf / ref
+        nf = math.ceil(i_t / (pick["pair_density"] * 1e-6 * FINGER_W) - 1e-9)
+        nf += nf % 2
+        best = None
+        for length in (0.5, 0.7, 1.0, 1.5, 2.0):
+            vgs = self.tech.vgs("n", "slow_cold", length, i_t / nf, NOMINAL_VDS, 0.0)
+            if best is None or vgs < best[1]:
+                best = (length, vgs)
+        length = best[0]
+        resistance = self.linear_resistance(length, nf, i_t)
+        vgs = self.tech.vgs("n", "tt", length, i_t / nf, NOMINAL_VDS, 0.0)
+        gm = self.tech.op("n", "tt", length, vgs, NOMINAL_VDS, 0.0)["gm"] * nf
+        self.i_t = i_t
+        self.gm1 = 1 / (resistance + 2 / gm)
+        self.set_role("pair", length, nf)
+        self.passive["degeneration"] = resistance / 2
+        self.say("pair", f"tail {i_t*1e6:.1f} uA ({tail_nf} fingers on a {ref}-finger IB "
+                 f"diode); {nf} fingers keep {pick['pair_density']} uA/um, and L {length} um "
+                 f"gives the lowest VGS at slow_cold")
+        self.say("degeneration", f"{resistance/1e3:.1f} kOhm across each pair puts "
+                 f"{c['linear_input_v']} V at {c['linear_share']*100:.0f} % of the tail; "
+                 f"Gm {self.gm1*1e6:.1f} uS")
+    def tail(self):
+        ref = self.pick["tail_ref_fingers"]
+        tail_nf = round(self.i_t / (self.c["ib_ua"] * 1e-6) * ref)
+        self.set_role("tail", self.roles.get("tail", (2.0, 0))[0], tail_nf)
+        self.set_role("tail_ref", self.roles["tail"][0], ref)
+
+    def pair_cascode(self):
+        l, nf, g = self.for_gm_id("n", self.pick["pair_cascode_gm_id"], self.i_k, 0.0,
+                                  lengths=(self.roles["pair_cascode"][0],))
+        self.set_role("pair_cascode", l, nf)
+        self.set_role("cascode_replica", l, self.roles["cascode_replica"][1])
+        self.say("pair_cascode", f"L {l} um, {nf} fingers at gm/ID {g:.1f}: weak inversion, "
+                 f"so that the cascode and the pair share the little room at slow_cold")
+
+    def bleed(self):
+        """PMOS sources on VBP that supply part of each pair current at the cascode source.
+
+        The cascode and the mirror then carry only the rest, so the mirror's output resistance
+        rises by the same factor while Gm stays; the bleed devices sit at about 1 V of VSD, where
+        their own output resistance is high.
+        """
+        share = self.pick["bleed_share"]
+        target = share * self.i_t
+        length, nf = self.roles["pbias_ref"]
+        i_bp = self.c["isb_ua"] * 1e-6 * self.roles["pbias_sink"][1] / self.roles["sink_ref"][1]
+        vsg = self.tech.vgs("p", "tt", length, i_bp / nf, NOMINAL_VDS, 0.0)
+        best = None
+        for l in LENGTHS:
+            per_finger = self.tech.op("p", "tt", l, vsg, 1.0, 0.0)["id"]
+            for count in range(1, 9):
+                error = abs(count * per_finger - target)
+                if best is None or error < best[0]:
+                    best = (error, l, count, count * per_finger)
+        _, l, count, current = best
+        self.set_role("bleed", l, count)
+        self.i_k = self.i_t - current
+        self.say("bleed", f"L {l} um, {count} fingers on VBP supply {current*1e6:.2f} uA of each "
+                 f"{self.i_t*1e6:.1f} uA pair current ({share*100:.0f} % asked), so the "
+                 f"cascodes and the mirror carry {self.i_k*1e6:.2f} uA and the mirror's output "
+                 f"resistance rises by the same factor")
+
+    def mirror(self):
+        """The PMOS mirror: long and at low density for its output resistance and noise; its
+        cascodes have their own bias, VCM, so that the lower devices need no more than their
+        own VDSAT and the output cascode keeps the rest of the driven device's VSG."""
+        pick = self.pick
+        i_mirror = 2 * self.i_k
+        l, nf, g = self.for_gm_id("p", pick["mirror_gm_id"], i_mirror, 0.0,
+                                  lengths=(2.0, 1.5, 1.0))
+        self.set_role("mirror", l, nf)
+        l2, nf2, g2 = self.for_gm_id("p", pick["cascode_gm_id"], i_mirror, 0.0,
+                                     lengths=(self.roles["driven_cascode"][0],))
+        self.set_role("mirror_cascode", l2, nf2)
+        self.say("mirror", f"L {l} um, {nf} fingers at gm/ID {g:.1f} for {i_mirror*1e6:.0f} uA; "
+                 f"cascode L {l2} um, {nf2} fingers at gm/ID {g2:.1f}")
+
+    # device table
+
+    def table(self):
+        """Per-device sizes for circuit.apply_sizes."""
+        copies = self.c.get("copies", {})
+        out = {}
+        for dev in circuit.topology():
+            if dev.model == RES:
+                out[dev.name] = {"w": circuit.RES_W, "l": self.passive["res_l"][dev.role]}
+            elif dev.model == CAP:
+                side = self.passive["mim_side"]
+                out[dev.name] = {"w": side, "l": side}
+            else:
+                length, nf = self.roles[dev.role]
+                if dev.role == "driven":
+                    pin = dev.name[2:]
+                    gain = copies.get(pin, 1.0)
+                    nf = max(1, round(nf * gain))
+                out[dev.name] = {"l": length, "nf": nf}
+        return out
+
+    def devices(self):
+        self.replicas(quiet=True)
+        try:
+            self.passive["res_l"] = {key: passives.res_length(self.passive[key], circuit.RES_W)
+                                     for key in ("degeneration", "vcp_res", "vcn_res",
+                                                 "vcm_res", "vcq_res", "replica_res",
+                                                 "nulling")}
+        except ValueError as error:
+            raise SizingError(str(error)) from None
+        self.passive["mim_side"] = passives.mim_side(self.passive["miller"])
+        return circuit.apply_sizes(circuit.topology(), self.table())
+
+    def model(self, devices, corner, level_sign):
+        """A solved model at one corner, inputs and outputs at one swing extreme."""
+        model = Model(self.tech, devices, self.case, corner)
+        level = level_sign * self.case.swing(corner)
+        load = level / (self.c["load_ohm"] * passives.silicon_factor(corner, self.case.resistor))
+        model.solve(level, load)
+        return model
+
+    def models(self, devices, level_sign):
+        return [self.model(devices, corner, level_sign) for corner in self.case.corners]
+
+    def scores(self, settings):
+        """Sorted per-device least margins for each (roles, passive) setting, in parallel."""
+        currents = (self.i_x, self.i_t, self.i_k)
+        jobs = [(roles, passive, currents, corner["name"], sign) for roles, passive in settings
+                for sign in (-1, 1) for corner in self.case.corners]
+        if self.pool is not None:
+            results = self.pool.map(_margins_job, jobs)
+        else:
+            _start_worker(self)
+            saved = self.roles, self.passive
+            results = [_margins_job(job) for job in jobs]
+            self.roles, self.passive = saved
+        per = 2 * len(self.case.corners)
+        out = []
+        for k in range(len(settings)):
+            least = {}
+            for result in results[k * per:(k + 1) * per]:
+                if result is None:
+                    least = None
+                    break
+                for name, margin in result.items():
+                    least[name] = min(least.get(name, 1.0), margin)
+            out.append([-1.0] if least is None else sorted(least.values()))
+        return out
+
+    def margins(self, devices):
+        """Each device's least VDS - VDSAT over corners and swing extremes, sorted; a solve
+        that fails counts as a margin of -1 V on every device."""
+        least = {}
+        for sign in (-1, 1):
+            try:
+                models = self.models(devices, sign)
+            except Exception:
+                return [-1.0] * len(devices)
+            for model in models:
+                for name, op in model.ops.items():
+                    least[name] = min(least.get(name, 1.0), op.margin)
+        return sorted(least.values())
+
+    def worst(self, devices, roles=None):
+        """Least VDS - VDSAT over corners and both swing extremes: (margin, device, corner, level)."""
+        role_of = {d.name: d.role for d in devices}
+        worst = None
+        for sign in (-1, 1):
+            try:
+                models = self.models(devices, sign)
+            except Exception as error:
+                return (-1.0, str(error), "", sign)
+            for model in models:
+                for name, op in model.ops.items():
+                    if roles is not None and role_of[name] not in roles:
+                        continue
+                    item = (op.margin, name, model.corner["name"], sign)
+                    if worst is None or item[0] < worst[0]:
+                        worst = item
+        return worst
+
+    def replicas(self, quiet=False):
+        """Replica devices of the cascode biases, at the density of the devices they bias."""
+        isb = self.c["isb_ua"] * 1e-6
+        ref_nf = self.roles["sink_ref"][1]
+        i_rep = isb / ref_nf
+        length, nf = self.roles["driven"]
+        rep_nf = max(1, round(i_rep / (self.i_x / nf)))
+        self.set_role("vcp_replica", length, rep_nf)
+        self.set_role("vcn_source", length, rep_nf)
+        length, nf = self.roles["sink"]
+        self.set_role("vcn_replica", length, max(1, round(i_rep / (self.i_x / nf))))
+        length, nf = self.roles["mirror"]
+        self.set_role("vcm_sink", self.roles["sink_ref"][0], 1)
+        self.set_role("vcm_replica", length, max(1, round(i_rep / (2 * self.i_k / nf))))
+        if quiet:
+            return
+        self.say("replicas", f"VCP, VCN and VCM come from replicas of the driven PMOS, the "
+                 f"sink and the mirror at their current density ({i_rep*1e6:.1f} uA from one finger on ISB), "
+                 f"plus I R in res_xhigh_po, so each lower device sits at I R over its "
+                 f"replica at every corner")
+
+    def _knobs(self):
+        """Discrete settings of the bias and the mirror, each a list and a setter."""
+        i_rep = self.c["isb_ua"] * 1e-6 / self.roles["sink_ref"][1]
+        drops = [round(0.06 + 0.01 * k, 2) for k in range(45)]
+
+        def res(key):
+            def apply(drop):
+                self.passive[key] = drop / i_rep
+            return apply
+
+        def role(name):
+            def apply(nf):
+                self.set_role(name, self.roles[name][0], nf)
+            return apply
+
+        def source(choice):
+            self.set_role("replica_source", choice[0], choice[1])
+
+        def shape(name):
+            # bias-only cascodes: both L and finger count are free
+            def apply(choice):
+                self.set_role(name, choice[0], choice[1])
+            return apply
+
+        def replica_res(value):
+            self.passive["replica_res"] = value
+
+        ratio = round(self.i_x / (self.c["isb_ua"] * 1e-6 * self.roles["pbias_sink"][1]
+                                  / self.roles["sink_ref"][1]))
+
+        def pbias(nf):
+            # the Z- bias sources keep their ratio to the VBP diode
+            self.set_role("pbias_ref", self.roles["pbias_ref"][0], nf)
+            self.set_role("zbias", self.roles["zbias"][0], ratio * nf)
+
+        mirror = self.roles["mirror"][1]
+        cascode = self.roles["mirror_cascode"][1]
+        lengths = [l for l in LENGTHS if 0.5 <= l <= 4.0]
+        return {
+            "vcp_res": (drops, res("vcp_res")),
+            "vcn_res": (drops, res("vcn_res")),
+            "vcm_res": (drops, res("vcm_res")),
+            "vcq_res": (drops, res("vcq_res")),
+            "mirror": (list(range(max(1, mirror // 2), 4 * mirror + 1)), role("mirror")),
+            "mirror_cascode": (list(range(1, 2 * cascode + 1)), role("mirror_cascode")),
+            "replica_source": ([(l, nf) for l in lengths for nf in (1, 2, 3, 4)], source),
+            "replica_res": ([10e3 * k for k in range(1, 41)], replica_res),
+            "cascode_replica": (list(range(1, 13)), role("cascode_replica")),
+            "pbias_ref": (list(range(1, 3 * self.roles["pbias_ref"][1] + 1)), pbias),
+        } | {name: (list(range(1, 4 * self.roles[name][1] + 3)), role(name))
+             for name in ("sink_cascode", "zmirror_cascode", "driven_cascode",
+                          "zbias_cascode", "pair_cascode")
+             } | {name: ([(l, nf) for l in (0.5, 1.0, 2.0, 4.0) for nf in range(1, 9)],
+                         shape(name))
+                  for name in ("sink_ref_cascode", "pbias_sink_cascode", "pbias_ref_cascode")}
+
+    def _setting(self, name):
+        if name in ("vcp_res", "vcn_res", "vcm_res", "vcq_res"):
+            i_rep = self.c["isb_ua"] * 1e-6 / self.roles["sink_ref"][1]
+            return round(self.passive[name] * i_rep, 2)
+        if name in ("replica_source", "sink_ref_cascode", "pbias_sink_cascode",
+                    "pbias_ref_cascode"):
+            return self.roles[name]
+        if name == "replica_res":
+            return self.passive["replica_res"]
+        return self.roles[name][1]
+
+    def bias(self, rounds=12, quiet=False):
+        """Coordinate search over the cascode biases, the mirror and the pair-cascode gates for the
+        largest worst-case VDS - VDSAT over every device, corner and swing extreme."""
+        knobs = self._knobs()
+        for name, (values, apply) in knobs.items():
+            now = self._setting(name)
+            if now not in values:
+                now = min(values, key=lambda v: abs(v - now) if not isinstance(v, tuple)
+                          else abs(v[0] - now[0]) + abs(v[1] - now[1]))
+                apply(now)
+        def better(a, b):
+            # the least margins compared in turn, so a tie at the bottom still lets the next
+            # device improve
+            for x, y in zip(a[:12], b[:12]):
+                if abs(x - y) > 1e-4:
+                    return x > y
+            return False
+
+        def state():
+            return dict(self.roles), dict(self.passive)
+
+        score = self.scores([state()])[0]
+        for _ in range(rounds):
+            improved = False
+            for name, (values, apply) in knobs.items():
+                index = values.index(self._setting(name))
+                tried = [index + step for step in (-1, 1, -3, 3)
+                         if 0 <= index + step < len(values)]
+                settings = []
+                for other in tried:
+                    apply(values[other])
+                    settings.append(state())
+                apply(values[index])
+                for other, trial in zip(tried, self.scores(settings)):
+                    if better(trial, score):
+                        score, index, improved = trial, other, True
+                apply(values[index])
+            if not improved:
+                break
+        best = self.worst(self.devices())
+        if quiet:
+            return best
+        i_rep = self.c["isb_ua"] * 1e-6 / self.roles["sink_ref"][1]
+        self.say("bias", f"VCQ {self.passive['vcq_res'] * i_rep:.2f} V and VCP a further "
+                 f"{self.passive['vcp_res'] * i_rep:.2f} V, VCN "
+                 f"{self.passive['vcn_res'] * i_rep:.2f} V and VCM "
+                 f"{self.passive['vcm_res'] * i_rep:.2f} V of I R over their replicas, mirror "
+                 f"{self.roles['mirror'][1]} fingers with a {self.roles['mirror_cascode'][1]}-"
+                 f"finger cascode, pair-cascode replicas of "
+                 f"{self.roles['cascode_replica'][1]} fingers over "
+                 f"{self.passive['replica_res']/1e3:.0f} kOhm fed by "
+                 f"{self.roles['replica_source'][1]} fingers of L "
+                 f"{self.roles['replica_source'][0]} um on VBP: the setting with the largest worst-case VDS - VDSAT, "
+                 f"{best[0]*1e3:.0f} mV at {best[1]}, {best[2]}, swing "
+                 f"{'+' if best[3] > 0 else '-'}")
+        return best
+
+class Tech:
+    """The gm/ID tables of both devices at every corner, in the model's terms."""
+
+    def __init__(self, directory):
+        from himsi import lookup
+        self._lookup = lookup
+        self.directory = directory
+        self._tables = {}
+        self._cache = {}
+
+    def table(self, kind, corner):
+        key = (kind, corner)
+        if key not in self._tables:
+            self._tables[key] = self._lookup.load("nfet" if kind == "n" else "pfet", corner,
+                                                  self.directory)
+        return self._tables[key]
+
+    def _memo(self, key, compute):
+        if key not in self._cache:
+            self._cache[key] = compute()
+        return self._cache[key]
+
+    def _column(self, kind, corner, length, vds, vsb):
+        """log ID along the VGS nodes at (L, VDS, VSB)."""
+        key = ("column", kind, corner, length, vds, vsb)
+        table = self.table(kind, corner)
+        point = table._point(length, vds=vds, vsb=vsb)
+        return self._memo(key, lambda: table._reduce("id", length, vds, vsb, point)), point
+
+    def vgs(self, kind, corner, length, per_finger, vds, vsb=0.0):
+        vds, vsb = round(vds, 6), round(vsb, 6)
+        key = ("vgs", kind, corner, length, round(per_finger, 13), vds, vsb)
+        if key in self._cache:
+            return self._cache[key]
+        table = self.table(kind, corner)
+        column, point = self._column(kind, corner, length, vds, vsb)
+        target = math.log(per_finger)
+        nodes = table.axes["vgs"]
+        if column[-1] < target:
+            raise self._lookup.OutOfReach(
+                f"{table.device} at {corner}: {per_finger:g} A per finger is beyond VGS "
+                f"{nodes[-1]:g} V at {point}")
+        below = np.flatnonzero(column < target)
+        if below.size == 0:
+            value = float(nodes[0])
+        else:
+            i = int(below[-1])
+            value = brentq(lambda v: table._along_vgs(column, v, point) - target,
+                           nodes[i], nodes[i + 1], xtol=1e-9)
+        self._cache[key] = value
+        return value
+
+    def op(self, kind, corner, length, vgs, vds, vsb=0.0):
+        vgs, vds, vsb = round(vgs, 7), round(vds, 6), round(vsb, 6)
+        key = ("op", kind, corner, length, vgs, vds, vsb)
+        if key in self._cache:
+            return self._cache[key]
+        table = self.table(kind, corner)
+        lk = self._lookup
+        point = table._point(length, vgs, vds, vsb)
+        # one set of weights serves every quantity
+        sets = [table._weights(a, v, point) for a, v in zip(lk.AXES, (length, vgs, vds, vsb))]
+        out = {}
+        for quantity in lk.QUANTITIES:
+            value = lk._contract(table._values[quantity], sets)
+            out[quantity] = float(np.exp(value)) if quantity in lk.LOG else float(value)
+        self._cache[key] = out
+        return out
+
+    def vgs_for_gm_id(self, kind, corner, gm_id, length, vds, vsb=0.0):
+        return self.table(kind, corner).vgs_for_gm_id(gm_id, length, vds, vsb)
+
+    def noise(self, kind, corner, length, vgs, vds):
+        table = self.table(kind, corner)
+        grid = table.axes["noise_vds"]
+        vds = float(min(max(vds, grid[0]), grid[-1]))
+        return (table.noise(length, vgs, vds, 1e3), table.noise(length, vgs, vds, 1e6))
+
+
+def size(case, tech, jobs=None):
+    """Size the conveyor; returns the sizer (with its log and predictions) and the devices.
+
+    The bias search solves the model at every corner for many settings; it runs in jobs
+    forked workers that share the loaded tables.
+    """
+    sizer = Sizer(case, tech)
+    jobs = jobs or os.cpu_count() or 1
+    if jobs > 1:
+        for kind in ("n", "p"):
+            for corner in case.corners:
+                tech.table(kind, corner["name"])
+        _start_worker(sizer)
+        sizer.pool = multiprocessing.get_context("fork").Pool(jobs)
+    try:
+        return _size(sizer)
+    except SizingError as error:
+        error.sizer = sizer
+        raise
+    finally:
+        if sizer.pool is not None:
+            sizer.pool.close()
+            sizer.pool.join()
+            sizer.pool = None
+
+
+def _predict_all(sizer, devices=None, noise=True):
+    """Predictions at every corner for the sizer's present setting, in parallel."""
+    currents = (sizer.i_x, sizer.i_t, sizer.i_k)
+    jobs = [(dict(sizer.roles), dict(sizer.passive), currents, corner["name"], noise)
+            for corner in sizer.case.corners]
+    if sizer.pool is not None:
+        return sizer.pool.map(_predict_job, jobs)
+    _start_worker(sizer)
+    saved = dict(sizer.roles), dict(sizer.passive)
+    out = [_predict_job(job) for job in jobs]
+    sizer.roles, sizer.passive = saved
+    return out
+
+
+def _worst(guesses, attr):
+    return max(guesses, key=lambda p: getattr(p, attr))
+
+
+def _miller_for_peaking(sizer):
+    """The least Miller capacitor whose worst-corner peaking meets the target, by bisection;
+    returns it with the predictions there."""
+    c = sizer.c
+    low, high = 0.05e-12, 6e-12
+    sizer.set_miller(high)
+    guesses = _predict_all(sizer, noise=False)
+    if _worst(guesses, "peak_db").peak_db > c["peak_db"]:
+        return None, guesses
+    best = (high, guesses)
+    for _ in range(9):
+        middle = math.sqrt(low * high)
+        sizer.set_miller(middle)
+        guesses = _predict_all(sizer, noise=False)
+        if _worst(guesses, "peak_db").peak_db <= c["peak_db"]:
+            high, best = middle, (middle, guesses)
+        else:
+            low = middle
+    sizer.set_miller(best[0])
+    return best
+
+
+def _tune(sizer):
+    """The least tail current, with its Miller capacitor, that meets the X impedance targets
+    at every corner; the cascodes grow when only the 10 kHz figure is missed."""
+    c, pick = sizer.c, sizer.pick
+    tail_nf = 1
+    while tail_nf <= 40:
+        sizer.input_stage(tail_nf)
+        sizer.tail()
+        sizer.bleed()
+        sizer.pair_cascode()
+        sizer.mirror()
+        sizer.replicas()
+        sizer.set_miller(1e-12)
+        # the bias settings start from the last tail's, so a few rounds settle them
+        sizer.bias(rounds=3, quiet=True)
+        cc, guesses = _miller_for_peaking(sizer)
+        if cc is None:
+            sizer.say("miller", f"tail {sizer.i_t*1e6:.1f} uA: even 6 pF leaves "
+                      f"{_worst(guesses, 'peak_db').peak_db:.2f} dB of peaking")
+            tail_nf += 1
+            continue
+        zx250, zx10 = _worst(guesses, "zx_250k"), _worst(guesses, "zx_10k")
+        sizer.say("miller", f"tail {sizer.i_t*1e6:.1f} uA: {cc*1e12:.2f} pF is the least Miller "
+                  f"capacitor with peaking under {c['peak_db']} dB at every corner; it gives "
+                  f"{zx250.zx_250k:.0f} Ohm at 250 kHz ({zx250.corner}) and {zx10.zx_10k:.0f} Ohm "
+                  f"at 10 kHz ({zx10.corner})")
+        if zx250.zx_250k > c["zx_250k_ohm"]:
+            tail_nf += 1
+            continue
+        if zx10.zx_10k > c["zx_10k_ohm"]:
+            longer = [l for l in LENGTHS if l > sizer.roles["pair_cascode"][0]]
+            if not longer:
+                tail_nf += 1
+                continue
+            for role in ("pair_cascode", "driven_cascode"):
+                sizer.set_role(role, longer[0], sizer.roles[role][1])
+            sizer.say("cascodes", f"pair and output cascodes to L {longer[0]} um for "
+                      f"first-stage gain")
+            continue
+        return sizer.devices(), guesses
+    raise SizingError(f"X impedance targets of {c['zx_10k_ohm']} Ohm at 10 kHz and "
+                      f"{c['zx_250k_ohm']} Ohm at 250 kHz with {c['peak_db']} dB of peaking are "
+                      f"out of reach with tails up to {40 * c['ib_ua'] / pick['tail_ref_fingers']:.0f} uA")
+
+
+def _size(sizer):
+    case = sizer.case
+    c = case.conveyor = dict(case.conveyor)
+    sizer.c = c
+    sizer.set_role("tail", 2.0, 1)
+    sizer.set_role("pair_cascode", 1.0, 1)
+    sizer.set_role("mirror_cascode", 1.0, 1)
+    sizer.set_role("cascode_replica", 1.0, 1)
+    sizer.set_role("replica_source", 4.0, 1)
+    sizer.passive["replica_res"] = 50e3
+    sizer.output_stage()
+    sizer.compensation()
+    i_rep = c["isb_ua"] * 1e-6 / sizer.roles["sink_ref"][1]
+    sizer.passive.update({"vcp_res": 0.1 / i_rep, "vcq_res": 0.1 / i_rep,
+                          "vcn_res": 0.3 / i_rep, "vcm_res": 0.15 / i_rep})
+    for _ in range(3):
+        devices, guesses = _tune(sizer)
+        sizer.bias()
+        devices = sizer.devices()
+        after = _predict_all(sizer, devices)
+        if (_worst(after, "peak_db").peak_db <= c["peak_db"]
+                and _worst(after, "zx_250k").zx_250k <= c["zx_250k_ohm"]
+                and _worst(after, "zx_10k").zx_10k <= c["zx_10k_ohm"]):
+            break
+        sizer.say("bias", "the bias search moved a prediction over its target: tune again")
+    else:
+        raise SizingError("the bias search and the X impedance targets do not settle")
+    check_headroom(sizer, devices)
+    sizer.predictions = after
+    for key, attr, unit in (("noise_na", "noise_na", "nA"), ("supply_ua", "idd_ua", "uA")):
+        p = _worst(after, attr)
+        if getattr(p, attr) > c[key]:
+            raise SizingError(f"{key.split('_')[0]} target of {c[key]} {unit} is out of reach: "
+                              f"the sizing predicts {getattr(p, attr):.1f} {unit} at {p.corner}")
+    return sizer, devices
+
+
+def check_headroom(sizer, devices):
+    """Refuse a sizing with any device under the headroom at a swing extreme and corner."""
+    need = sizer.c["headroom_v"]
+    worst = sizer.worst(devices)
+    sign = "+" if worst[3] > 0 else "-"
+    if worst[0] < need:
+        raise SizingError(f"headroom: {worst[1]} has VDS - VDSAT of {worst[0]*1e3:.1f} mV at "
+                          f"{worst[2]}, swing {sign}, under the {need*1e3:.0f} mV the design "
+                          f"needs")
+    sizer.say("headroom", f"worst VDS - VDSAT {worst[0]*1e3:.0f} mV at {worst[1]}, {worst[2]}, "
+              f"swing {sign}")
+    return worst

@@ -1,0 +1,47 @@
+"""Sizing report: every device with its role, size, operating point and noise share."""
+
+from __future__ import annotations
+
+from himsi import conveyor
+from himsi.circuit import CAP, RES
+
+
+def device_table(devices, model, share):
+    lines = [f"{'device':<9} {'role':<19} {'L um':>5} {'nf':>3} {'W um':>6} {'ID uA':>7} "
+             f"{'gm/ID':>6} {'VDS-VDSAT mV':>13} {'noise %':>8}"]
+    for dev in devices:
+        if dev.is_fet:
+            op = model.ops[dev.name]
+            gm_id = op.values["gm"] / op.values["id"]
+            lines.append(f"{dev.name:<9} {dev.role:<19} {dev.l:>5.2f} {dev.nf:>3d} "
+                         f"{dev.width:>6.1f} {op.current*1e6:>7.2f} {gm_id:>6.1f} "
+                         f"{op.margin*1e3:>13.0f} {share.get(dev.name, 0)*100:>8.1f}")
+        elif dev.model == RES:
+            lines.append(f"{dev.name:<9} {dev.role:<19} {dev.l:>5.2f} {'':>3} {dev.w:>6.2f} "
+                         f"{'':>7} {'':>6} {'':>13} {share.get(dev.name, 0)*100:>8.1f}")
+        elif dev.model == CAP:
+            lines.append(f"{dev.name:<9} {dev.role:<19} {dev.l:>5.2f} {'':>3} {dev.w:>6.2f}")
+    return "\n".join(lines)
+
+
+def sizing_report(case, sizer, devices):
+    model = conveyor.Model(sizer.tech, devices, case, case.corner("tt"))
+    model.solve()
+    tt = sizer.predictions[0]
+    out = ["Conveyor fdccii, sized by himsi size", ""]
+    out.append("Choices")
+    for choice in sizer.log:
+        out.append(f"  {choice.role:<14} {choice.text}")
+    out += ["", "Devices at tt, balanced", device_table(devices, model, tt.noise_share), ""]
+    out.append(f"{'Prediction':<12} {'Zx 10k Ohm':>11} {'Zx 250k Ohm':>12} {'peak dB':>8} "
+               f"{'Z err %':>8} {'noise nA':>9} {'IDD uA':>7}")
+    for p in sizer.predictions:
+        out.append(f"{p.corner:<12} {p.zx_10k:>11.1f} {p.zx_250k:>12.1f} {p.peak_db:>8.2f} "
+                   f"{p.z_err_pct:>8.2f} {p.noise_na:>9.2f} {p.idd_ua:>7.1f}")
+    c = case.conveyor
+    out.append(f"{'target':<12} {c['zx_10k_ohm']:>11.1f} {c['zx_250k_ohm']:>12.1f} "
+               f"{'':>8} {'':>8} {c['noise_na']:>9.2f} {c['supply_ua']:>7.1f}")
+    others = sorted(((v, k) for k, v in tt.noise_share.items() if v > 0.02), reverse=True)
+    out.append("")
+    out.append("Largest noise shares at tt: " + ", ".join(f"{k} {v*100:.0f} %" for v, k in others))
+    return "\n".join(out) + "\n"

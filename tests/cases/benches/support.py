@@ -1,0 +1,72 @@
+"""Helpers for the bench tests: wrdata tables, and bench decks run on the ideal stand-in cell."""
+
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[3]
+BENCHES = ROOT / "benches"
+STAND_IN = Path(__file__).resolve().parent / "fdccii_ideal.spice"
+
+# k T at 27 C, as ngspice takes it
+BOLTZMANN = 1.38064852e-23
+KT = BOLTZMANN * 300.15
+
+
+def write_table(path, columns):
+    """A wrdata file with a header of names; a complex column takes two columns, as ngspice writes it."""
+    names, data = [], []
+    for name, values in columns.items():
+        values = np.atleast_1d(values)
+        if np.iscomplexobj(values):
+            names += [name, name]
+            data += [values.real, values.imag]
+        else:
+            names.append(name)
+            data.append(values.astype(float))
+    rows = np.column_stack(data)
+    lines = [" ".join(f"{name:<15}" for name in names)]
+    lines += [" ".join(f"{value: .8e}" for value in row) for row in rows]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def run_post(script, folder):
+    """(exit code, stdout, stderr) of a post script run as signoff runs it, from the project root."""
+    done = subprocess.run([sys.executable, str(BENCHES / script)], cwd=ROOT, capture_output=True, text=True,
+                          env=os.environ | {"SIGNOFF_DIR": str(folder), "OPENBLAS_NUM_THREADS": "1"}, timeout=60)
+    return done.returncode, done.stdout, done.stderr
+
+
+def printed(stdout):
+    """{name: value} of the 'name = number' lines."""
+    return {match[1]: float(match[2]) for match in re.finditer(r"(?m)^(\w+) = (\S+)$", stdout)}
+
+
+def netlist_benches(folder):
+    done = subprocess.run(["sh", str(BENCHES / "netlist.sh"), str(folder)], capture_output=True, text=True, timeout=120)
+    assert done.returncode == 0, done.stderr
+    return folder
+
+
+def run_on_stand_in(deck, folder, **params):
+    """Run a netlisted bench deck in folder with the stand-in in place of the cell and its models."""
+    folder.mkdir(parents=True, exist_ok=True)
+    text = deck.read_text()
+    assert re.search(r"(?m)^\.lib .*sky130\.lib\.spice", text), "the deck loads no kit models"
+    assert re.search(r"(?m)^\.include \.\./netlist/fdccii\.spice$", text), "the deck includes no cell netlist"
+    text = re.sub(r"(?m)^\.lib .*\n", "", text)
+    overrides = "".join(f".param {name}={value}\n" for name, value in params.items())
+    text = re.sub(r"(?m)^\.include \.\./netlist/fdccii\.spice\n", lambda _: f".include {STAND_IN}\n{overrides}", text)
+    (folder / deck.name).write_text(text)
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    ngspice = shutil.which("ngspice")
+    assert ngspice, "ngspice is not on PATH"
+    done = subprocess.run([ngspice, "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=120)
+    log = done.stdout + done.stderr
+    assert done.returncode == 0 and not re.search(r"(?im)^\s*error", log), log[-3000:]
+    return folder

@@ -1,0 +1,44 @@
+# Himsi
+
+Himsi sizes current-mode analog blocks on SKY130 from targets. Its first block is `fdccii`, a
+fully differential second-generation current conveyor built from nfet_01v8_lvt and
+pfet_01v8_lvt. Each side is a differential difference amplifier of split-tail, degenerated NMOS
+pairs in deep n-well, cascoded into a wide-swing PMOS mirror, driving a PMOS common-source stage
+in unity feedback. The X stage and every Z copy are identical cascoded stacks on one Miller node.
+The conveyor is the building block of the current-mode universal biquad of Gür and Anday ("A
+Novel Current Mode Universal Active-RC Filter Using FDCCIIs"), which comes next together with its
+bias generator. doc/conveyor.rst describes the circuit and doc/design_review.rst the review of
+the plan and how each finding is covered.
+
+The tool builds its own gm/ID tables from ngspice, picks every W, L and finger count of the
+conveyor from targets of X impedance, noise and current, explains each choice, predicts the
+conveyor's figures, and writes the xschem schematic, symbol and netlist. Magic Tcl scripts draw
+the layout from the same device table.
+
+## Use
+
+    make        # tables, sizing of design/worked_case.toml, schematics, netlists, benches, layout
+    make test   # the tests
+
+`make` needs ngspice, xschem, Magic, KLayout's Python module (in $PYTHON_EXE) and the sky130A kit
+in $PDK_ROOT. The Python package installs with `pip install -e '.[test]'` (numpy, scipy, sympy,
+pytest).
+
+| Command | What it does |
+|---|---|
+| `himsi tables` | ngspice sweeps of both transistors at tt, slow_cold and fast_hot into build/tables |
+| `himsi size design/worked_case.toml` | sizes the conveyor, prints the device table beside the predictions, writes build/size, design/fdccii.sch and .sym, build/netlist/fdccii.spice |
+| `himsi report` | prints the last sizing report |
+| `himsi netlist BENCH.sch OUT.spice` | netlists an xschem testbench |
+
+## Sign-off
+
+The project is judged by the `signoff` command, which must be installed on the machine:
+
+    signoff run signoff/himsi.toml
+
+It runs DRC, LVS and extraction on the layout and the conveyor bench on the extracted netlist at
+every locked corner and over mismatch. Only a run whose last line is SIGNOFF PASS is signed off.
+Every figure not yet met, and every row, cell and fault of the specification not built yet,
+stands in signoff/pending with its reason. CI (.ci/run) runs `make`, `make test` and the whole
+sign-off, and prints that list.
