@@ -12,24 +12,27 @@ NETLIST = build/netlist/fdccii.spice
 GDS = build/layout/fdccii.gds
 BENCHES = build/benches/conveyor.spice build/benches/conveyor_thd.spice
 
-.PHONY: all tables size layout benches rules test signoff clean
+.PHONY: all tables size layout layout-only benches rules test signoff clean
 
 all: tables size benches layout rules
 
 tables: $(TABLES)
-$(TABLES):
+$(TABLES): himsi/tables.py
 	$(PYTHON) -m himsi.cli tables --out build/tables
 
 size: $(SIZES)
-$(SIZES) $(NETLIST): $(TABLES) $(CASE) $(wildcard himsi/*.py)
+$(SIZES) $(NETLIST) &: $(TABLES) $(CASE) $(wildcard himsi/*.py)
 	$(PYTHON) -m himsi.cli size $(CASE)
 
 benches: $(BENCHES)
-build/benches/%.spice: benches/%.sch design/fdccii.sym
-	$(PYTHON) -m himsi.cli netlist $< $@
+$(BENCHES) &: benches/conveyor.sch benches/conveyor_thd.sch design/fdccii.sym
+	sh benches/netlist.sh build/benches
 
 layout: $(GDS)
 $(GDS): $(SIZES) $(wildcard layout/*.tcl)
+	$(MAKE) --no-print-directory layout-only
+
+layout-only:
 	mkdir -p build/layout
 	HIMSI_DEVICES=$(SIZES) $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/fdccii.tcl < /dev/null
 

@@ -77,7 +77,11 @@ C {gnd.sym} 800 290 0 0 {name=l49 lab=GND}
 C {code_shown.sym} -640 200 0 0 {name=MODELS only_toplevel=false value=".lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../netlist/fdccii.spice
 .param vdd=1.8"}
-C {code_shown.sym} -640 340 0 0 {name=CONTROL only_toplevel=false value=".control
+C {code_shown.sym} -640 340 0 0 {name=CONTROL only_toplevel=false value="* 1 TOhm from every node to ground, far below any leakage of the chip: without it the
+* kit's voltage-dependent res_xhigh_po lets some mismatch samples settle at a spurious
+* operating point with the pairs' centre taps at kilovolts
+.option rshunt=1e12
+.control
 set wr_singlescale
 set wr_vecnames
 * one period to settle, then two periods on a fixed 0.1 us step

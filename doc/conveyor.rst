@@ -2,10 +2,11 @@ The FDCCII conveyor
 ===================
 
 The conveyor ``fdccii`` is the cell that both halves of the biquad stand on. Each side is a
-differential difference amplifier that drives a PMOS common-source output stage in unity feedback.
-The output stage and every Z copy are identical cascoded stacks hanging on one Miller node, so a
-copy repeats the X current exactly. This page describes the circuit as Himsi builds it and where it
-departs from the plan.
+differential difference amplifier that drives a PMOS common-source output stage in unity
+feedback. The output stage and every Z copy hang on one Miller node, so a copy repeats the X
+current. This page describes the circuit as ``himsi size`` builds it, and where and why it departs
+from the plan. The sizes themselves, with the reason for each, are in the sizing report that
+``himsi size`` prints (``himsi report``).
 
 Pins
 ----
@@ -28,24 +29,33 @@ VDD, VSS                +vdd/2 and -vdd/2
 Input stage
 -----------
 
-Side A has the NMOS pairs (Y1, Y2) and (Y3, XA), side B has (Y2, Y1) and (Y4, XB). The "+" device
-of each pair (Y1 and Y3 on side A) drains into the Miller node GA, the "-" device (Y2 and XA) into
-the diode side DA of the PMOS mirror, which gives negative feedback from XA. Every pair is split-tail:
-each device has its own weak-inversion tail of 5 uA, and the two sources are joined by two
-res_xhigh_po halves whose centre tap is the body of the pair. The pair and its cascodes sit in their
-own p-well inside a deep n-well tied to VDD, so the body follows the source and the pair sees almost
-no source-body bias. The degeneration carries no DC current.
+Side A has the NMOS pairs (Y1, Y2) and (Y3, XA), side B has (Y2, Y1) and (Y4, XB). The "+"
+device of each pair (Y1 and Y3 on side A) works into the Miller node GA, the "-" device (Y2 and
+XA) into the diode side DA of the PMOS mirror, which gives negative feedback from XA. Every pair
+is split-tail: each device has its own weak-inversion tail, and the two sources are joined by
+two res_xhigh_po halves whose centre tap is the body of the pair. The degeneration is sized so
+that 0.2 V of differential input uses 60 % of the tail. The pair and its cascodes sit in their
+own p-well in a deep n-well tied to VDD, so the body follows the sources.
 
-Each pair device has an NMOS cascode in the same p-well, with its gate at VCI, about 0.45 V below
-VDD. The plan drives the mirror directly from the pair drains. We measured that first version at tt
-(hand sizes, ngspice): the weak-inversion pair at L = 1 um has an intrinsic gain near 75, the split
-tail only degenerates it by about 8, and the first stage reached a gain of about 28, which put the X
-impedance at 156 to 161 Ohm at 10 kHz against the 100 Ohm row. With the cascodes and a cascoded
-mirror, the same sizes gave 32 Ohm. The pair drains sit one PMOS VSG plus one cascode VDS below VDD,
-and the pair keeps VDS - VDSAT well above 50 mV at both swing extremes because VCI follows VDD.
+The plan drives the mirror straight from the pair drains. We measured that at tt with hand sizes
+in ngspice: a weak-inversion pair of pfet-loaded lvt devices gives a first-stage gain near 28,
+and the X impedance came to 156 to 161 Ohm at 10 kHz against the 100 Ohm row. Three changes
+give the first stage its gain back:
 
-The PMOS mirror is a wide-swing cascode with its cascode gates at VCP, so both lower devices see the
-same VSD and the mirror adds no systematic offset, whatever the Miller node voltage.
+* Each pair device has an NMOS cascode in the same p-well. The cascode gate of a pair rides on
+  the pair's centre tap: a diode-connected replica of the cascode stands on a resistor from the
+  centre tap and is fed from VBP, so the pair keeps a VDS of about I R at every corner and input
+  level. A gate tied to a rail does not work here, because the pair sources follow the inputs by
+  0.16 V while the room at slow_cold is a few tens of millivolts.
+* The PMOS mirror is a wide-swing cascode with its own cascode bias, VCM.
+* A PMOS bleed source supplies about a third of each pair current at the cascode source. The
+  pair's Gm is unchanged, but the cascodes and the mirror carry only the rest, so the mirror's
+  output resistance rises by the same factor. This matters because the mirror's output sits
+  one driven-PMOS VSG below VDD, which at fast_hot is under 0.45 V, and a pfet_01v8_lvt at
+  0.2 V of VSD has a gm ro of 10 to 30. The share is kept small because a pair driven to its
+  linear range moves 60 % of its tail from one half to the other, and the starved half's
+  cascode must keep some current. The bleeds and the cascode-gate replicas hang on VBQ, a PMOS
+  diode fed by a copy of IB, so their share of the tail current holds whatever IB and ISB do.
 
 Output stages
 -------------
@@ -56,19 +66,53 @@ Output                  Stack, from VDD down
 X, Z+                   driven PMOS (gate on the Miller node), PMOS cascode (VCP), pin,
                         NMOS cascode (VCN), NMOS sink (gate on ISB)
 Z-                      driven PMOS, PMOS cascode, cascoded NMOS mirror whose output sinks at
-                        the pin, and a cascoded PMOS bias source (VBP) that returns the class-A
-                        bias to the pin
+                        the pin, and a cascoded PMOS bias source on VBP (cascode on VCQ) that
+                        returns the class-A bias to the pin
 ======================  ==========================================================
 
-Every driven PMOS and every sink carries 20 uA of class-A bias. The driven PMOS devices have at
-least 40 um2 of gate, because the 30-sample mismatch row allows 5 % on the worst of five outputs.
-The Miller capacitor, a cap_mim_m3_1, runs from X to the Miller node.
+Every driven PMOS and every sink carries 20 uA of class-A bias, four times the 5 uA signal peak
+of the THD condition. The driven PMOS devices have at least 40 um2 of gate, because the
+30-sample mismatch row allows 5 % on the worst of five outputs. Each driven PMOS of a Z output
+has its own width entry in the worked case ([conveyor.copies]).
+
+The loop is Miller-compensated from X to the Miller node through a nulling resistor in series
+with the cap_mim_m3_1 capacitor; the resistor moves the zero into the left half plane, onto the
+estimated second pole. ``himsi size`` picks the least Miller capacitor whose peaking stays under
+0.5 dB at every corner, then the least tail current that meets the X impedance at 250 kHz.
 
 Bias network
 ------------
 
-IB flows into a diode that sets every tail. ISB flows into a cascoded diode that sets every sink
-and, through a cascoded NMOS and a wide-swing PMOS diode, VBP for the Z- bias sources. VCP is a
-PMOS diode fed from ISB, VCN an NMOS diode fed by a PMOS mirror of the VCP branch, and VCI a PMOS
-diode fed from ISB. VCN is not derived from VBP, because VBP itself needs VCN and the pair would
-have a state with no current.
+IB flows into a diode that sets every tail and, through an NMOS copy into a PMOS diode, VBQ for
+the bleeds and the cascode-gate replicas. ISB flows into a diode that sets every sink and,
+through an NMOS copy into a PMOS diode, VBP for the Z- bias sources. The reference diodes carry
+their current at VDS = VGS while their copies sit lower, which moves the copies' DC current by a
+few percent; the tool predicts the DC offset this leaves at every Z pin. The cascode gates come
+from replicas:
+
+==========  ================================================================================
+Bias        Made from
+==========  ================================================================================
+VCP         a replica of the driven PMOS at its current density, plus I R (RCQ and RCP)
+VCQ         the tap between RCQ and RCP, for the Z- bias sources and VBP's reference
+VCN         a replica of the sink at its density, plus I R (RCN), fed by a mirror of VCP's
+VCM         a replica of the mirror's lower device, plus I R (RCM)
+==========  ================================================================================
+
+Each lower device therefore sits at about I R over its replica at every corner. VCN is fed from
+the VCP branch, which needs only ISB, so the network has no state without current.
+
+Headroom
+--------
+
+``himsi size`` solves every device at both extremes of the THD swing, the swing taken from R on
+silicon at each corner, at every locked corner, in two cases: the inputs, X and the Z pins all at
+the swing (U1's pairs), and each pair driven differentially by the swing while X sits at it
+(U2's pairs, which see V(XA) between their gates). It refuses a sizing in which any device has
+VDS - VDSAT under 50 mV, naming the device, the corner, the case and its margin. A cascode whose
+bleed takes nearly all its half's current counts as a device without margin.
+
+Stability is checked twice at every corner: with X loaded by 22.5 kOhm and 2 pF as in the
+conveyor bench, and with X bare but for 20 fF, as U2.XB sits in the biquad. The second pass of
+``make`` sizes again with the wiring and junction capacitance of the first pass's extracted
+layout in the small-signal network.

@@ -74,7 +74,7 @@ def topology():
                 add(_fet(f"MT{tag}", NFET, f"S{tag}", "IB", "VSS", "VSS", "tail", f"tail{side}", "sub"))
                 # part of the pair current comes from VDD at the cascode source, so the
                 # cascode and the mirror carry less and load the Miller node less
-                add(_fet(f"MJ{tag}", PFET, f"J{tag}", "VBP", "VDD", "VDD", "bleed", f"mirror{side}",
+                add(_fet(f"MJ{tag}", PFET, f"J{tag}", "VBQ", "VDD", "VDD", "bleed", f"mirror{side}",
                          f"nw{side}"))
                 ends = (f"S{tag}", body) if half == "P" else (body, f"S{tag}")
                 add(Device(f"R{tag}", RES, {"r0": ends[0], "r1": ends[1], "b": "VSS"},
@@ -84,7 +84,7 @@ def topology():
                      f"pair{pair}", well))
             add(Device(f"RK{pair}", RES, {"r0": f"Q{pair}", "r1": body, "b": "VSS"}, "replica_res",
                        f"res{side}", "sub"))
-            add(_fet(f"MS{pair}", PFET, f"K{pair}", "VBP", "VDD", "VDD", "replica_source", "bias",
+            add(_fet(f"MS{pair}", PFET, f"K{pair}", "VBQ", "VDD", "VDD", "replica_source", "bias",
                      "nwbias"))
         well = f"nw{side}"
         add(_fet(f"ML{side}D", PFET, f"LD{side}", dnode, "VDD", "VDD", "mirror", f"mirror{side}", well))
@@ -114,12 +114,11 @@ def topology():
     # bias network
     bias = [
         ("MBT", NFET, "IB", "IB", "VSS", "tail_ref"),
-        ("MBS", NFET, "NBS", "ISB", "VSS", "sink_ref"),
-        ("MBSC", NFET, "ISB", "VCN", "NBS", "sink_ref_cascode"),
-        ("MBPN", NFET, "NBP", "ISB", "VSS", "pbias_sink"),
-        ("MBPNC", NFET, "VBP", "VCN", "NBP", "pbias_sink_cascode"),
-        ("MBP", PFET, "PBP", "VBP", "VDD", "pbias_ref"),
-        ("MBPC", PFET, "VBP", "VCQ", "PBP", "pbias_ref_cascode"),
+        ("MBS", NFET, "ISB", "ISB", "VSS", "sink_ref"),
+        ("MBPN", NFET, "VBP", "ISB", "VSS", "pbias_sink"),
+        ("MBP", PFET, "VBP", "VBP", "VDD", "pbias_ref"),
+        ("MBQN", NFET, "VBQ", "IB", "VSS", "qbias_sink"),
+        ("MBQ", PFET, "VBQ", "VBQ", "VDD", "qbias_ref"),
         ("MCPN", NFET, "VCP", "ISB", "VSS", "vcp_sink"),
         ("MCP", PFET, "VRP", "VRP", "VDD", "vcp_replica"),
         ("MCNP", PFET, "VCN", "VRP", "VDD", "vcn_source"),
@@ -211,3 +210,14 @@ def to_tcl(devices, header):
                    f"role {d.role} group {d.group} well {d.well}}}")
     out.append("}")
     return "\n".join(out) + "\n"
+
+
+def load_json(text):
+    """Devices from a table written by to_json, with the connections of topology()."""
+    data = json.loads(text)
+    if data.get("cell") != "fdccii" or "devices" not in data:
+        raise ValueError("not a device table of fdccii")
+    table = {}
+    for row in data["devices"]:
+        table[row["name"]] = {"l": row["l"], "nf": row["nf"], "w": row["w"]}
+    return apply_sizes(topology(), table)

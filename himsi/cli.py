@@ -1,4 +1,4 @@
-"""Command line: himsi tables, himsi size, himsi report, himsi netlist."""
+"""Command line: himsi tables, himsi size, himsi report."""
 
 from __future__ import annotations
 
@@ -23,12 +23,10 @@ def cmd_size(args, rest):
     case = conveyor.load_case(args.case)
     tech = conveyor.Tech(args.tables)
     try:
-        sizer, devices = conveyor.size(case, tech)
+        sizer, devices = conveyor.size(case, tech, echo=True, parasitics=args.parasitics)
     except conveyor.SizingError as error:
         sizer = getattr(error, "sizer", None)
         if sizer is not None:
-            for choice in sizer.log:
-                print(f"  {choice.role:<14} {choice.text}", file=sys.stderr)
             # the last setting tried, to study the refusal
             out = Path(args.out)
             out.mkdir(parents=True, exist_ok=True)
@@ -62,12 +60,6 @@ def cmd_report(args, rest):
     return 0
 
 
-def cmd_netlist(args, rest):
-    from himsi import schematic
-    schematic.netlist_bench(Path(args.schematic), Path(args.output))
-    return 0
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="himsi")
     sub = parser.add_subparsers(dest="command", required=True)
@@ -79,16 +71,13 @@ def main(argv=None):
     size.add_argument("--out", default=str(ROOT / "build" / "size"))
     size.add_argument("--design", type=Path, default=ROOT / "design")
     size.add_argument("--netlist", default=str(ROOT / "build" / "netlist" / "fdccii.spice"))
+    size.add_argument("--parasitics", help="an extracted netlist of an earlier layout")
     rep = sub.add_parser("report", help="print the last sizing report")
     rep.add_argument("--out", default=str(ROOT / "build" / "size"))
-    net = sub.add_parser("netlist", help="netlist a testbench schematic through xschem")
-    net.add_argument("schematic")
-    net.add_argument("output")
     args, rest = parser.parse_known_args(argv)
     if args.command != "tables" and rest:
         parser.error(f"unrecognised arguments: {' '.join(rest)}")
-    handler = {"tables": cmd_tables, "size": cmd_size, "report": cmd_report,
-               "netlist": cmd_netlist}[args.command]
+    handler = {"tables": cmd_tables, "size": cmd_size, "report": cmd_report}[args.command]
     return handler(args, rest)
 
 

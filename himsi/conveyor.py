@@ -10,7 +10,9 @@ from __future__ import annotations
 
 import math
 import multiprocessing
+import re
 import os
+import sys
 import tomllib
 from dataclasses import dataclass, field
 
@@ -97,6 +99,9 @@ class Model:
         self.res_factor = passives.simulated_factor(corner, case.resistor)
         self.v = {"VDD": self.vdd, "VSS": self.vss}
         self.ops = {}
+        self.prev = {}
+        self.lean = False
+        self.offsets = {}
 
     # single devices
 
@@ -115,7 +120,7 @@ class Model:
         margin it reports (VDS - VDSAT) is still the device's own and negative."""
         dev = self.devices[name]
         vals = self.tech.op(KIND[dev.model], self.corner["name"], dev.l, vgs,
-                            _on_grid(vds, VDS_RANGE), _on_grid(vsb, VSB_RANGE))
+                            _on_grid(vds, VDS_RANGE), _on_grid(vsb, VSB_RANGE), self.lean)
         op = Op(vgs, vds, vsb, vals["id"] * dev.nf, vals)
         self.ops[name] = op
         return op
@@ -140,17 +145,16 @@ class Model:
         Returns the VDS of the device beneath it; the cascode's own VDS is set later.
         """
         below = 0.2
+        # the cascode's own VDS is known only once its drain is solved: take the last pass's
+        vds = self.prev.get(cascode, 0.4)
         for _ in range(60):
-            vgs = self.vgs(cascode, current, 0.4, below + vsb_of_source)
+            vgs = self.vgs(cascode, current, vds, below + vsb_of_source)
             new = gate_over_rail - vgs
             if abs(new - below) < 2e-6:
                 break
             below = new
-        if below <= 0:
-            dev = self.devices[cascode]
-            raise SizingError(f"{dev.name}: its gate leaves no room for the device below it "
-                              f"at {self.corner['name']}")
-        return below
+        # a gate too low leaves the device below at zero VDS; its margin then says so
+        return max(below, 0.0)
 
     # bias network
 
@@ -162,11 +166,13 @@ class Model:
         """Reference branches: sink and tail diodes, replica cascode biases, VBP."""
         c = self.case.conveyor
         ib, isb = c["ib_ua"] * 1e-6, c["isb_ua"] * 1e-6
+        self.i_floor = ib
         rail = self.vdd - self.vss
         vcn, vcp, vcm = 0.7, 0.7, 0.7
+        # the reference diodes carry their current at VDS = VGS; the copies sit lower, which
+        # only moves their DC current by a few percent
+        vbn = self.diode("MBS", isb)
         for _ in range(200):
-            nbs = self.stacked("MBSC", isb, vcn, 0.0)
-            vbn = self.vgs("MBS", isb, nbs)
             # VCP: a replica of the driven PMOS plus I R below VDD
             i_cp = self.current("MCPN", vbn, rail - vcp)
             vrp = self.diode("MCP", i_cp)
@@ -187,27 +193,36 @@ class Model:
                 break
         else:
             raise SizingError(f"bias network does not settle at {self.corner['name']}")
-        self.op("MBS", vbn, nbs)
-        self.op("MBSC", vcn - nbs, vbn - nbs, nbs)
         self.op("MCPN", vbn, rail - vcp)
         self.op("MCNP", vrp, rail - vcn)
         self.op("MCMN", vbn, rail - vcm)
-        # VBP: cascoded NMOS sink into a wide-swing PMOS diode
-        nbp = self.stacked("MBPNC", isb, vcn, 0.0)
-        i_bp = self.current("MBPN", vbn, nbp)
-        pbp = self.stacked("MBPC", i_bp, vcq, 0.0)
-        vbp = self.vgs("MBP", i_bp, pbp)
-        self.op("MBP", vbp, pbp)
-        self.op("MBPC", vcq - pbp, vbp - pbp, pbp)
-        self.op("MBPNC", vcn - nbp, rail - vbp - nbp, nbp)
+        # VBP: an NMOS copy of ISB into a PMOS diode
+        vbp = 0.5
+        for _ in range(100):
+            i_bp = self.current("MBPN", vbn, rail - vbp)
+            new = self.diode("MBP", i_bp)
+            if abs(new - vbp) < 2e-6:
+                break
+            vbp = 0.5 * (vbp + new)
+        self.op("MBPN", vbn, rail - vbp)
         vbt = self.diode("MBT", ib)
+        # VBQ: a PMOS diode fed by a copy of IB, for the bleeds and the replica sources, so
+        # their currents keep their ratio to the tails whatever IB and ISB do
+        vbq = 0.5
+        for _ in range(100):
+            i_bq = self.current("MBQN", vbt, rail - vbq)
+            new = self.diode("MBQ", i_bq)
+            if abs(new - vbq) < 2e-6:
+                break
+            vbq = 0.5 * (vbq + new)
+        self.op("MBQN", vbt, rail - vbq)
         self.bias = {"vbn": vbn, "vcn": vcn, "vcp": vcp, "vcq": vcq, "vbp": vbp, "vbt": vbt,
+                     "vbq": vbq,
                      "vrp": vrp, "vrn": vrn, "vcm": vcm, "vrm": vrm}
         self.v.update({"ISB": self.vss + vbn, "VCN": self.vss + vcn, "VCP": self.vdd - vcp,
                        "VBP": self.vdd - vbp, "IB": self.vss + vbt, "VRP": self.vdd - vrp,
-                       "VRN": self.vss + vrn, "VCQ": self.vdd - vcq, "VCM": self.vdd - vcm, "VRM": self.vdd - vrm,
-                       "NBS": self.vss + nbs, "NBP": self.vss + nbp,
-                       "PBP": self.vdd - pbp})
+                       "VRN": self.vss + vrn, "VCQ": self.vdd - vcq, "VCM": self.vdd - vcm,
+                       "VRM": self.vdd - vrm, "VBQ": self.vdd - vbq})
         return self.bias
 
     def cascode_gate(self, pair, centre):
@@ -216,7 +231,7 @@ class Model:
         res = self.res(f"RK{pair}")
         gate = self._guess(f"K{pair}", centre + 0.6)
         for _ in range(100):
-            i_r = self.current(f"MS{pair}", b["vbp"], self.vdd - gate)
+            i_r = self.current(f"MS{pair}", b["vbq"], self.vdd - gate)
             drop = i_r * res
             vgs = self.vgs(f"MR{pair}", i_r, gate - centre - drop, drop)
             new = centre + drop + vgs
@@ -225,17 +240,76 @@ class Model:
             gate = 0.5 * (gate + new)
         else:
             raise SizingError(f"MR{pair} does not settle at {self.corner['name']}")
-        self.op(f"MS{pair}", b["vbp"], self.vdd - gate)
+        self.op(f"MS{pair}", b["vbq"], self.vdd - gate)
         self.op(f"MR{pair}", vgs, vgs, drop)
         self.v[f"K{pair}"] = gate
         self.v[f"Q{pair}"] = centre + drop
         return gate, i_r
 
+    def solve_pair(self, pair, plus, minus, tops):
+        """One split-tail pair with plus and minus on its gates: sources, centre tap, cascode
+        gate and cascode sources. Returns the drain current of each half into its cascode."""
+        b = self.bias
+        vdd, vss = self.vdd, self.vss
+        rh = self.res(f"R{pair}P")
+        gates = {"P": plus, "N": minus}
+        src = {h: self._guess(f"S{pair}{h}", gates[h] - 0.45) for h in "PN"}
+        jn = {h: self._guess(f"J{pair}{h}", src[h] + 0.2) for h in "PN"}
+        top = {h: self._guess(tops[h], vdd - 0.6) for h in "PN"}
+        step = 1.0
+        for count in range(400):
+            centre_guess = 0.5 * (src["P"] + src["N"])
+            gate, i_r = self.cascode_gate(pair, centre_guess)
+            # the replica's current leaves through the centre tap into both halves
+            centre = 0.5 * (src["P"] + src["N"]) + 0.5 * i_r * rh
+            dev, cas, new_src, new_j = {}, {}, {}, {}
+            for h in "PN":
+                tag = f"{pair}{h}"
+                i_tail = self.current(f"MT{tag}", b["vbt"], src[h] - vss)
+                dev[h] = i_tail - (centre - src[h]) / rh
+                if dev[h] <= 0:
+                    dev[h] = 1e-3 * i_tail
+                cas[h] = dev[h] - self.current(f"MJ{tag}", b["vbq"], vdd - jn[h])
+                # a starved cascode is kept just alive here; its margin says it is starved
+                vgs_k = self.vgs(f"MK{tag}", max(cas[h], 1e-3 * dev[h]), top[h] - jn[h],
+                                 jn[h] - centre)
+                new_j[h] = gate - vgs_k
+                vgs_p = self.vgs(f"M{tag}", dev[h], new_j[h] - src[h], max(src[h] - centre, 0.0))
+                new_src[h] = gates[h] - vgs_p
+            error = max(max(abs(new_src[h] - src[h]), abs(new_j[h] - jn[h])) for h in "PN")
+            if count == 40:
+                # a pair near the tables' VDS floor makes the plain iteration ring
+                step = 0.3
+            for h in "PN":
+                src[h] += step * (new_src[h] - src[h])
+                jn[h] += step * (new_j[h] - jn[h])
+            if error < 2e-6:
+                break
+        else:
+            if error > 1e-4:
+                raise SizingError(f"pair {pair} does not settle at {self.corner['name']}")
+        self.v[f"C{pair}"] = centre
+        for h in "PN":
+            tag = f"{pair}{h}"
+            self.v[f"S{tag}"], self.v[f"J{tag}"] = src[h], jn[h]
+            self.op(f"MT{tag}", b["vbt"], src[h] - vss)
+            self.op(f"M{tag}", gates[h] - src[h], jn[h] - src[h], max(src[h] - centre, 0.0))
+            self.op(f"MJ{tag}", b["vbq"], vdd - jn[h])
+            if cas[h] < 0.05 * dev[h]:
+                # starved: the bleed takes nearly all of this half's current
+                op = Op(0.0, -0.1, 0.0, cas[h], {"vdsat": 0.0, "id": max(cas[h], 0.0)})
+                self.ops[f"MK{tag}"] = op
+            else:
+                self.op(f"MK{tag}", gate - jn[h], top[h] - jn[h], jn[h] - centre)
+        return cas
+
     def _guess(self, node, default):
         return self.v.get(node, default)
 
-    def solve_side(self, side, level, load_current):
-        """Every device of one side with the inputs, X and Z pins at level (volts).
+    def solve_side(self, side, level, load_current, differential=0.0):
+        """Every device of one side. With differential 0 the inputs, X and Z pins all sit at
+        level (the common-mode case of U1); otherwise each pair sees the differential input of
+        U2's pairs, the pair that holds X at level - differential/2... as set below.
 
         Drain voltages that are only known later (the Miller node, the mirror input) are taken
         from the previous pass, so solve() runs this twice.
@@ -243,52 +317,13 @@ class Model:
         b = self.bias
         vdd, vss = self.vdd, self.vss
         gnode, dnode = f"G{side}", f"D{side}"
-        tails = 0.0
-        currents = []
+        i_mirror = 0.0
         for k in (1, 2):
             pair = f"{side}{k}"
-            halves = {}
-            centre = self._guess(f"C{pair}", level - 0.45)
-            for _ in range(40):
-                gate, i_r = self.cascode_gate(pair, centre)
-                sources = []
-                for half, top in (("P", gnode), ("N", dnode)):
-                    tag = f"{pair}{half}"
-                    source = self._guess(f"S{tag}", level - 0.45)
-                    j_node = self._guess(f"J{tag}", source + 0.2)
-                    top_v = self._guess(top, vdd - 0.6)
-                    for _ in range(80):
-                        # the replica's current leaves through the centre tap, half a side
-                        i_t = self.current(f"MT{tag}", b["vbt"], source - vss) - i_r / 2
-                        i_k = i_t - self.current(f"MJ{tag}", b["vbp"], vdd - j_node)
-                        vgs_k = self.vgs(f"MK{tag}", i_k, top_v - j_node, j_node - source)
-                        j_new = gate - vgs_k
-                        vgs_p = self.vgs(f"M{tag}", i_t, j_new - source, 0.0)
-                        s_new = level - vgs_p
-                        done = abs(s_new - source) < 2e-6 and abs(j_new - j_node) < 2e-6
-                        source, j_node = s_new, j_new
-                        if done:
-                            break
-                    else:
-                        raise SizingError(f"M{tag} does not settle at {self.corner['name']}")
-                    self.v[f"S{tag}"] = source
-                    self.v[f"J{tag}"] = j_node
-                    halves[tag] = (i_k, top_v)
-                    sources.append(source)
-                new = float(np.mean(sources))
-                if abs(new - centre) < 2e-6:
-                    break
-                centre = new
-            self.v[f"C{pair}"] = centre
-            for tag, (i_t, top_v) in halves.items():
-                source, j_node = self.v[f"S{tag}"], self.v[f"J{tag}"]
-                self.op(f"MT{tag}", b["vbt"], source - vss)
-                self.op(f"M{tag}", level - source, j_node - source, 0.0)
-                self.op(f"MK{tag}", gate - j_node, top_v - j_node, j_node - centre)
-                self.op(f"MJ{tag}", b["vbp"], vdd - j_node)
-                tails += i_t
-                currents.append(i_t)
-        i_mirror = 2 * float(np.mean(currents))
+            plus, minus = self.pair_inputs(side, k, level, differential)
+            cas = self.solve_pair(pair, plus, minus, {"P": gnode, "N": dnode})
+            # the "-" halves feed the mirror's diode; the loop matches the "+" halves to it
+            i_mirror += max(cas["N"], 1e-3 * self.i_floor)
         # wide-swing PMOS mirror, both lower devices at the same VSD
         ld = self.stacked(f"ML{side}DC", i_mirror, b["vcm"], 0.0)
         vsg_m = self.vgs(f"ML{side}D", i_mirror, ld)
@@ -333,19 +368,39 @@ class Model:
             self.op(f"MBC{pin}", b["vcq"] - b_node, vdd - b_node - level, b_node)
             self.v.update({f"M{pin}": mid, f"K{pin}": vss + k_node, f"O{pin}": vss + o_node,
                            f"B{pin}": vdd - b_node})
+        # DC current into each Z pin from outside, beyond what X passes on
+        for pin, kind in outputs:
+            if kind == "zp":
+                self.offsets[pin] = self.ops[f"MN{pin}"].current - self.ops[f"MP{pin}"].current + load_current
+            elif kind == "zn":
+                self.offsets[pin] = (self.ops[f"MM{pin}O"].current - self.ops[f"MB{pin}"].current
+                                     - load_current)
         self.op(f"ML{side}DC", b["vcm"] - ld, vdd - ld - self.v[dnode], ld)
         self.op(f"ML{side}OC", b["vcm"] - ld, vdd - ld - self.v[gnode], ld)
-        return tails
+
+    def pair_inputs(self, side, k, level, differential):
+        """Gate voltages of pair k of a side: all at level for U1's case; for U2's case, the
+        inputs that hold X at level, so that each pair sees level as a differential input."""
+        if not differential:
+            return level, level
+        if side == "A":
+            return (0.0, -level) if k == 1 else (0.0, level)
+        return (level, 0.0) if k == 1 else (0.0, level)
 
     def _sink_current(self, pin):
         return self.case.conveyor["isb_ua"] * 1e-6 * self.devices[f"MN{pin}"].nf / self.devices["MBS"].nf
 
-    def solve(self, level=0.0, load_current=0.0):
-        self.ops = {}
-        self.solve_bias()
-        for _ in range(2):
-            for side in SIDES:
-                self.solve_side(side, level, load_current)
+    def solve(self, level=0.0, load_current=0.0, prev=None, differential=False):
+        """Two passes: the second takes every VDS that the first could only guess. With the
+        VDS of a nearby solution given, one pass serves."""
+        for k in range(1 if prev else 2):
+            self.prev = dict(prev) if prev else {name: op.vds for name, op in self.ops.items()}
+            prev = None
+            self.ops = {}
+            self.solve_bias()
+            for _ in range(2):
+                for side in SIDES:
+                    self.solve_side(side, level, load_current, differential)
         return self.ops
 
     def supply_current(self):
@@ -365,9 +420,69 @@ def margins(model):
     return sorted(out)
 
 
+# wiring and junction capacitance of a drawn layout
+
+# zero-bias junction capacitance of the kit's diffusions, close to the models' cjs and cjswgs
+JUNCTION_AREA = 1.0e-15       # F per um2
+JUNCTION_EDGE = 0.06e-15      # F per um
+
+
+def load_parasitics(path, devices):
+    """Capacitors of an extracted netlist, as (net, net, farads) in the schematic's net names.
+
+    Wiring capacitors are taken as they are; each transistor's drain and source diffusions
+    (ad, as, pd, ps) add a junction capacitor to its body. A net the schematic does not have is
+    an error, since it means the extraction is not of this conveyor.
+    """
+    known = {name.upper(): name for name in circuit.nets(devices)}
+    known.update({port.upper(): port for port in circuit.PORTS})
+    text = open(path).read()
+    if ".subckt fdccii" not in text.lower():
+        raise SizingError(f"{path}: no subcircuit fdccii")
+    out = []
+
+    def net(name, line):
+        if name.upper() not in known:
+            raise SizingError(f"{path}: net {name} of '{line.strip()}' is not in the schematic")
+        return known[name.upper()]
+
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0][0] in "Cc" and len(words) >= 4:
+            out.append((net(words[1], line), net(words[2], line), _spice_number(words[3])))
+        elif words[0][0] in "Xx" and len(words) >= 6 and words[5].endswith(("nfet_01v8_lvt",
+                                                                         "pfet_01v8_lvt")):
+            params = dict(w.split("=", 1) for w in words[6:] if "=" in w)
+            drain, source, body = net(words[1], line), net(words[3], line), net(words[4], line)
+            for node, area, edge in ((drain, "ad", "pd"), (source, "as", "ps")):
+                value = (float(params.get(area, 0)) * JUNCTION_AREA
+                         + float(params.get(edge, 0)) * JUNCTION_EDGE)
+                if value > 0 and node != body:
+                    out.append((node, body, value))
+    if not out:
+        raise SizingError(f"{path}: no capacitor found")
+    return out
+
+
+def _spice_number(text):
+    match = re.fullmatch(r"([-+0-9.eE]+)([a-zA-Z]*)", text)
+    if not match:
+        raise SizingError(f"cannot read the value {text!r}")
+    scale = {"": 1, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+    suffix = match.group(2).lower()
+    if suffix not in scale:
+        raise SizingError(f"cannot read the value {text!r}")
+    return float(match.group(1)) * scale[suffix]
+
+
 # small-signal network
 
-def build_network(model, drives=None, sense_ohm=1.0):
+UNLOADED_X_F = 20e-15
+
+
+def build_network(model, drives=None, sense_ohm=1.0, parasitics=(), loaded=True):
     """The whole conveyor linearised at the model's operating point.
 
     Y pins are held at their drive (0 by default), Z pins are returned to ground through a
@@ -402,11 +517,17 @@ def build_network(model, drives=None, sense_ohm=1.0):
             net.capacitor(p["c0"], p["c1"], dev.w * dev.l * passives.MIM_CA)
     load_r, load_c = case.conveyor["load_ohm"], case.conveyor["load_pf"] * 1e-12
     for pin in ("XA", "XB"):
+        if not loaded:
+            # U2.XB in the biquad: nothing but its wiring
+            net.capacitor(pin, "GND", UNLOADED_X_F)
+            continue
         net.conductance(pin, "GND", 1 / load_r)
         net.capacitor(pin, "GND", load_c)
         net.noise_current(pin, "GND", thermal(load_r, temp), f"load {pin}")
     for pin in ("ZAP1", "ZAP2", "ZAN", "ZBP", "ZBN"):
         net.conductance(pin, "GND", 1 / sense_ohm)
+    for a, b, value in parasitics:
+        net.capacitor(a, b, value)
     return net
 
 
@@ -420,6 +541,7 @@ class Prediction:
     noise_na: float
     idd_ua: float
     noise_share: dict = field(default_factory=dict)
+    peak_unloaded_db: float = float("nan")
 
 
 def x_impedance(model, net, pin, freq):
@@ -429,14 +551,15 @@ def x_impedance(model, net, pin, freq):
     return abs(1 / (1 / v - y_load))
 
 
-def predict(model, sense_ohm=1.0, noise=True):
+def predict(model, sense_ohm=1.0, noise=True, parasitics=()):
     """Figures of the conveyor bench from the small-signal network at this corner; noise
     (slower) can be left out while searching."""
     case = model.case
-    net = build_network(model, sense_ohm=sense_ohm)
+    net = build_network(model, sense_ohm=sense_ohm, parasitics=parasitics)
     zx = {f: max(x_impedance(model, net, pin, f) for pin in ("XA", "XB")) for f in (1e4, 2.5e5)}
     # Y-to-X gain: Y1 drives XA with +1 and XB with -1
-    driven = build_network(model, drives={"Y1": 1.0}, sense_ohm=sense_ohm)
+    driven = build_network(model, drives={"Y1": 1.0}, sense_ohm=sense_ohm,
+                           parasitics=parasitics)
     freqs = np.logspace(2, 8, 151)
     gains = {"XA": [], "XB": []}
     for f in freqs:
@@ -444,6 +567,14 @@ def predict(model, sense_ohm=1.0, noise=True):
         gains["XA"].append(abs(v["XA"]))
         gains["XB"].append(abs(v["XB"]))
     peak = max(20 * math.log10(max(g) / g[0]) for g in gains.values())
+    bare = build_network(model, drives={"Y1": 1.0}, sense_ohm=sense_ohm, parasitics=parasitics,
+                         loaded=False)
+    bare_gains = {"XA": [], "XB": []}
+    for f in freqs:
+        v = bare.solve(f)
+        bare_gains["XA"].append(abs(v["XA"]))
+        bare_gains["XB"].append(abs(v["XB"]))
+    peak_bare = max(20 * math.log10(max(g) / g[0]) for g in bare_gains.values())
     # copy error at 10 kHz
     v = driven.solve(1e4)
     y_load = 1 / case.conveyor["load_ohm"] + 2j * np.pi * 1e4 * case.conveyor["load_pf"] * 1e-12
@@ -455,7 +586,7 @@ def predict(model, sense_ohm=1.0, noise=True):
         errors.append(abs(i_z / i_x[side] - 1) * 100)
     if not noise:
         return Prediction(model.corner["name"], zx[1e4], zx[2.5e5], peak, max(errors),
-                          float("nan"), model.supply_current() * 1e6)
+                          float("nan"), model.supply_current() * 1e6, {}, peak_bare)
     # ZA+ noise, 1 kHz to 1 MHz
     nfreq = np.logspace(3, 6, 61)
     out = net.nodes["ZAP1"]
@@ -474,12 +605,14 @@ def predict(model, sense_ohm=1.0, noise=True):
     noise = math.sqrt(total) * 1e9
     share = {label: value / total for label, value in power.items()}
     return Prediction(model.corner["name"], zx[1e4], zx[2.5e5], peak, max(errors), noise,
-                      model.supply_current() * 1e6, share)
+                      model.supply_current() * 1e6, share, peak_bare)
 
 
 # sizing
 
 LENGTHS = (0.35, 0.5, 0.7, 1.0, 1.5, 2.0, 3.0, 4.0)
+# a device of more fingers than this is a sign of a gm/ID the device cannot reach
+MAX_FINGERS = 48
 NOMINAL_VDS = 0.3
 
 
@@ -494,16 +627,21 @@ _WORKER = {}
 
 def _margins_job(job):
     """One corner and swing extreme of one setting, in a worker: {device: VDS - VDSAT}."""
-    roles, passive, currents, corner_name, sign = job
+    roles, passive, currents, corner_name, sign, differential = job
     sizer = _WORKER["sizer"]
     sizer.roles, sizer.passive = roles, passive
     sizer.i_x, sizer.i_t, sizer.i_k = currents
     corner = sizer.case.corner(corner_name)
     try:
-        model = sizer.model(sizer.devices(), corner, sign)
+        model = sizer.model(sizer.devices(), corner, sign, lean=True, differential=differential)
     except Exception:
         return None
-    return {name: op.margin for name, op in model.ops.items()}
+    margins = {name: op.margin for name, op in model.ops.items()}
+    # a Z pin's DC offset over its target counts against the setting like a lost 50 mV per uA
+    target = sizer.c["z_offset_ua"] * 1e-6
+    for pin, offset in model.offsets.items():
+        margins[f"offset {pin}"] = (target - abs(offset)) * 5e4
+    return margins, {name: op.vds for name, op in model.ops.items()}
 
 
 def _predict_job(job):
@@ -511,9 +649,14 @@ def _predict_job(job):
     sizer = _WORKER["sizer"]
     sizer.roles, sizer.passive = roles, passive
     sizer.i_x, sizer.i_t, sizer.i_k = currents
-    model = Model(sizer.tech, sizer.devices(), sizer.case, sizer.case.corner(corner_name))
-    model.solve()
-    return predict(model, noise=noise)
+    try:
+        model = Model(sizer.tech, sizer.devices(), sizer.case, sizer.case.corner(corner_name))
+        model.solve()
+    except SizingError:
+        # a setting with no operating point meets no target
+        inf = float("inf")
+        return Prediction(corner_name, inf, inf, inf, inf, inf, inf, {}, inf)
+    return predict(model, noise=noise, parasitics=sizer.parasitics)
 
 
 def _start_worker(sizer):
@@ -532,15 +675,19 @@ class Sizer:
         self.roles = {}
         self.passive = {}
         self.pool = None
+        self.echo = False
+        self.parasitics = ()
 
     def say(self, role, text):
         self.log.append(Choice(role, text))
+        if self.echo:
+            print(f"  {role:<14} {text}", file=sys.stderr, flush=True)
 
     # primitive choices
 
     def for_gm_id(self, kind, gm_id, current, min_area=0.0, lengths=LENGTHS, corner="tt"):
-        """(L, nf) nearest gm_id at current with at least min_area of gate; the shorter L wins
-        a tie within 5 %."""
+        """(L, nf) for gm_id at current with at least min_area of gate: the shortest L whose
+        gm/ID is within 10 %, else the nearest."""
         found = []
         for length in lengths:
             try:
@@ -549,6 +696,8 @@ class Sizer:
             except Exception:
                 continue
             nf = max(1, round(current / per_finger))
+            if nf > MAX_FINGERS:
+                continue
             if nf * FINGER_W * length < min_area:
                 nf = math.ceil(min_area / (FINGER_W * length))
             if nf * FINGER_W * length < min_area - 1e-9:
@@ -557,10 +706,19 @@ class Sizer:
             if abs(got - gm_id) / gm_id > 0.25:
                 continue
             found.append((length, nf, got))
-        best = None
-        for item in found:
-            if best is None or abs(item[2] - gm_id) < abs(best[2] - gm_id) - 0.05 * gm_id:
-                best = item
+        # the shortest L within 10 % of the target, else the nearest
+        near = [item for item in found if abs(item[2] - gm_id) <= 0.1 * gm_id]
+        best = near[0] if near else min(found, key=lambda item: abs(item[2] - gm_id),
+                                        default=None)
+        if best is None:
+            # nothing within 25 %: the nearest the tables give, if any
+            for length in lengths:
+                try:
+                    got = self.gm_id_at(kind, corner, length, current)
+                except Exception:
+                    continue
+                if best is None or abs(got - gm_id) < abs(best[2] - gm_id):
+                    best = (length, 1, got)
         if best is None:
             raise SizingError(f"no length in the tables gives gm/ID {gm_id} at "
                               f"{current*1e6:.1f} uA with {min_area} um2 of gate")
@@ -579,7 +737,7 @@ class Sizer:
     def output_stage(self):
         c, pick = self.c, self.pick
         self.i_x = c["class_a_ratio"] * self.case.thd["peak_ua"] * 1e-6
-        self.say("driven", f"class-A current {self.i_x*1e6:.0f} uA, {c['class_a_ratio']} times "
+        self.say("class_a", f"class-A current {self.i_x*1e6:.0f} uA, {c['class_a_ratio']} times "
                  f"the {self.case.thd['peak_ua']} uA peak of the THD condition")
         l, nf, g = self.for_gm_id("p", pick["driven_gm_id"], self.i_x, c["copy_gate_um2"])
         self.set_role("driven", l, nf)
@@ -609,18 +767,17 @@ class Sizer:
         self.say("zbias", f"L {l} um, {nf} fingers: the Z- bias source returns the class-A "
                  f"current at gm/ID {g:.1f}, the driven devices' density, so that one VCP "
                  f"serves both")
-        for role, kind, current in (("driven_cascode", "p", self.i_x),
-                                    ("sink_cascode", "n", self.i_x),
-                                    ("zmirror_cascode", "n", self.i_x),
-                                    ("zbias_cascode", "p", self.i_x),
-                                    ("sink_ref_cascode", "n", isb),
-                                    ("pbias_sink_cascode", "n", isb),
-                                    ("pbias_ref_cascode", "p", isb)):
-            l, nf, g = self.for_gm_id(kind, pick["cascode_gm_id"], current, 0.0,
-                                      lengths=(0.5, 0.7, 1.0))
+        for role, kind, current, choice in (
+                ("driven_cascode", "p", self.i_x, "cascode_gm_id"),
+                ("sink_cascode", "n", self.i_x, "cascode_gm_id"),
+                ("zmirror_cascode", "n", self.i_x, "wide_cascode_gm_id"),
+                ("zbias_cascode", "p", self.i_x, "wide_cascode_gm_id"),
+                ):
+            l, nf, g = self.for_gm_id(kind, pick[choice], current, 0.0, lengths=(0.5, 0.7, 1.0))
             self.set_role(role, l, nf)
-        self.say("cascodes", f"output cascodes at gm/ID {pick['cascode_gm_id']}, L of 0.5 um "
-                 f"or more, so that their VDSAT stays small")
+        self.say("cascodes", f"output cascodes at gm/ID {pick['cascode_gm_id']} and the "
+                 f"cascodes of wide-swing mirrors at {pick['wide_cascode_gm_id']}, L of 0.5 um or "
+                 f"more, so that their VDSAT stays small")
 
     def compensation(self):
         """gm2 and the capacitance on the Miller node and on X, for the explanations and the
@@ -635,6 +792,38 @@ class Sizer:
         self.c2 = self.c["load_pf"] * 1e-12
         self.say("miller", f"gm2 {self.gm2*1e6:.0f} uS, {self.c1*1e12:.2f} pF of copy gates on "
                  f"the Miller node and {self.c2*1e12:.1f} pF on X")
+
+    def bounds(self):
+        """Refuse at once a target that no tail current or capacitor can meet."""
+        c = self.c
+        ratio = c["pole_ratio"]
+        # with Cc large the second pole is gm2 / (C1 + C2), and the loop may reach half of it
+        zx = 2 * math.pi * 2.5e5 * ratio * (self.c1 + self.c2) / self.gm2 ** 2
+        if c["zx_250k_ohm"] < zx:
+            raise SizingError(f"X impedance target of {c['zx_250k_ohm']} Ohm at 250 kHz is out "
+                              f"of reach: gm2 {self.gm2*1e6:.0f} uS with {self.c1*1e12:.2f} pF "
+                              f"on the Miller node and {self.c2*1e12:.1f} pF on X allows "
+                              f"{zx:.0f} Ohm at best")
+        outputs = sum(len(s["outputs"]) for s in SIDES.values())
+        minus = sum(1 for s in SIDES.values() for _, kind in s["outputs"] if kind == "zn")
+        fixed = (outputs + minus) * self.i_x + (c["ib_ua"] + c["isb_ua"]) * 1e-6
+        if c["supply_ua"] * 1e-6 < fixed:
+            raise SizingError(f"supply target of {c['supply_ua']} uA is out of reach: the "
+                              f"output stacks and the bias inputs alone draw "
+                              f"{fixed*1e6:.0f} uA")
+        # the ZA+ copy's own driven device and sink reach the pin unshaped
+        noise = 0.0
+        for role, kind in (("driven", "p"), ("sink", "n")):
+            length, nf = self.roles[role]
+            vgs = self.tech.vgs(kind, "tt", length, self.i_x / nf, NOMINAL_VDS, 0.0)
+            s_1k, s_1m = self.tech.noise(kind, "tt", length, vgs, NOMINAL_VDS)
+            density = drain_noise(s_1k * nf, s_1m * nf)
+            grid = np.logspace(3, 6, 61)
+            noise += integrate_log(grid, [density(f) for f in grid])
+        noise = math.sqrt(noise) * 1e9
+        if c["noise_na"] < noise:
+            raise SizingError(f"noise target of {c['noise_na']} nA is out of reach: the ZA+ "
+                              f"copy's driven device and sink alone give {noise:.2f} nA")
 
     def set_miller(self, cc):
         """Miller capacitor and its nulling resistor, whose left-half-plane zero sits on the
@@ -690,6 +879,11 @@ class Sizer:
         tail_nf = round(self.i_t / (self.c["ib_ua"] * 1e-6) * ref)
         self.set_role("tail", self.roles.get("tail", (2.0, 0))[0], tail_nf)
         self.set_role("tail_ref", self.roles["tail"][0], ref)
+        # VBQ: a copy of IB into a long PMOS diode, for small, well matched bleeds
+        self.set_role("qbias_sink", self.roles["tail"][0], ref)
+        ib = self.c["ib_ua"] * 1e-6
+        l, nf, g = self.for_gm_id("p", self.pick["mirror_gm_id"], ib, 0.0, lengths=(4.0, 3.0))
+        self.set_role("qbias_ref", l, nf)
 
     def pair_cascode(self):
         l, nf, g = self.for_gm_id("n", self.pick["pair_cascode_gm_id"], self.i_k, 0.0,
@@ -699,32 +893,28 @@ class Sizer:
         self.say("pair_cascode", f"L {l} um, {nf} fingers at gm/ID {g:.1f}: weak inversion, "
                  f"so that the cascode and the pair share the little room at slow_cold")
 
-    def bleed(self):
-        """PMOS sources on VBP that supply part of each pair current at the cascode source.
+    def bleed(self, quiet=False):
+        """PMOS sources on VBQ that supply part of each pair current at the cascode source.
 
         The cascode and the mirror then carry only the rest, so the mirror's output resistance
-        rises by the same factor while Gm stays; the bleed devices sit at about 1 V of VSD, where
-        their own output resistance is high.
+        rises while Gm stays. The share is small enough that a pair driven to its linear range
+        (60 % of the tail moved) still leaves current in the starved half's cascode. VBQ comes
+        from IB, like the tails, and the bleeds have VBQ diode's L, so the share holds at every
+        corner and whatever the bias inputs do.
         """
         share = self.pick["bleed_share"]
-        target = share * self.i_t
-        length, nf = self.roles["pbias_ref"]
-        i_bp = self.c["isb_ua"] * 1e-6 * self.roles["pbias_sink"][1] / self.roles["sink_ref"][1]
-        vsg = self.tech.vgs("p", "tt", length, i_bp / nf, NOMINAL_VDS, 0.0)
-        best = None
-        for l in LENGTHS:
-            per_finger = self.tech.op("p", "tt", l, vsg, 1.0, 0.0)["id"]
-            for count in range(1, 9):
-                error = abs(count * per_finger - target)
-                if best is None or error < best[0]:
-                    best = (error, l, count, count * per_finger)
-        _, l, count, current = best
-        self.set_role("bleed", l, count)
-        self.i_k = self.i_t - current
-        self.say("bleed", f"L {l} um, {count} fingers on VBP supply {current*1e6:.2f} uA of each "
-                 f"{self.i_t*1e6:.1f} uA pair current ({share*100:.0f} % asked), so the "
-                 f"cascodes and the mirror carry {self.i_k*1e6:.2f} uA and the mirror's output "
-                 f"resistance rises by the same factor")
+        i_bq = self.c["ib_ua"] * 1e-6 * self.roles["qbias_sink"][1] / self.roles["tail_ref"][1]
+        length, nf = self.roles["qbias_ref"]
+        count = max(1, round(share * self.i_t * nf / i_bq))
+        current = count * i_bq / nf
+        self.set_role("bleed", length, count)
+        self.i_k = max(self.i_t - current, 0.1 * self.i_t)
+        if quiet:
+            return
+        self.say("bleed", f"L {length} um, {count} fingers on VBQ supply about "
+                 f"{current*1e6:.2f} uA of each {self.i_t*1e6:.1f} uA pair current "
+                 f"({share*100:.0f} % asked), so the cascodes and the mirror carry "
+                 f"{self.i_k*1e6:.2f} uA")
 
     def mirror(self):
         """The PMOS mirror: long and at low density for its output resistance and noise; its
@@ -735,7 +925,7 @@ class Sizer:
         l, nf, g = self.for_gm_id("p", pick["mirror_gm_id"], i_mirror, 0.0,
                                   lengths=(2.0, 1.5, 1.0))
         self.set_role("mirror", l, nf)
-        l2, nf2, g2 = self.for_gm_id("p", pick["cascode_gm_id"], i_mirror, 0.0,
+        l2, nf2, g2 = self.for_gm_id("p", pick["wide_cascode_gm_id"], i_mirror, 0.0,
                                      lengths=(self.roles["driven_cascode"][0],))
         self.set_role("mirror_cascode", l2, nf2)
         self.say("mirror", f"L {l} um, {nf} fingers at gm/ID {g:.1f} for {i_mirror*1e6:.0f} uA; "
@@ -762,8 +952,19 @@ class Sizer:
                 out[dev.name] = {"l": length, "nf": nf}
         return out
 
+    def ratios(self):
+        """Finger ratios of the output stacks to their bias references."""
+        sink = self.roles["sink"][1] // self.roles["sink_ref"][1]
+        zbias = self.roles["zbias"][1] // self.roles["pbias_ref"][1]
+        return sink, zbias
+
+    def derive(self):
+        """Bleed sources follow VBP's diode."""
+        self.bleed(quiet=True)
+
     def devices(self):
         self.replicas(quiet=True)
+        self.derive()
         try:
             self.passive["res_l"] = {key: passives.res_length(self.passive[key], circuit.RES_W)
                                      for key in ("degeneration", "vcp_res", "vcn_res",
@@ -774,22 +975,33 @@ class Sizer:
         self.passive["mim_side"] = passives.mim_side(self.passive["miller"])
         return circuit.apply_sizes(circuit.topology(), self.table())
 
-    def model(self, devices, corner, level_sign):
-        """A solved model at one corner, inputs and outputs at one swing extreme."""
+    def model(self, devices, corner, level_sign, prev=None, lean=False, differential=False):
+        """A solved model at one corner with X and the Z pins at one swing extreme: the inputs
+        either at the same level (U1's pairs) or holding X there differentially (U2's)."""
         model = Model(self.tech, devices, self.case, corner)
+        model.lean = lean
         level = level_sign * self.case.swing(corner)
         load = level / (self.c["load_ohm"] * passives.silicon_factor(corner, self.case.resistor))
-        model.solve(level, load)
+        model.solve(level, load, prev, differential)
         return model
 
-    def models(self, devices, level_sign):
-        return [self.model(devices, corner, level_sign) for corner in self.case.corners]
-
-    def scores(self, settings):
-        """Sorted per-device least margins for each (roles, passive) setting, in parallel."""
-        currents = (self.i_x, self.i_t, self.i_k)
-        jobs = [(roles, passive, currents, corner["name"], sign) for roles, passive in settings
+    def conditions(self):
+        """Every corner, both swing extremes, common-mode and differential inputs."""
+        return [(corner["name"], sign, differential) for differential in (False, True)
                 for sign in (-1, 1) for corner in self.case.corners]
+
+    def models(self, devices, level_sign, differential=False):
+        return [self.model(devices, corner, level_sign, differential=differential)
+                for corner in self.case.corners]
+
+    def scores(self, settings, prevs=None):
+        """Sorted per-device least margins for each (roles, passive) setting, in parallel, and
+        the VDS of every device at every corner and swing extreme. prevs, from a nearby
+        setting, lets each solve take one pass."""
+        currents = (self.i_x, self.i_t, self.i_k)
+        conditions = self.conditions()
+        jobs = [(roles, passive, currents) + condition
+                for roles, passive in settings for condition in conditions]
         if self.pool is not None:
             results = self.pool.map(_margins_job, jobs)
         else:
@@ -797,49 +1009,37 @@ class Sizer:
             saved = self.roles, self.passive
             results = [_margins_job(job) for job in jobs]
             self.roles, self.passive = saved
-        per = 2 * len(self.case.corners)
+        per = len(conditions)
         out = []
         for k in range(len(settings)):
-            least = {}
-            for result in results[k * per:(k + 1) * per]:
+            least, vds = {}, {}
+            for condition, result in zip(conditions, results[k * per:(k + 1) * per]):
                 if result is None:
                     least = None
                     break
-                for name, margin in result.items():
+                margins, vds[condition] = result
+                for name, margin in margins.items():
                     least[name] = min(least.get(name, 1.0), margin)
-            out.append([-1.0] if least is None else sorted(least.values()))
+            out.append(([-1.0], None) if least is None else (sorted(least.values()), vds))
         return out
 
-    def margins(self, devices):
-        """Each device's least VDS - VDSAT over corners and swing extremes, sorted; a solve
-        that fails counts as a margin of -1 V on every device."""
-        least = {}
-        for sign in (-1, 1):
-            try:
-                models = self.models(devices, sign)
-            except Exception:
-                return [-1.0] * len(devices)
-            for model in models:
-                for name, op in model.ops.items():
-                    least[name] = min(least.get(name, 1.0), op.margin)
-        return sorted(least.values())
-
     def worst(self, devices, roles=None):
-        """Least VDS - VDSAT over corners and both swing extremes: (margin, device, corner, level)."""
+        """Least VDS - VDSAT over every condition: (margin, device, corner, sign, differential).
+        A condition that cannot be solved is returned with a margin of -1 V and its error."""
         role_of = {d.name: d.role for d in devices}
         worst = None
-        for sign in (-1, 1):
+        for corner_name, sign, differential in self.conditions():
             try:
-                models = self.models(devices, sign)
+                model = self.model(devices, self.case.corner(corner_name), sign,
+                                   differential=differential)
             except Exception as error:
-                return (-1.0, str(error), "", sign)
-            for model in models:
-                for name, op in model.ops.items():
-                    if roles is not None and role_of[name] not in roles:
-                        continue
-                    item = (op.margin, name, model.corner["name"], sign)
-                    if worst is None or item[0] < worst[0]:
-                        worst = item
+                return (-1.0, str(error), corner_name, sign, differential)
+            for name, op in model.ops.items():
+                if roles is not None and role_of[name] not in roles:
+                    continue
+                item = (op.margin, name, corner_name, sign, differential)
+                if worst is None or item[0] < worst[0]:
+                    worst = item
         return worst
 
     def replicas(self, quiet=False):
@@ -866,7 +1066,7 @@ class Sizer:
     def _knobs(self):
         """Discrete settings of the bias and the mirror, each a list and a setter."""
         i_rep = self.c["isb_ua"] * 1e-6 / self.roles["sink_ref"][1]
-        drops = [round(0.06 + 0.01 * k, 2) for k in range(45)]
+        drops = [round(0.02 + 0.02 * k, 2) for k in range(25)]
 
         def res(key):
             def apply(drop):
@@ -878,14 +1078,9 @@ class Sizer:
                 self.set_role(name, self.roles[name][0], nf)
             return apply
 
-        def source(choice):
-            self.set_role("replica_source", choice[0], choice[1])
+        def source(nf):
+            self.set_role("replica_source", self.roles["qbias_ref"][0], nf)
 
-        def shape(name):
-            # bias-only cascodes: both L and finger count are free
-            def apply(choice):
-                self.set_role(name, choice[0], choice[1])
-            return apply
 
         def replica_res(value):
             self.passive["replica_res"] = value
@@ -903,34 +1098,32 @@ class Sizer:
         lengths = [l for l in LENGTHS if 0.5 <= l <= 4.0]
         return {
             "vcp_res": (drops, res("vcp_res")),
+            "vcq_res": (drops, res("vcq_res")),
             "vcn_res": (drops, res("vcn_res")),
             "vcm_res": (drops, res("vcm_res")),
-            "vcq_res": (drops, res("vcq_res")),
-            "mirror": (list(range(max(1, mirror // 2), 4 * mirror + 1)), role("mirror")),
-            "mirror_cascode": (list(range(1, 2 * cascode + 1)), role("mirror_cascode")),
-            "replica_source": ([(l, nf) for l in lengths for nf in (1, 2, 3, 4)], source),
-            "replica_res": ([10e3 * k for k in range(1, 41)], replica_res),
-            "cascode_replica": (list(range(1, 13)), role("cascode_replica")),
+            "mirror": (list(range(max(1, mirror // 2), 3 * mirror + 1)), role("mirror")),
+            "mirror_cascode": (list(range(1, 4 * cascode + 5)), role("mirror_cascode")),
             "pbias_ref": (list(range(1, 3 * self.roles["pbias_ref"][1] + 1)), pbias),
-        } | {name: (list(range(1, 4 * self.roles[name][1] + 3)), role(name))
-             for name in ("sink_cascode", "zmirror_cascode", "driven_cascode",
-                          "zbias_cascode", "pair_cascode")
-             } | {name: ([(l, nf) for l in (0.5, 1.0, 2.0, 4.0) for nf in range(1, 9)],
-                         shape(name))
-                  for name in ("sink_ref_cascode", "pbias_sink_cascode", "pbias_ref_cascode")}
+            "replica_source": (list(range(1, 9)), source),
+            "replica_res": ([20e3 * k for k in range(1, 21)], replica_res),
+            "zmirror_cascode": (list(range(1, 3 * self.roles["zmirror_cascode"][1] + 3)),
+                                role("zmirror_cascode")),
+            "zbias_cascode": (list(range(self.ratios()[1], 3 * self.roles["zbias_cascode"][1]
+                                         + 3 * self.ratios()[1], self.ratios()[1])),
+                              role("zbias_cascode")),
+        }
 
     def _setting(self, name):
         if name in ("vcp_res", "vcn_res", "vcm_res", "vcq_res"):
             i_rep = self.c["isb_ua"] * 1e-6 / self.roles["sink_ref"][1]
             return round(self.passive[name] * i_rep, 2)
-        if name in ("replica_source", "sink_ref_cascode", "pbias_sink_cascode",
-                    "pbias_ref_cascode"):
-            return self.roles[name]
+        if name == "replica_source":
+            return self.roles[name][1]
         if name == "replica_res":
             return self.passive["replica_res"]
         return self.roles[name][1]
 
-    def bias(self, rounds=12, quiet=False):
+    def bias(self, rounds=6, quiet=False):
         """Coordinate search over the cascode biases, the mirror and the pair-cascode gates for the
         largest worst-case VDS - VDSAT over every device, corner and swing extreme."""
         knobs = self._knobs()
@@ -951,21 +1144,21 @@ class Sizer:
         def state():
             return dict(self.roles), dict(self.passive)
 
-        score = self.scores([state()])[0]
+        score, prevs = self.scores([state()])[0]
         for _ in range(rounds):
             improved = False
             for name, (values, apply) in knobs.items():
                 index = values.index(self._setting(name))
-                tried = [index + step for step in (-1, 1, -3, 3)
-                         if 0 <= index + step < len(values)]
+                # a full scan of the knob, so a narrow valley is not stepped over
+                tried = [k for k in range(len(values)) if k != index]
                 settings = []
                 for other in tried:
                     apply(values[other])
                     settings.append(state())
                 apply(values[index])
-                for other, trial in zip(tried, self.scores(settings)):
+                for other, (trial, vds) in zip(tried, self.scores(settings, prevs)):
                     if better(trial, score):
-                        score, index, improved = trial, other, True
+                        score, index, prevs, improved = trial, other, vds, True
                 apply(values[index])
             if not improved:
                 break
@@ -982,10 +1175,18 @@ class Sizer:
                  f"{self.roles['cascode_replica'][1]} fingers over "
                  f"{self.passive['replica_res']/1e3:.0f} kOhm fed by "
                  f"{self.roles['replica_source'][1]} fingers of L "
-                 f"{self.roles['replica_source'][0]} um on VBP: the setting with the largest worst-case VDS - VDSAT, "
-                 f"{best[0]*1e3:.0f} mV at {best[1]}, {best[2]}, swing "
-                 f"{'+' if best[3] > 0 else '-'}")
+                 f"{self.roles['replica_source'][0]} um on VBQ: the setting with the largest "
+                 f"worst-case VDS - VDSAT, {best[0]*1e3:.0f} mV at {best[1]}, "
+                 f"{describe(best)}")
         return best
+
+
+def describe(worst):
+    """Where a worst margin was found, in words."""
+    _, _, corner, sign, differential = worst
+    inputs = "differential inputs" if differential else "common-mode inputs"
+    return f"{corner}, swing {'+' if sign > 0 else '-'}, {inputs}"
+
 
 class Tech:
     """The gm/ID tables of both devices at every corner, in the model's terms."""
@@ -1035,13 +1236,14 @@ class Tech:
         else:
             i = int(below[-1])
             value = brentq(lambda v: table._along_vgs(column, v, point) - target,
-                           nodes[i], nodes[i + 1], xtol=1e-9)
+                           nodes[i], nodes[i + 1], xtol=1e-7)
         self._cache[key] = value
         return value
 
-    def op(self, kind, corner, length, vgs, vds, vsb=0.0):
+    def op(self, kind, corner, length, vgs, vds, vsb=0.0, lean=False):
+        """Every quantity at a point; lean gives ID and VDSAT only, for headroom searches."""
         vgs, vds, vsb = round(vgs, 7), round(vds, 6), round(vsb, 6)
-        key = ("op", kind, corner, length, vgs, vds, vsb)
+        key = ("op", kind, corner, length, vgs, vds, vsb, lean)
         if key in self._cache:
             return self._cache[key]
         table = self.table(kind, corner)
@@ -1050,7 +1252,7 @@ class Tech:
         # one set of weights serves every quantity
         sets = [table._weights(a, v, point) for a, v in zip(lk.AXES, (length, vgs, vds, vsb))]
         out = {}
-        for quantity in lk.QUANTITIES:
+        for quantity in (("id", "vdsat") if lean else lk.QUANTITIES):
             value = lk._contract(table._values[quantity], sets)
             out[quantity] = float(np.exp(value)) if quantity in lk.LOG else float(value)
         self._cache[key] = out
@@ -1066,13 +1268,20 @@ class Tech:
         return (table.noise(length, vgs, vds, 1e3), table.noise(length, vgs, vds, 1e6))
 
 
-def size(case, tech, jobs=None):
+def size(case, tech, jobs=None, echo=False, parasitics=None):
     """Size the conveyor; returns the sizer (with its log and predictions) and the devices.
 
     The bias search solves the model at every corner for many settings; it runs in jobs
     forked workers that share the loaded tables.
     """
     sizer = Sizer(case, tech)
+    sizer.echo = echo
+    if parasitics:
+        # the wiring of an earlier layout of this conveyor, for the stability and impedance
+        # predictions; the sizes it was drawn for are close to the ones about to be chosen
+        sizer.parasitics = load_parasitics(parasitics, circuit.topology())
+        sizer.say("parasitics", f"{len(sizer.parasitics)} capacitors from {parasitics}, "
+                  f"{sum(v for _, _, v in sizer.parasitics)*1e12:.2f} pF in all")
     jobs = jobs or os.cpu_count() or 1
     if jobs > 1:
         for kind in ("n", "p"):
@@ -1114,17 +1323,23 @@ def _miller_for_peaking(sizer):
     """The least Miller capacitor whose worst-corner peaking meets the target, by bisection;
     returns it with the predictions there."""
     c = sizer.c
+    def stable(guesses):
+        # the bare-X peaking is a target only where the worked case asks for one
+        bare = c.get("peak_unloaded_db", float("inf"))
+        return (_worst(guesses, "peak_db").peak_db <= c["peak_db"]
+                and _worst(guesses, "peak_unloaded_db").peak_unloaded_db <= bare)
+
     low, high = 0.05e-12, 6e-12
     sizer.set_miller(high)
     guesses = _predict_all(sizer, noise=False)
-    if _worst(guesses, "peak_db").peak_db > c["peak_db"]:
+    if not stable(guesses):
         return None, guesses
     best = (high, guesses)
     for _ in range(9):
         middle = math.sqrt(low * high)
         sizer.set_miller(middle)
         guesses = _predict_all(sizer, noise=False)
-        if _worst(guesses, "peak_db").peak_db <= c["peak_db"]:
+        if stable(guesses):
             high, best = middle, (middle, guesses)
         else:
             low = middle
@@ -1136,7 +1351,7 @@ def _tune(sizer):
     """The least tail current, with its Miller capacitor, that meets the X impedance targets
     at every corner; the cascodes grow when only the 10 kHz figure is missed."""
     c, pick = sizer.c, sizer.pick
-    tail_nf = 1
+    tail_nf = getattr(sizer, "tail_nf", 1)
     while tail_nf <= 40:
         sizer.input_stage(tail_nf)
         sizer.tail()
@@ -1146,7 +1361,7 @@ def _tune(sizer):
         sizer.replicas()
         sizer.set_miller(1e-12)
         # the bias settings start from the last tail's, so a few rounds settle them
-        sizer.bias(rounds=3, quiet=True)
+        sizer.bias(rounds=2, quiet=True)
         cc, guesses = _miller_for_peaking(sizer)
         if cc is None:
             sizer.say("miller", f"tail {sizer.i_t*1e6:.1f} uA: even 6 pF leaves "
@@ -1154,12 +1369,32 @@ def _tune(sizer):
             tail_nf += 1
             continue
         zx250, zx10 = _worst(guesses, "zx_250k"), _worst(guesses, "zx_10k")
+        loaded, bare = _worst(guesses, "peak_db"), _worst(guesses, "peak_unloaded_db")
         sizer.say("miller", f"tail {sizer.i_t*1e6:.1f} uA: {cc*1e12:.2f} pF is the least Miller "
-                  f"capacitor with peaking under {c['peak_db']} dB at every corner; it gives "
-                  f"{zx250.zx_250k:.0f} Ohm at 250 kHz ({zx250.corner}) and {zx10.zx_10k:.0f} Ohm "
-                  f"at 10 kHz ({zx10.corner})")
+                  f"capacitor with peaking under {c['peak_db']} dB at every corner "
+                  f"({loaded.peak_db:.2f} dB loaded, {bare.peak_unloaded_db:.2f} dB with X "
+                  f"bare); it gives {zx250.zx_250k:.0f} Ohm at 250 kHz "
+                  f"({zx250.corner}) and {zx10.zx_10k:.0f} Ohm at 10 kHz ({zx10.corner})")
         if zx250.zx_250k > c["zx_250k_ohm"]:
             tail_nf += 1
+            continue
+        copy = _worst(guesses, "z_err_pct")
+        if copy.z_err_pct > c["z_err_pct"]:
+            stretched = False
+            for role in ("driven_cascode", "sink_cascode", "zmirror_cascode"):
+                longer = [l for l in LENGTHS if l > sizer.roles[role][0]]
+                if longer:
+                    sizer.set_role(role, longer[0], sizer.roles[role][1])
+                    stretched = True
+            if not stretched:
+                raise SizingError(f"copy error target of {c['z_err_pct']} % is out of reach: "
+                                  f"{copy.z_err_pct:.2f} % at {copy.corner} with the longest "
+                                  f"output cascodes in the tables")
+            sizer.mirror()
+            sizer.say("cascodes", f"predicted copy error {copy.z_err_pct:.2f} % at {copy.corner}, "
+                      f"over the {c['z_err_pct']} % target: the output cascodes one step longer, "
+                      f"for their gm ro, so that the X stage's own lower device moves less than "
+                      f"its copies' do not")
             continue
         if zx10.zx_10k > c["zx_10k_ohm"]:
             longer = [l for l in LENGTHS if l > sizer.roles["pair_cascode"][0]]
@@ -1171,6 +1406,7 @@ def _tune(sizer):
             sizer.say("cascodes", f"pair and output cascodes to L {longer[0]} um for "
                       f"first-stage gain")
             continue
+        sizer.tail_nf = tail_nf
         return sizer.devices(), guesses
     raise SizingError(f"X impedance targets of {c['zx_10k_ohm']} Ohm at 10 kHz and "
                       f"{c['zx_250k_ohm']} Ohm at 250 kHz with {c['peak_db']} dB of peaking are "
@@ -1189,6 +1425,7 @@ def _size(sizer):
     sizer.passive["replica_res"] = 50e3
     sizer.output_stage()
     sizer.compensation()
+    sizer.bounds()
     i_rep = c["isb_ua"] * 1e-6 / sizer.roles["sink_ref"][1]
     sizer.passive.update({"vcp_res": 0.1 / i_rep, "vcq_res": 0.1 / i_rep,
                           "vcn_res": 0.3 / i_rep, "vcm_res": 0.15 / i_rep})
@@ -1198,8 +1435,11 @@ def _size(sizer):
         devices = sizer.devices()
         after = _predict_all(sizer, devices)
         if (_worst(after, "peak_db").peak_db <= c["peak_db"]
+                and (_worst(after, "peak_unloaded_db").peak_unloaded_db
+                     <= c.get("peak_unloaded_db", float("inf")))
                 and _worst(after, "zx_250k").zx_250k <= c["zx_250k_ohm"]
-                and _worst(after, "zx_10k").zx_10k <= c["zx_10k_ohm"]):
+                and _worst(after, "zx_10k").zx_10k <= c["zx_10k_ohm"]
+                and _worst(after, "z_err_pct").z_err_pct <= c["z_err_pct"]):
             break
         sizer.say("bias", "the bias search moved a prediction over its target: tune again")
     else:
@@ -1218,11 +1458,9 @@ def check_headroom(sizer, devices):
     """Refuse a sizing with any device under the headroom at a swing extreme and corner."""
     need = sizer.c["headroom_v"]
     worst = sizer.worst(devices)
-    sign = "+" if worst[3] > 0 else "-"
     if worst[0] < need:
         raise SizingError(f"headroom: {worst[1]} has VDS - VDSAT of {worst[0]*1e3:.1f} mV at "
-                          f"{worst[2]}, swing {sign}, under the {need*1e3:.0f} mV the design "
-                          f"needs")
-    sizer.say("headroom", f"worst VDS - VDSAT {worst[0]*1e3:.0f} mV at {worst[1]}, {worst[2]}, "
-              f"swing {sign}")
+                          f"{describe(worst)}, under the {need*1e3:.0f} mV the design needs")
+    sizer.say("headroom", f"worst VDS - VDSAT {worst[0]*1e3:.0f} mV at {worst[1]}, "
+              f"{describe(worst)}")
     return worst

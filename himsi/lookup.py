@@ -53,15 +53,25 @@ def _hermite_weights(nodes, x, breaks=()):
     i = min(max(int(np.searchsorted(nodes, x, side="right")) - 1, 0), n - 2)
     first = max([b for b in breaks if b <= i], default=0)
     last = min([b for b in breaks if b >= i + 1], default=n - 1)
-    segment = nodes[first:last + 1]
     h = nodes[i + 1] - nodes[i]
     t = (x - nodes[i]) / h
     weights = {i: 2 * t**3 - 3 * t**2 + 1, i + 1: -2 * t**3 + 3 * t**2}
     for j, factor in ((i, h * (t**3 - 2 * t**2 + t)), (i + 1, h * (t**3 - t**2))):
-        for k, w in _slope(segment, j - first).items():
+        for k, w in _slope_at(nodes, first, last, j - first).items():
             weights[k + first] = weights.get(k + first, 0.0) + factor * w
     index = np.array(sorted(weights))
     return index, np.array([weights[k] for k in index])
+
+
+_SLOPES = {}
+
+
+def _slope_at(nodes, first, last, j):
+    """_slope of a segment, kept: the weights depend only on the nodes."""
+    key = (id(nodes), first, last, j)
+    if key not in _SLOPES:
+        _SLOPES[key] = (nodes, _slope(nodes[first:last + 1], j))
+    return _SLOPES[key][1]
 
 
 def _slope(nodes, j):

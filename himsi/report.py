@@ -29,18 +29,40 @@ def sizing_report(case, sizer, devices):
     model.solve()
     tt = sizer.predictions[0]
     out = ["Conveyor fdccii, sized by himsi size", ""]
-    out.append("Choices")
+    # the search lines are kept in order; every other role shows its final choice
+    search = ("miller", "cascodes", "bias", "headroom", "parasitics")
+    final = {}
     for choice in sizer.log:
-        out.append(f"  {choice.role:<14} {choice.text}")
+        if choice.role not in search:
+            final[choice.role] = choice.text
+    out.append("Choices")
+    shown = set()
+    for choice in sizer.log:
+        if choice.role in search or choice.role in shown:
+            continue
+        shown.add(choice.role)
+        out.append(f"  {choice.role:<14} {final[choice.role]}")
+    out += ["", "Search"]
+    for choice in sizer.log:
+        if choice.role in search:
+            out.append(f"  {choice.role:<14} {choice.text}")
     out += ["", "Devices at tt, balanced", device_table(devices, model, tt.noise_share), ""]
-    out.append(f"{'Prediction':<12} {'Zx 10k Ohm':>11} {'Zx 250k Ohm':>12} {'peak dB':>8} "
-               f"{'Z err %':>8} {'noise nA':>9} {'IDD uA':>7}")
+    out.append("Predictions of the tool's own model (balanced, X loaded as in the conveyor bench;")
+    out.append("'bare' is the peaking with X unloaded but for 20 fF)")
+    out.append(f"{'corner':<12} {'Zx 10k Ohm':>11} {'Zx 250k Ohm':>12} {'peak dB':>8} "
+               f"{'bare dB':>8} {'Z err %':>8} {'noise nA':>9} {'IDD uA':>7}")
     for p in sizer.predictions:
         out.append(f"{p.corner:<12} {p.zx_10k:>11.1f} {p.zx_250k:>12.1f} {p.peak_db:>8.2f} "
-                   f"{p.z_err_pct:>8.2f} {p.noise_na:>9.2f} {p.idd_ua:>7.1f}")
+                   f"{p.peak_unloaded_db:>8.2f} {p.z_err_pct:>8.2f} {p.noise_na:>9.2f} "
+                   f"{p.idd_ua:>7.1f}")
     c = case.conveyor
     out.append(f"{'target':<12} {c['zx_10k_ohm']:>11.1f} {c['zx_250k_ohm']:>12.1f} "
-               f"{'':>8} {'':>8} {c['noise_na']:>9.2f} {c['supply_ua']:>7.1f}")
+               f"{c['peak_db']:>8.2f} {c.get('peak_unloaded_db', float('nan')):>8.2f} "
+               f"{c['z_err_pct']:>8.2f} "
+               f"{c['noise_na']:>9.2f} {c['supply_ua']:>7.1f}")
+    out.append("")
+    out.append("Z pin DC offsets at tt, balanced (uA into the pin): " + ", ".join(
+        f"{pin} {value*1e6:+.2f}" for pin, value in sorted(model.offsets.items())))
     others = sorted(((v, k) for k, v in tt.noise_share.items() if v > 0.02), reverse=True)
     out.append("")
     out.append("Largest noise shares at tt: " + ", ".join(f"{k} {v*100:.0f} %" for v, k in others))

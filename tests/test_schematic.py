@@ -62,8 +62,8 @@ def test_changed_size_is_caught(written, name, key, value):
 
 def test_missing_and_extra_device_are_caught(written):
     _, devices, parsed = written
-    fewer = [dev for dev in devices if dev.name != "MCI"]
-    assert schematic.mismatches(fewer, parsed) == ["MCI: in the netlist, not in the device list"]
+    fewer = [dev for dev in devices if dev.name != "MCN"]
+    assert schematic.mismatches(fewer, parsed) == ["MCN: in the netlist, not in the device list"]
     extra = copy.deepcopy(devices[0])
     extra.name = "MA1PX"
     assert schematic.mismatches(devices + [extra], parsed) == ["MA1PX: missing from the netlist"]

@@ -1,0 +1,302 @@
+Design review
+=============
+
+Three reviews bear on the conveyor. The plan's own review found thirteen faults before any
+circuit existed. A second reviewer, who had no part in the conveyor, then read our change to the
+plan's conveyor (cascoded input pairs, an internal bias network, and the Z- output stage) and
+probed it in ngspice. A second review of the plan, filed as an issue, added two cases for parts
+that come later. Each row below gives the failing case, its severity, what we did about it, and
+the test or run that covers it. Figures name the run that made them.
+
+The plan's review
+-----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - An NMOS output sink driven from the pair drains left the pair 30 mV of headroom at tt
+       and in triode at fast_hot; the check ran at slow_cold only.
+     - serious
+     - PMOS common-source output stage; ``himsi size`` checks VDS - VDSAT of every device at
+       both swing extremes at all three corners.
+     - ``check_headroom`` in ``himsi size``; ``test_headroom_refusal_just_past_the_limit``;
+       conveyor zx rows at fast_hot in sign-off.
+   * - 2
+     - With Y at -0.16 V at slow_cold the tail had 0.115 V for 0.178 V of need.
+     - serious
+     - Pairs in deep n-well with the body on the degeneration centre tap, 0.1 uA/um, tails in
+       weak inversion; the swing is taken from R on silicon at each corner.
+     - The headroom check (the tails are its binding devices at slow_cold, swing -); the
+       THD case below.
+   * - 3
+     - U2's pairs see up to 0.154 V of differential input, 97.7 % of a plain pair's tail.
+     - serious
+     - Split-tail pairs degenerated so that 0.2 V uses 60 % of the tail.
+     - Conveyor THD bench at slow_cold over 30 mismatch samples (see below).
+   * - 4
+     - The tables stopped at VDS 0.9 V and VSB 0.4 V, short of the design's points.
+     - serious
+     - Tables to VDS 2.0 V and VSB 1.0 V; a lookup off the grid raises an error naming the
+       device and the point.
+     - ``tests/test_lookup.py`` (each grid edge passes and a step past it fails; missing and
+       damaged tables fail) and ``tests/test_tables.py``.
+   * - 5
+     - An uncascoded X sink gave 5.1 to 6.1 % copy error; mismatch sigma 3.7 % at 10/1.
+     - serious
+     - The X stage and every copy are identical cascoded stacks with at least 40 um2 of gate
+       on every driven device.
+     - Rows conveyor_transfer and mc_conveyor_transfer in sign-off.
+   * - 6
+     - ngspice drops the kit's res_xhigh_po tempco, so f0 looks drift-free.
+     - serious
+     - The tool carries the kit's tc1 and tc2 (``passives.silicon_factor``) and takes the THD
+       swing from it; the f0 study comes with the biquad.
+     - ``test_silicon_factor_hand_calculation``; pending row plan:study:f0_tempco.
+   * - 7
+     - Halving a shared entry or the Z- mirror leaves the gain row unchanged.
+     - serious
+     - The driven PMOS of every Z output has its own entry ([conveyor.copies] in the worked
+       case), ready for the fault.
+     - Pending row plan:fault:zap2_half (needs the biquad).
+   * - 8
+     - R3 doubled in the schematic alone is not seen by the layout.
+     - minor
+     - The fault will patch the worked case with build = "make".
+     - Pending row plan:fault:r3_doubled.
+   * - 9
+     - A strong-inversion sink at gm/ID 7 gave p2/wu of 0.70 and 2 dB of peaking.
+     - serious
+     - ``himsi size`` predicts the peaking of every corner from a small-signal network of all
+       devices and sizes the Miller capacitor (with a nulling resistor) for 0.5 dB or less.
+     - Row conveyor_peaking and the zx rows at all three corners.
+   * - 10
+     - A moderate-inversion reference spreads -19 % and +21 %.
+     - minor
+     - Bias generator, later.
+     - Pending row plan:cell:bias and the stretch rows.
+   * - 11
+     - The noise budget missed the C1 node path.
+     - minor
+     - Five noise paths in the plan; the conveyor's ZA+ noise is predicted device by device.
+     - Row conveyor_noise (stretch); the biquad noise row later.
+   * - 12
+     - 60 MiM units and the trim need 0.036 to 0.049 mm2.
+     - minor
+     - MiM array over the conveyors; the conveyor layout keeps metal3 and up free outside its
+       Miller capacitors.
+     - Pending row plan:spec:area.
+   * - 13
+     - Kit loading, dense noise grids and fault rebuilds threaten the 60 minutes.
+     - minor
+     - One ngspice process per device and corner; the tables build in about 20 s.
+     - .ci/run prints the time of every stage.
+
+Review of our change to the conveyor
+------------------------------------
+
+Our change added cascodes to the input pairs, an internal bias network and a Z- stage built
+from an NMOS mirror. The reviewer worked on the first draft (hand sizes) with ngspice probes and
+hand calculation. The table gives the reviewer's case and what the design does now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - The pair cascode gate came from VDD, so at slow_cold the pairs went into triode for
+       inputs above -0.06 V (simulated: -178 mV of margin at +0.16 V).
+     - serious
+     - Each pair's cascode gate now rides on its own centre tap: a replica of the cascode
+       over a resistor, fed from VBP, so the pair's VDS is I R plus the replica's offset at
+       every corner and input level.
+     - The headroom check at +0.16 V, slow_cold.
+   * - R2
+     - The mirror's output cascode did not track the Miller node; at fast_hot it was in
+       triode and Zx reached 610 Ohm at 10 kHz.
+     - serious
+     - The mirror has its own cascode bias (VCM, a replica of its lower device plus I R), and
+       bleed sources on VBP supply most of each pair current at the cascode source, so the
+       mirror carries little current and keeps its output resistance in the room the driven
+       device's VSG leaves.
+     - The headroom check at fast_hot; conveyor_zx_10k at fast_hot.
+   * - R3
+     - Zx at 250 kHz missed 500 Ohm at slow_cold and fast_hot; the plan's formula leaves out
+       the Miller node's capacitance.
+     - serious
+     - The tool predicts Zx from the small-signal network (Miller node included) at every
+       corner and raises the tail current until the least Miller capacitor that meets the
+       peaking target also meets 420 Ohm.
+     - conveyor_zx_250k at all corners; the sizing report's predictions.
+   * - R4
+     - Z- missed the 2 % row with no mismatch (2.1 %): mirror diode near triode, copy and sink
+       output resistance.
+     - serious
+     - Replica cascode biases give every lower device its margin; reference cascodes are
+       scaled copies of the output cascodes.
+     - conveyor_transfer and mc_conveyor_transfer.
+   * - R5
+     - The VBP bias source sat in triode at every corner.
+     - serious
+     - VBP's reference cascode sits on a tap of the VCP resistor (VCQ) and is a scaled copy of
+       the Z- bias sources' cascode.
+     - The headroom check.
+   * - R6
+     - Single-diode cascode biases left sinks and mirror at 2 to 35 mV.
+     - serious
+     - Replica plus I R for VCP, VCN and VCM; the tool searches the drops for the largest
+       worst-case margin.
+     - The headroom check.
+   * - R7
+     - The four tails carry 39 % of the ZA+ noise.
+     - minor
+     - No change: the row is a stretch row and the prediction is under 10 nA.
+     - conveyor_noise.
+   * - R8
+     - ngspice sees no thermal noise from res_xhigh_po, whose kit model is a voltage-dependent
+       expression; about 1.7 nA of ZA+ noise is missing from the simulation.
+     - minor
+     - The tool's prediction includes it; the sign-off figure does not.
+     - Pending row plan:noise:res_xhigh_po.
+   * - R9
+     - With 2 pF and no resistor on X, peaking rises to 2 to 4 dB; U2.XB is unloaded in the
+       biquad.
+     - minor
+     - For the biquad: U2.XB carries only its wiring; the biquad benches measure it.
+     - Pending row plan:cell:biquad.
+   * - R10
+     - If ISB lags IB at start-up, XA swings to the rail for about 10 us.
+     - minor
+     - For the bias generator: ISB must come up no later than IB.
+     - Pending row plan:bench:startup.
+   * - R11
+     - The design text was wrong after the change, and the tables' 50 mV VDS floor turned a
+       headroom refusal into an off-grid error.
+     - minor
+     - The text is rewritten; the model looks a device up at the floor and still reports its
+       own VDS - VDSAT.
+     - ``test_headroom_names_a_device_below_the_table_floor``.
+
+Second review of our change
+---------------------------
+
+A second reviewer, who had no part in the conveyor, read the revised design and probed the
+first sized netlist that ``himsi size`` produced (bleed share 60 %, 40 um2 driven devices) in
+ngspice. The design has since moved as the fix column says.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - S1
+     - The bleeds starve a pair's cascode once the pair sees about 0.12 V of differential
+       input; U2's pairs see 0.16 V, and the THD of V(XA) rose to 4.4 % (simulated). The
+       headroom check applied the swing as common mode only.
+     - serious
+     - Bleed share cut to 30 %; the headroom check now also solves each pair driven
+       differentially by the swing (U2's case), and a cascode left with under 5 % of its
+       half's current counts as a device without margin.
+     - The headroom check, differential case; the THD run below.
+   * - S2
+     - The bleeds followed ISB while the tails follow IB, so the bias generator's +-15 % on
+       each moves the share.
+     - serious
+     - Bleeds and cascode-gate replica sources hang on VBQ, a PMOS diode fed by a copy of IB.
+     - By construction; the bias generator's rows later.
+   * - S3
+     - The kit's pfet_01v8_lvt mismatch (about 10.9 mV um) gave 5.69 % worst copy error over
+       30 samples with 40 um2 driven devices.
+     - serious
+     - Driven devices raised to 60 um2 of gate.
+     - mc_conveyor_transfer in sign-off.
+   * - S4
+     - The sizing passed a predicted 2.16 % copy error at fast_hot.
+     - serious
+     - The sizing targets 1.2 % at every corner and lengthens the output cascodes until met.
+     - conveyor_transfer.
+   * - S5
+     - With X bare (U2.XB in the biquad) the loop peaks by up to 9 dB; parasitics of tens of
+       fF on the pair and cascode sources also push the loaded case over 1 dB.
+     - serious
+     - The second sizing pass uses the extracted layout's wiring and junction capacitance;
+       the bare-X peaking is predicted and reported but is not met, so U2.XB will carry a
+       load in the biquad.
+     - conveyor_peaking at every corner; pending row plan:biquad:u2_xb_load.
+   * - S6
+     - Z- sank up to 1.84 uA of DC offset because its bias source did not track the sink.
+     - serious
+     - The model predicts the DC current of every Z pin and the bias search counts an offset
+       over 1 uA against a setting; the reference diodes are plain diodes now.
+     - The sizing report's offsets; a bench figure for them is not built.
+   * - S7
+     - Headroom at +0.2 V on every pin and at the crossings goes under 50 mV in places.
+     - minor
+     - Not yet: the check covers the THD swing at the locked corners; +0.2 V is the
+       datasheet's range and the crossings run once outside CI.
+     - Pending rows plan:crossings and plan:headroom:range.
+   * - S8
+     - X offset sigma of about 10 mV, mostly from 5 um2 bleeds.
+     - minor
+     - The bleeds now have the VBQ diode's L (4 um) and are a smaller share.
+     - Not measured again.
+   * - S9
+     - A second DC solution (XB near VDD) appears at slow_cold with -0.22 V between Y1 and Y2.
+     - minor
+     - Not resolved; the benches start from the operating point ngspice finds.
+     - Pending row plan:dc:second_solution.
+   * - S10
+     - The report's text and model disagreed with the netlist in places.
+     - minor
+     - The report shows each role's final choice and keeps the search in a list of its own.
+     - The sizing report.
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - P1
+     - The fixed filter misses 200 to 300 kHz at slow_cold and fast_hot, and the trim that
+       must fix it has no pins, array or codes until after layout and hand-over.
+     - serious
+     - Not built yet. The trim is designed with the biquad: code pins and polarity, switched
+       units in a 1:2 ratio covering a C scale of 0.77 to 1.34, both capacitors switched
+       together, and a code for each corner, laid out with the array.
+     - Pending row plan:trim:f0.
+   * - P2
+     - A bias generator that never starts passes settle_us when final is read at the end of
+       the run.
+     - serious
+     - Not built yet. Final is the conducting operating point at the same corner, solved
+       apart and checked near the design current; a run where IB or ISB does not reach and
+       stay within 1 % of it fails.
+     - Pending row plan:bench:startup.
+
+Runs
+----
+
+The THD case of finding 3 (0.2 V peak at 10 kHz, X loaded by 22.5 kOhm) is run once with
+``signoff sim signoff/himsi.toml conveyor_thd --corner slow_cold --samples 30``.

@@ -29,7 +29,6 @@ pytest).
 | `himsi tables` | ngspice sweeps of both transistors at tt, slow_cold and fast_hot into build/tables |
 | `himsi size design/worked_case.toml` | sizes the conveyor, prints the device table beside the predictions, writes build/size, design/fdccii.sch and .sym, build/netlist/fdccii.spice |
 | `himsi report` | prints the last sizing report |
-| `himsi netlist BENCH.sch OUT.spice` | netlists an xschem testbench |
 
 ## Sign-off
 
