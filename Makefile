@@ -40,7 +40,7 @@ rules: $(GDS)
 	$(PYTHON_EXE) layout/rules.py --gds $(GDS) --top fdccii --fingers build/layout/fdccii.fingers --devices build/size/fdccii.json
 
 test:
-	$(PYTHON) -m pytest -q
+	$(PYTHON) -m pytest -q -rxX
 
 signoff:
 	signoff run signoff/himsi.toml

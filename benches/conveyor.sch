@@ -92,9 +92,22 @@ T {Z pins held at 0 V, each through a 0 V source that senses its current} 300 17
 C {code_shown.sym} -640 200 0 0 {name=MODELS only_toplevel=false value=".lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../netlist/fdccii.spice
 .param vdd=1.8"}
-C {code_shown.sym} -640 340 0 0 {name=CONTROL only_toplevel=false value="* 1 TOhm from every node to ground, far below any leakage of the chip: without it the
-* kit's voltage-dependent res_xhigh_po lets some mismatch samples settle at a spurious
-* operating point with the pairs' centre taps at kilovolts
+C {code_shown.sym} -640 340 0 0 {name=CONTROL only_toplevel=false value="* The kit's res_xhigh_po body resistance falls to zero at some tens of volts across it and
+* turns negative beyond, so the circuit has DC solutions that no chip reaches. From a zero
+* start, gmin stepping settled tt mismatch sample 22 on one (a centre tap at -24 V), and
+* source stepping did so at fast_hot; every AC and noise analysis solves the operating
+* point again. Starting guesses near the working state for the pairs' sources, centre taps,
+* cascode gates and bleed nodes and the Miller resistors' far ends keep Newton on the
+* physical branch; ngspice releases them before it converges. Values for every corner:
+* they only start the solve
+.nodeset
++ v(x1.SA1P)=-0.35 v(x1.SA1N)=-0.35 v(x1.CA1)=-0.35 v(x1.QA1)=-0.15 v(x1.KA1)=0.3 v(x1.JA1P)=-0.15 v(x1.JA1N)=-0.15
++ v(x1.SA2P)=-0.35 v(x1.SA2N)=-0.35 v(x1.CA2)=-0.35 v(x1.QA2)=-0.15 v(x1.KA2)=0.3 v(x1.JA2P)=-0.15 v(x1.JA2N)=-0.15
++ v(x1.SB1P)=-0.35 v(x1.SB1N)=-0.35 v(x1.CB1)=-0.35 v(x1.QB1)=-0.15 v(x1.KB1)=0.3 v(x1.JB1P)=-0.15 v(x1.JB1N)=-0.15
++ v(x1.SB2P)=-0.35 v(x1.SB2N)=-0.35 v(x1.CB2)=-0.35 v(x1.QB2)=-0.15 v(x1.KB2)=0.3 v(x1.JB2P)=-0.15 v(x1.JB2N)=-0.15
++ v(x1.ZCA)=0 v(x1.ZCB)=0
+* 1 TOhm from every node to ground, far below any leakage of the chip, kept from an earlier
+* form of the bench
 .option rshunt=1e12
 .control
 set wr_singlescale

@@ -21,16 +21,16 @@ C {lab_pin.sym} -120 40 0 0 {name=p12 sig_type=std_logic lab=IB}
 C {lab_pin.sym} -120 60 0 0 {name=p13 sig_type=std_logic lab=ISB}
 C {lab_pin.sym} 0 -100 0 0 {name=p14 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 0 100 0 0 {name=p15 sig_type=std_logic lab=VSS}
-C {vsource.sym} -640 -480 0 0 {name=VDD value="\{vdd/2\}"}
+C {vsource.sym} -640 -480 0 0 {name=VDD value="pwl(0 0 10u \{vdd/2\})"}
 C {lab_pin.sym} -640 -510 0 0 {name=p16 sig_type=std_logic lab=VDD}
 C {gnd.sym} -640 -450 0 0 {name=l17 lab=GND}
-C {vsource.sym} -520 -480 0 0 {name=VSS value="\{-vdd/2\}"}
+C {vsource.sym} -520 -480 0 0 {name=VSS value="pwl(0 0 10u \{-vdd/2\})"}
 C {lab_pin.sym} -520 -510 0 0 {name=p18 sig_type=std_logic lab=VSS}
 C {gnd.sym} -520 -450 0 0 {name=l19 lab=GND}
-C {isource.sym} -400 -480 2 0 {name=IIB value=5u}
+C {isource.sym} -400 -480 2 0 {name=IIB value="pwl(0 0 10u 5u)"}
 C {lab_pin.sym} -400 -510 0 0 {name=p20 sig_type=std_logic lab=IB}
 C {gnd.sym} -400 -450 0 0 {name=l21 lab=GND}
-C {isource.sym} -280 -480 2 0 {name=IISB value=10u}
+C {isource.sym} -280 -480 2 0 {name=IISB value="pwl(0 0 10u 10u)"}
 C {lab_pin.sym} -280 -510 0 0 {name=p22 sig_type=std_logic lab=ISB}
 C {gnd.sym} -280 -450 0 0 {name=l23 lab=GND}
 C {vsource.sym} -640 -300 0 0 {name=VY1 value=0}
@@ -84,8 +84,14 @@ C {code_shown.sym} -640 340 0 0 {name=CONTROL only_toplevel=false value="* 1 TOh
 .control
 set wr_singlescale
 set wr_vecnames
-* one period to settle, then two periods on a fixed 0.1 us step
-tran 0.1u 300u 100u 0.1u
-linearize v(xa) v(y2)
-wrdata conveyor_thd.txt v(xa) v(y2)
+* power-up: the supplies and both references ramp from zero over 10 us and the run starts
+* from every node at zero (uic), not from a DC solution. The kit's res_xhigh_po body
+* resistance falls to zero at about 20 V across it, and the DC solver settled one
+* slow_cold mismatch sample (14) on such a state, with a centre tap at -31 kV; a chip
+* powering up cannot reach it. Steps of at most 10 ns keep each Newton solve near the last
+* state: with 0.1 us steps, sample 16 jumped onto such a state in the ramp. The record is the
+* two periods from 100 us, on a fixed 0.1 us step
+tran 0.1u 300u 100u 10n uic
+linearize v(xa) v(y2) v(vdd) v(vss)
+wrdata conveyor_thd.txt v(xa) v(y2) v(vdd) v(vss)
 .endc"}

@@ -16,6 +16,8 @@ FUNDAMENTAL_HZ = 10e3
 HARMONICS = range(2, 10)
 MIN_PERIODS = 2
 MIN_SAMPLES_PER_PERIOD = 64
+# a junction forward-biased by this much would carry far more than the chip can supply
+RAIL_SLACK_V = 0.3
 
 
 def coherent_record(time, values, path):
@@ -39,13 +41,29 @@ def coherent_record(time, values, path):
     return values[:-1], whole
 
 
+def check_rails(time, volts, vdd, vss, path):
+    """V(XA) between the rails at every sample. A node outside them is a state the chip cannot
+    reach (the kit's res_xhigh_po turns negative at tens of volts and can carry ngspice there),
+    so the record is not of the circuit."""
+    above = np.flatnonzero(volts > vdd + RAIL_SLACK_V)
+    below = np.flatnonzero(volts < vss - RAIL_SLACK_V)
+    for where, side in ((above, "above VDD"), (below, "below VSS")):
+        if where.size:
+            i = int(where[0])
+            raise DataError(f"{path}: v(xa) = {volts[i]:.4g} V at {time[i]:.4g} s is {side} "
+                            f"({vdd[i]:.4g} V, {vss[i]:.4g} V) by more than {RAIL_SLACK_V} V; "
+                            "the run left the circuit's states")
+
+
 def thd_pct(folder):
     path = Path(folder) / RECORD_FILE
     table = read_table(path)
     time = column(table, "time", path)
     volts = column(table, "v(xa)", path)
-    if np.iscomplexobj(time) or np.iscomplexobj(volts):
-        raise DataError(f"{path}: time and v(xa) must be real")
+    rails = column(table, "v(vdd)", path), column(table, "v(vss)", path)
+    if any(np.iscomplexobj(c) for c in (time, volts) + rails):
+        raise DataError(f"{path}: time, v(xa), v(vdd) and v(vss) must be real")
+    check_rails(time, volts, *rails, path)
     record, periods = coherent_record(time, volts, path)
 
     spectrum = np.abs(np.fft.rfft(record))

@@ -22,7 +22,7 @@ ZAN                     current into the pin equals the current out of XA
 ZBP                     current out of the pin equals the current out of XB
 ZBN                     current into the pin equals the current out of XB
 IB                      tail reference current in (5 uA), sunk by a diode to VSS
-ISB                     sink reference current in (10 uA), sunk by a cascoded diode
+ISB                     sink reference current in (10 uA), sunk by a diode to VSS
 VDD, VSS                +vdd/2 and -vdd/2
 ======================  ==========================================================
 
@@ -44,7 +44,7 @@ give the first stage its gain back:
 
 * Each pair device has an NMOS cascode in the same p-well. The cascode gate of a pair rides on
   the pair's centre tap: a diode-connected replica of the cascode stands on a resistor from the
-  centre tap and is fed from VBP, so the pair keeps a VDS of about I R at every corner and input
+  centre tap and is fed from VBQ, so the pair keeps a VDS of about I R at every corner and input
   level. A gate tied to a rail does not work here, because the pair sources follow the inputs by
   0.16 V while the room at slow_cold is a few tens of millivolts.
 * The PMOS mirror is a wide-swing cascode with its own cascode bias, VCM.
@@ -78,7 +78,12 @@ has its own width entry in the worked case ([conveyor.copies]).
 The loop is Miller-compensated from X to the Miller node through a nulling resistor in series
 with the cap_mim_m3_1 capacitor; the resistor moves the zero into the left half plane, onto the
 estimated second pole. ``himsi size`` picks the least Miller capacitor whose peaking stays under
-0.5 dB at every corner, then the least tail current that meets the X impedance at 250 kHz.
+the worked case's target (0.3 dB) at every corner, then the least tail current that meets the
+X impedance at 250 kHz. The Miller capacitor is taken at each corner's cap_mim_m3_1 value
+(the kit's cap corners move it by -11 % at fast_hot and +12 % at slow_cold). The target sits
+below the specification's 1 dB because the prediction is still low at fast_hot: 0.26 dB
+where the schematic netlist gives 0.51 dB and the extracted layout 0.64 dB (design review,
+Runs). The rest of that gap is not found yet.
 
 Bias network
 ------------
@@ -113,6 +118,11 @@ VDS - VDSAT under 50 mV, naming the device, the corner, the case and its margin.
 bleed takes nearly all its half's current counts as a device without margin.
 
 Stability is checked twice at every corner: with X loaded by 22.5 kOhm and 2 pF as in the
-conveyor bench, and with X bare but for 20 fF, as U2.XB sits in the biquad. The second pass of
-``make`` sizes again with the wiring and junction capacitance of the first pass's extracted
-layout in the small-signal network.
+conveyor bench, and with X bare but for 20 fF, as U2.XB sits in the biquad. Only the loaded
+case sets the Miller capacitor; the bare case is predicted and reported (4 to 6 dB), and the
+biquad must load U2.XB (pending row plan:biquad:u2_xb_load).
+
+``himsi size --parasitics FILE`` puts the wiring capacitance of an extracted netlist, and a
+junction estimate for every drain and source, into the small-signal network. ``make`` does not
+use it: a second sizing on the first layout's parasitics changed the sizes, which changed the
+layout, and the passes did not settle.

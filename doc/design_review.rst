@@ -74,7 +74,8 @@ The plan's review
      - A strong-inversion sink at gm/ID 7 gave p2/wu of 0.70 and 2 dB of peaking.
      - serious
      - ``himsi size`` predicts the peaking of every corner from a small-signal network of all
-       devices and sizes the Miller capacitor (with a nulling resistor) for 0.5 dB or less.
+       devices and sizes the Miller capacitor (with a nulling resistor) for the worked case's
+       peaking target, 0.3 dB, which leaves room for the model's miss at fast_hot (S5).
      - Row conveyor_peaking and the zx rows at all three corners.
    * - 10
      - A moderate-inversion reference spreads -19 % and +21 %.
@@ -127,7 +128,8 @@ hand calculation. The table gives the reviewer's case and what the design does n
        triode and Zx reached 610 Ohm at 10 kHz.
      - serious
      - The mirror has its own cascode bias (VCM, a replica of its lower device plus I R), and
-       bleed sources on VBP supply most of each pair current at the cascode source, so the
+       bleed sources (now on VBQ at a 30 % share, S1 and S2) supply part of each pair current
+       at the cascode source, so the
        mirror carries little current and keeps its output resistance in the room the driven
        device's VSG leaves.
      - The headroom check at fast_hot; conveyor_zx_10k at fast_hot.
@@ -234,9 +236,15 @@ ngspice. The design has since moved as the fix column says.
      - With X bare (U2.XB in the biquad) the loop peaks by up to 9 dB; parasitics of tens of
        fF on the pair and cascode sources also push the loaded case over 1 dB.
      - serious
-     - The second sizing pass uses the extracted layout's wiring and junction capacitance;
-       the bare-X peaking is predicted and reported but is not met, so U2.XB will carry a
-       load in the biquad.
+     - The sizing aims the loaded peaking at 0.3 dB, under the row's 1 dB. The model first
+       took the Miller capacitor at its nominal value and predicted no peaking at fast_hot,
+       where the kit's cap corner makes it 11 % smaller and the schematic netlist gave 0.71 dB;
+       it now takes each corner's MiM value and predicts 0.26 dB, against 0.51 dB in the
+       schematic netlist and 0.64 dB in the extracted layout (runs below). The remaining
+       gap is a listed miss.
+       A sizing pass on the extracted parasitics (``himsi size --parasitics``) changed the
+       layout it was fed from and did not settle, so ``make`` does not use it. The bare-X
+       peaking is predicted and reported but is not met, so U2.XB will carry a load in the biquad.
      - conveyor_peaking at every corner; pending row plan:biquad:u2_xb_load.
    * - S6
      - Z- sank up to 1.84 uA of DC offset because its bias source did not track the sink.
@@ -258,7 +266,11 @@ ngspice. The design has since moved as the fix column says.
    * - S9
      - A second DC solution (XB near VDD) appears at slow_cold with -0.22 V between Y1 and Y2.
      - minor
-     - Not resolved; the benches start from the operating point ngspice finds.
+     - Not resolved. A related kind was seen in the THD run (Runs): the kit's res_xhigh_po
+       turns negative at tens of volts, and ngspice can settle on a state no chip reaches. The
+       THD bench now powers up from zero and its figure script refuses V(XA) outside the
+       rails; the conveyor bench gives ngspice starting guesses on the working state. The
+       reviewer's XB-near-VDD state is not reproduced yet.
      - Pending row plan:dc:second_solution.
    * - S10
      - The report's text and model disagreed with the netlist in places.
@@ -298,5 +310,49 @@ Second review of the plan
 Runs
 ----
 
-The THD case of finding 3 (0.2 V peak at 10 kHz, X loaded by 22.5 kOhm) is run once with
-``signoff sim signoff/himsi.toml conveyor_thd --corner slow_cold --samples 30``.
+Sign-off of the conveyor (``signoff run signoff/himsi.toml``, 24 December 2026, on the sizing
+that ``make`` writes from the worked case: peaking target 0.3 dB, MiM at its corner value,
+Miller capacitor 1.73 pF; extracted layout, capacitance only). DRC, LVS and extraction pass;
+every conveyor row is met at every corner:
+
+=====================================  ========  ===========  ==========
+Row (limit)                            tt        slow_cold    fast_hot
+=====================================  ========  ===========  ==========
+X impedance at 10 kHz (100 Ohm)        22.3      18.0         55.2
+X impedance at 250 kHz (500 Ohm)       402.8     352.7        432.4
+Z-to-X transfer error (2 %)            0.56      0.44         1.03
+Peaking, X loaded (1 dB)               0.00      0.00         0.64
+Supply current (400 uA)                320.7     314.6        323.8
+ZA+ noise, stretch (10 nA rms)         5.46      5.40         5.40
+=====================================  ========  ===========  ==========
+
+Transfer error under mismatch at tt (5 %): 0.95 to 2.40 % over 30 samples, worst sample 12.
+Supply current over those samples: 311 to 330 uA.
+
+Before the conveyor bench had its starting guesses (the nodeset of its control block), the
+same sizing failed mc_conveyor_transfer: tt sample 22 read 189 % because ngspice settled its
+operating point with a centre tap at -24 V, a state of the kit's res_xhigh_po model that no
+chip reaches (see the THD case below). Source stepping instead of gmin stepping settled the
+nominal fast_hot run on such a state (288 uA). With the starting guesses, every corner and
+sample is on the working state.
+
+The schematic netlist at fast_hot on the same bench (``test_fast_hot_prediction_against_the_bench``)
+gives 53.6 Ohm at 10 kHz, 387 Ohm at 250 kHz, 1.01 % transfer error and 0.51 dB of peaking;
+the tool predicts 54.4 Ohm, 376 Ohm, 1.03 % and 0.26 dB. The peaking miss is listed
+(``test_fast_hot_peaking_against_the_bench``, an expected failure), and is why the sizing aims
+at 0.3 dB. A sizing for 0.5 dB, before the MiM corner was modelled, gave 0.99 dB at fast_hot.
+
+THD case of finding 3 (0.2 V peak at 10 kHz between Y1 and Y2, X loaded by 22.5 kOhm), run
+once with ``signoff sim signoff/himsi.toml conveyor_thd --corner slow_cold --samples 30``:
+
+* From a DC operating point (the first form of the bench), 29 samples gave 0.05 to 0.33 %
+  THD of V(XA). Sample 14 settled on a state with a pair's centre tap at -31 kV and 4.8 mA
+  of supply current, and read 42 %. The kit's res_xhigh_po body resistance falls to zero at
+  some tens of volts across it and turns negative beyond, so ngspice can solve for states
+  that no chip reaches.
+* From a power-up (supplies and references ramped from zero over 10 us) with 0.1 us steps,
+  sample 16 jumped onto such a state in the ramp: V(XA) at -1.83 V, below VSS, and a Miller
+  node at kilovolts. With steps of at most 10 ns it gave 0.31 %, as from its DC point.
+* The bench now powers up with steps of at most 10 ns, and its figure script refuses a record
+  in which V(XA) leaves the rails by more than 0.3 V. Run so on the sizing before the MiM corner was
+  modelled (Miller capacitor 1.64 pF), all 30 samples gave 0.053 to 0.330 % (sigma 0.067 %), well under the biquad's 1 % THD row.

@@ -19,13 +19,18 @@ from dataclasses import dataclass, field
 import numpy as np
 from scipy.optimize import brentq
 
-from himsi import circuit, passives
+from himsi import circuit, lookup, passives
 from himsi.circuit import FINGER_W, NFET, PFET, RES, CAP, SIDES
 from himsi.smallsignal import Network, drain_noise, integrate_log, thermal
 
 
 class SizingError(RuntimeError):
     """A target or a check that the sizing cannot meet."""
+
+
+# what a setting that has no answer raises; a missing or damaged table is not among them and
+# always reaches the caller
+UNSOLVED = (SizingError, lookup.OffGrid, lookup.OutOfReach, ArithmeticError, ValueError)
 
 
 @dataclass
@@ -55,6 +60,13 @@ def load_case(path):
     for key in ("corner", "filter", "thd", "resistor", "conveyor"):
         if key not in data:
             raise SizingError(f"{path}: no [{key}] in the worked case")
+    for corner in data["corner"]:
+        for key in ("name", "process", "vdd", "temp", "res", "cap"):
+            if key not in corner:
+                raise SizingError(f"{path}: corner {corner.get('name', '?')} has no {key}")
+        if corner["cap"] not in passives.MIM:
+            raise SizingError(f"{path}: corner {corner['name']} has cap = {corner['cap']!r}; "
+                              f"the kit has {', '.join(passives.MIM)}")
     names = [c["name"] for c in data["corner"]]
     if "tt" not in names:
         raise SizingError(f"{path}: the corners must include tt")
@@ -514,7 +526,7 @@ def build_network(model, drives=None, sense_ohm=1.0, parasitics=(), loaded=True)
             net.conductance(p["r0"], p["r1"], 1 / value)
             net.noise_current(p["r0"], p["r1"], thermal(value, temp), name)
         elif dev.model == CAP:
-            net.capacitor(p["c0"], p["c1"], dev.w * dev.l * passives.MIM_CA)
+            net.capacitor(p["c0"], p["c1"], passives.mim_value(dev.w, dev.l, model.corner["cap"]))
     load_r, load_c = case.conveyor["load_ohm"], case.conveyor["load_pf"] * 1e-12
     for pin in ("XA", "XB"):
         if not loaded:
@@ -634,7 +646,7 @@ def _margins_job(job):
     corner = sizer.case.corner(corner_name)
     try:
         model = sizer.model(sizer.devices(), corner, sign, lean=True, differential=differential)
-    except Exception:
+    except UNSOLVED:
         return None
     margins = {name: op.margin for name, op in model.ops.items()}
     # a Z pin's DC offset over its target counts against the setting like a lost 50 mV per uA
@@ -693,7 +705,7 @@ class Sizer:
             try:
                 vgs = self.tech.vgs_for_gm_id(kind, corner, gm_id, length, NOMINAL_VDS)
                 per_finger = self.tech.op(kind, corner, length, vgs, NOMINAL_VDS, 0.0)["id"]
-            except Exception:
+            except UNSOLVED:
                 continue
             nf = max(1, round(current / per_finger))
             if nf > MAX_FINGERS:
@@ -715,7 +727,7 @@ class Sizer:
             for length in lengths:
                 try:
                     got = self.gm_id_at(kind, corner, length, current)
-                except Exception:
+                except UNSOLVED:
                     continue
                 if best is None or abs(got - gm_id) < abs(best[2] - gm_id):
                     best = (length, 1, got)
@@ -1032,7 +1044,7 @@ class Sizer:
             try:
                 model = self.model(devices, self.case.corner(corner_name), sign,
                                    differential=differential)
-            except Exception as error:
+            except UNSOLVED as error:
                 return (-1.0, str(error), corner_name, sign, differential)
             for name, op in model.ops.items():
                 if roles is not None and role_of[name] not in roles:

@@ -10,8 +10,10 @@ RES_DW = 0.056
 RES_HEAD = 188.2
 RES_MIN_L = 0.5
 
-# cap_mim_m3_1: area and perimeter terms of the kit's model at the nominal corner
-MIM_CA = 2.0e-15
+# cap_mim_m3_1 as the kit models it (models_capacitors.spice): C = ca (w + dw) (l + dw), with
+# ca and dw from the kit's cap corners (parameters_cap_nom, _low and _high)
+MIM = {"nominal": (2.0e-15, 0.15), "low": (1.78e-15, 0.055), "high": (2.23e-15, 0.245)}
+MIM_CA = MIM["nominal"][0]
 MIM_MIN_SIDE = 2.0
 
 
@@ -59,9 +61,18 @@ def simulated_factor(corner, resistor):
     return spread[corner.get("res", "nominal")]
 
 
+def mim_value(w, l, cap="nominal"):
+    """Capacitance of one cap_mim_m3_1 of w by l um at a cap corner (nominal, low, high)."""
+    if cap not in MIM:
+        raise ValueError(f"no cap corner {cap!r}; the kit has {', '.join(MIM)}")
+    ca, dw = MIM[cap]
+    return ca * (w + dw) * (l + dw)
+
+
 def mim_side(capacitance, grid=0.01):
-    """Side of a square cap_mim_m3_1 for a capacitance in farads."""
-    side = math.sqrt(capacitance / MIM_CA)
+    """Side of a square cap_mim_m3_1 for a capacitance in farads at the nominal corner."""
+    ca, dw = MIM["nominal"]
+    side = math.sqrt(capacitance / ca) - dw
     side = round(side / grid) * grid
     if side < MIM_MIN_SIDE:
         raise ValueError(f"{capacitance*1e15:.1f} fF is under the smallest MiM of {MIM_MIN_SIDE} um")

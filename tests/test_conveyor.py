@@ -1,6 +1,7 @@
 """Conveyor sizing: refusals, the headroom check, and the model against ngspice."""
 
 import json
+import math
 import os
 import re
 import shutil
@@ -9,7 +10,7 @@ from pathlib import Path
 
 import pytest
 
-from himsi import circuit, conveyor, passives
+from himsi import circuit, conveyor, lookup, passives
 
 ROOT = Path(__file__).resolve().parents[1]
 CASE = ROOT / "design" / "worked_case.toml"
@@ -91,7 +92,16 @@ def test_noise_target_out_of_reach(case, tech):
 
 
 def test_missing_table_is_refused(case, tmp_path):
-    with pytest.raises(Exception, match="missing"):
+    with pytest.raises(lookup.TableMissing, match="missing"):
+        conveyor.size(case, conveyor.Tech(tmp_path), jobs=1)
+
+
+def test_damaged_table_is_refused(case, tmp_path):
+    # a table that cannot be read stops the sizing; it is never taken as a length with no answer
+    for table in TABLES.glob("*.npz"):
+        shutil.copy(table, tmp_path / table.name)
+    (tmp_path / "pfet_01v8_lvt_tt.npz").write_bytes(b"not a table")
+    with pytest.raises(lookup.TableDamaged, match="pfet_01v8_lvt_tt.npz"):
         conveyor.size(case, conveyor.Tech(tmp_path), jobs=1)
 
 
@@ -156,7 +166,7 @@ def test_operating_point_against_ngspice(case, tech, sized, tmp_path):
     model = conveyor.Model(tech, sized, case, case.corner("tt"))
     model.solve()
     kit = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined/sky130.lib.spice"
-    nodes = ["GA", "DA", "VCP", "VCN", "VCM", "VBP", "KA1", "SA1P", "JA1P"]
+    nodes = ["GA", "DA", "VCP", "VCN", "VCM", "VBP", "VBQ", "KA1", "SA1P", "JA1P"]
     prints = " ".join(f"v(x1.{n.lower()})" for n in nodes)
     out = _ngspice(f"""* operating point
 .lib {kit} tt
@@ -189,3 +199,163 @@ print {prints} i(vss)
         assert got == pytest.approx(model.v[node], abs=0.03), node
     supply = float(re.search(r"i\(vss\) = ([-+0-9.e]+)", out).group(1))
     assert supply == pytest.approx(model.supply_current(), rel=0.05)
+
+
+# wiring and junction capacitance of an extracted layout
+
+CASES = ROOT / "tests" / "cases" / "conveyor"
+
+
+def test_parasitics_hand_count():
+    caps = conveyor.load_parasitics(CASES / "extracted.spice", circuit.topology())
+    wiring = {(a, b): v for a, b, v in caps}
+    assert wiring[("GA", "VSS")] == pytest.approx(12e-15)
+    assert wiring[("XA", "GA")] == pytest.approx(0.5e-15)
+    assert wiring[("JA1P", "VDD")] == pytest.approx(3.3e-15)
+    # drain GA: 0.7 um2 and 5.28 um of edge; source PXA: 1.4 um2 and 10.5 um, both to VDD
+    assert wiring[("GA", "VDD")] == pytest.approx(0.7e-15 + 5.28 * 0.06e-15)
+    assert wiring[("PXA", "VDD")] == pytest.approx(1.4e-15 + 10.5 * 0.06e-15)
+
+
+def test_parasitics_of_another_cell_are_refused(tmp_path):
+    other = tmp_path / "other.spice"
+    other.write_text((CASES / "extracted.spice").read_text().replace("C2 ja1p", "C2 nowhere"))
+    with pytest.raises(conveyor.SizingError, match="net nowhere"):
+        conveyor.load_parasitics(other, circuit.topology())
+
+
+def test_garbled_parasitics_are_refused(tmp_path):
+    garbled = tmp_path / "garbled.spice"
+    garbled.write_text((CASES / "extracted.spice").read_text().replace("12f", "12q"))
+    with pytest.raises(conveyor.SizingError, match="cannot read"):
+        conveyor.load_parasitics(garbled, circuit.topology())
+    missing = tmp_path / "missing.spice"
+    with pytest.raises(OSError):
+        conveyor.load_parasitics(missing, circuit.topology())
+
+
+# the tool's predictions against the conveyor bench in ngspice, schematic netlist at tt
+
+def test_predictions_against_the_bench(tmp_path):
+    predictions = json.loads((ROOT / "build" / "size" / "predictions.json").read_text())
+    tt = next(p for p in predictions if p["corner"] == "tt")
+    deck = (ROOT / "build" / "benches" / "conveyor.spice").read_text()
+    deck = deck.replace("../netlist/fdccii.spice", str(ROOT / "build" / "netlist" / "fdccii.spice"))
+    deck = deck.replace("$PDK_ROOT", os.environ["PDK_ROOT"])
+    _ngspice(deck, tmp_path)
+    post = subprocess.run(["python3", str(ROOT / "benches" / "conveyor_post.py")],
+                          env=dict(os.environ, SIGNOFF_DIR=str(tmp_path)),
+                          capture_output=True, text=True, timeout=120)
+    assert post.returncode == 0, post.stderr
+    figures = dict(re.findall(r"^(\w+) = ([-+0-9.eE]+)$", post.stdout, re.M))
+    for name, key in (("zx_10k_ohm", "zx_10k"), ("zx_250k_ohm", "zx_250k"),
+                      ("idd_ua", "idd_ua")):
+        assert tt[key] == pytest.approx(float(figures[name]), rel=0.2), name
+    # ngspice sees no noise in res_xhigh_po, so the model is compared with that part left out
+    resistors = sum(v for k, v in tt["noise_share"].items() if k.startswith("R"))
+    assert tt["noise_na"] * (1 - resistors) ** 0.5 == pytest.approx(
+        float(figures["noise_na"]), rel=0.2)
+
+
+# the tool's predictions at fast_hot, where the margins are least, against the schematic netlist
+# on the conveyor bench; the corner's models are included as sign-off includes them
+
+def _corner_models(process, res, cap):
+    base = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined"
+    files = [f"continuous/parameters_fet_{process}.spice", f"continuous/parameters_res_{res}.spice",
+             f"continuous/parameters_cap_{cap}.spice"]
+    files += [f"continuous/models_{kind}.spice"
+              for kind in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")]
+    files += [f"corners/{process}.spice", f"corners/{process}/specialized_cells.spice",
+              "rescap/res_{}__cap_{}.spice", "rescap/res_{}__cap_{}__lin.spice"]
+    typical = {"nom": "typical"}
+    files[-2:] = [name.format(typical.get(res, res), typical.get(cap, cap)) for name in files[-2:]]
+    for name in files:
+        assert (base / name).is_file(), f"the kit has no {name}"
+    switches = "".join(f".param {name}={value}\n" for name, value in (
+        ("MC_MM_SWITCH", 0), ("MC_PR_SWITCH", 0), ("corner_factor", 1),
+        ("process_mc_factor", 1), ("mismatch_factor", 1)))
+    return switches + "".join(f".include {base / name}\n" for name in files)
+
+
+@pytest.fixture(scope="module")
+def fast_hot_bench(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("fast_hot")
+    deck = (ROOT / "build" / "benches" / "conveyor.spice").read_text()
+    lib = re.search(r"^\.lib \S+ tt$", deck, re.M)
+    assert lib, "the conveyor bench has no .lib line for tt"
+    deck = deck.replace(lib.group(0), _corner_models("ff", "low", "low") + ".temp 85")
+    deck = deck.replace(".param vdd=1.8", ".param vdd=1.98")
+    deck = deck.replace("../netlist/fdccii.spice", str(ROOT / "build" / "netlist" / "fdccii.spice"))
+    _ngspice(deck, folder)
+    post = subprocess.run(["python3", str(ROOT / "benches" / "conveyor_post.py")],
+                          env=dict(os.environ, SIGNOFF_DIR=str(folder)),
+                          capture_output=True, text=True, timeout=120)
+    assert post.returncode == 0, post.stderr
+    return {k: float(v) for k, v in re.findall(r"^(\w+) = ([-+0-9.eE]+)$", post.stdout, re.M)}
+
+
+def _fast_hot_prediction():
+    predictions = json.loads((ROOT / "build" / "size" / "predictions.json").read_text())
+    return next(p for p in predictions if p["corner"] == "fast_hot")
+
+
+MISS_PEAK = ("listed miss: at fast_hot the model predicts 0.26 dB of peaking where the schematic "
+             "netlist gives 0.51 dB (the extracted layout 0.64 dB)")
+
+
+@pytest.mark.parametrize("figure, key, rel", [
+    ("zx_10k_ohm", "zx_10k", 0.2),
+    ("zx_250k_ohm", "zx_250k", 0.2),
+    ("idd_ua", "idd_ua", 0.05),
+    ("z_err_pct", "z_err_pct", 0.2),
+])
+def test_fast_hot_prediction_against_the_bench(fast_hot_bench, figure, key, rel):
+    assert _fast_hot_prediction()[key] == pytest.approx(fast_hot_bench[figure], rel=rel)
+
+
+@pytest.mark.xfail(strict=True, reason=MISS_PEAK)
+def test_fast_hot_peaking_against_the_bench(fast_hot_bench):
+    assert _fast_hot_prediction()["peak_db"] == pytest.approx(fast_hot_bench["yx_peak_db"], abs=0.15)
+
+
+# cap_mim_m3_1 at the cap corners
+
+def test_mim_hand_calculation():
+    # 28.6 um square: 2.0 fF x 28.75^2 nominal, 1.78 fF x 28.655^2 low, 2.23 fF x 28.845^2 high
+    assert passives.mim_value(28.6, 28.6) == pytest.approx(1.653125e-12, rel=1e-9)
+    assert passives.mim_value(28.6, 28.6, "low") == pytest.approx(1.4615633e-12, rel=1e-6)
+    assert passives.mim_value(28.6, 28.6, "high") == pytest.approx(1.8554664e-12, rel=1e-6)
+    side = passives.mim_side(1.653125e-12)
+    assert side == pytest.approx(28.6, abs=0.005)
+
+
+def test_unknown_cap_corner_is_refused():
+    with pytest.raises(ValueError, match="no cap corner 'nokit'"):
+        passives.mim_value(10, 10, "nokit")
+
+
+def test_corner_without_cap_is_refused(tmp_path):
+    broken = tmp_path / "case.toml"
+    broken.write_text(CASE.read_text().replace('cap = "low"\n', "", 1))
+    with pytest.raises(conveyor.SizingError, match="corner fast_hot has no cap"):
+        conveyor.load_case(broken)
+
+
+@pytest.mark.parametrize("cap, lib", [("low", ("ff", "low", "low")),
+                                      ("high", ("ss", "high", "high")),
+                                      ("nominal", ("tt", "nom", "nom"))])
+def test_mim_against_ngspice(tmp_path, cap, lib):
+    out = _ngspice(f"""* mim at a cap corner
+{_corner_models(*lib)}
+V1 a 0 dc 0 ac 1
+X1 a 0 {circuit.CAP} w=28.6 l=28.6
+.control
+ac lin 1 1meg 1meg
+print imag(i(V1))
+.endc
+.end
+""", tmp_path)
+    current = float(re.search(r"imag\(i\(v1\)\) = *([-+0-9.e]+)", out, re.I).group(1))
+    got = abs(current) / (2 * math.pi * 1e6)
+    assert passives.mim_value(28.6, 28.6, cap) == pytest.approx(got, rel=2e-3)

@@ -1,6 +1,7 @@
 """Tests of the conveyor bench: its post script on made-up tables, and the whole bench on the ideal stand-in."""
 
 import math
+import re
 import shutil
 import subprocess
 import sys
@@ -342,3 +343,44 @@ def test_stand_in_figures_match_closed_form(decks, tmp_path, case):
     measured = conveyor_post.copy_errors(read_table(folder / "conveyor_y.txt"), folder / "conveyor_y.txt")
     for output, error in errors.items():
         assert measured[output] == pytest.approx(error, rel=1e-3, abs=1e-4), output
+
+
+# the starting guesses of the conveyor bench name nets of the cell; ngspice only warns about a
+# nodeset on a net that is not there, so a renamed net would drop the guess unseen
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def nodeset_nets(deck):
+    text = deck.read_text().replace("\n+", " ")
+    lines = [line for line in text.splitlines() if line.lower().startswith(".nodeset")]
+    assert lines, f"{deck} has no .nodeset"
+    return {name.lower() for name in re.findall(r"v\(x1\.(\w+)\)", " ".join(lines), re.I)}
+
+
+def cell_nets(netlist):
+    text = netlist.read_text().replace("\n+", " ")
+    nets = set()
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0][0] in "XxMmRrCc" and not line.startswith("*"):
+            nets.update(w.lower() for w in words[1:] if "=" not in w)
+    return nets
+
+
+def missing_nets(deck, netlist):
+    return sorted(nodeset_nets(deck) - cell_nets(netlist))
+
+
+def test_every_nodeset_names_a_net_of_the_cell(decks):
+    netlist = ROOT / "build" / "netlist" / "fdccii.spice"
+    assert netlist.is_file(), "run make first"
+    assert len(nodeset_nets(decks / "conveyor.spice")) == 30
+    assert missing_nets(decks / "conveyor.spice", netlist) == []
+
+
+def test_a_nodeset_on_a_net_the_cell_lacks_is_found(decks, tmp_path):
+    netlist = tmp_path / "fdccii.spice"
+    text = (ROOT / "build" / "netlist" / "fdccii.spice").read_text()
+    netlist.write_text(re.sub(r"\bQB2\b", "QB9", text))
+    assert missing_nets(decks / "conveyor.spice", netlist) == ["qb2"]

@@ -14,16 +14,19 @@ POST = "conveyor_thd_post.py"
 HZ = 10e3
 START = 100e-6
 STEP = 0.1e-6
+VDD = 0.81
 
 
-def record(folder, periods=2.0, step=STEP, tones=None, hz=HZ, time=None):
+def record(folder, periods=2.0, step=STEP, tones=None, hz=HZ, time=None, offset=0.01):
     """A record of V(XA) as the deck writes it: a sine at hz with {harmonic: amplitude} added."""
     tones = {1: 0.2} if tones is None else tones
     if time is None:
         time = START + step * np.arange(round(periods / hz / step) + 1)
     phase = 2 * math.pi * hz * (time - START)
-    volts = 0.01 + sum(amplitude * np.sin(k * phase + 0.3 * k) for k, amplitude in tones.items())
-    write_table(folder / "conveyor_thd.txt", {"time": time, "v(xa)": volts, "v(y2)": 0.2 * np.sin(phase)})
+    volts = offset + sum(amplitude * np.sin(k * phase + 0.3 * k) for k, amplitude in tones.items())
+    write_table(folder / "conveyor_thd.txt", {"time": time, "v(xa)": volts, "v(y2)": 0.2 * np.sin(phase),
+                                              "v(vdd)": np.full_like(time, VDD),
+                                              "v(vss)": np.full_like(time, -VDD)})
     return folder
 
 
@@ -97,6 +100,44 @@ def test_nan_fails(tmp_path):
     lines[700] = " ".join(words)
     path.write_text("\n".join(lines) + "\n")
     fails(tmp_path, "v(xa) is nan")
+
+
+# V(XA) must stay within the rails (0.3 V of slack for a junction): a record outside them is of
+# a state the chip cannot reach
+
+def test_record_just_inside_the_rails_passes(tmp_path):
+    # peaks of 1.109 V and -1.109 V, 0.299 V past the rails of 0.81 V
+    assert thd_of(record(tmp_path, tones={1: 1.099})) < 1e-6
+    assert thd_of(record(tmp_path, tones={1: 1.089}, offset=-0.02)) < 1e-6
+
+
+def test_record_just_above_vdd_fails(tmp_path):
+    # a peak of 1.111 V
+    fails(record(tmp_path, tones={1: 1.101}), "above VDD")
+
+
+def test_record_just_below_vss_fails(tmp_path):
+    # a trough of -1.111 V while the peak stays at 1.071 V
+    fails(record(tmp_path, tones={1: 1.091}, offset=-0.02), "below VSS")
+
+
+def test_the_first_sample_outside_is_named_in_either_order(tmp_path):
+    for first, second in ((-1.2, -1.9), (-1.9, -1.2)):
+        path = record(tmp_path) / "conveyor_thd.txt"
+        lines = path.read_text().splitlines()
+        for row, value in ((900, first), (1200, second)):
+            words = lines[row].split()
+            words[1] = str(value)
+            lines[row] = " ".join(words)
+        path.write_text("\n".join(lines) + "\n")
+        fails(tmp_path, f"v(xa) = {first:.4g} V at {START + STEP * 899:.4g} s is below VSS")
+
+
+def test_missing_rail_column_fails(tmp_path):
+    path = record(tmp_path) / "conveyor_thd.txt"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(" ".join(line.split()[:4]) for line in lines) + "\n")
+    fails(tmp_path, "no column v(vss)")
 
 
 # the bench on the ideal stand-in
