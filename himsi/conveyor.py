@@ -140,6 +140,20 @@ class Model:
     def current(self, name, vgs, vds, vsb=0.0):
         return self.op(name, vgs, vds, vsb).current
 
+    def _copy_into_diode(self, copy, vgs, diode, rail):
+        """VSG of a PMOS diode fed by an NMOS copy at vgs; the copy's VDS is what the diode
+        leaves of the rail."""
+        vsg = 0.5
+        for _ in range(100):
+            new = self.diode(diode, self.current(copy, vgs, rail - vsg))
+            if abs(new - vsg) < 2e-6:
+                break
+            vsg = 0.5 * (vsg + new)
+        else:
+            raise SizingError(f"{diode} and its feed {copy} do not settle at {self.corner['name']}")
+        self.op(copy, vgs, rail - vsg)
+        return vsg
+
     def diode(self, name, current, vsb=0.0):
         """VGS of a diode-connected device carrying current."""
         vgs = 0.5
@@ -209,25 +223,11 @@ class Model:
         self.op("MCNP", vrp, rail - vcn)
         self.op("MCMN", vbn, rail - vcm)
         # VBP: an NMOS copy of ISB into a PMOS diode
-        vbp = 0.5
-        for _ in range(100):
-            i_bp = self.current("MBPN", vbn, rail - vbp)
-            new = self.diode("MBP", i_bp)
-            if abs(new - vbp) < 2e-6:
-                break
-            vbp = 0.5 * (vbp + new)
-        self.op("MBPN", vbn, rail - vbp)
+        vbp = self._copy_into_diode("MBPN", vbn, "MBP", rail)
         vbt = self.diode("MBT", ib)
         # VBQ: a PMOS diode fed by a copy of IB, for the bleeds and the replica sources, so
         # their currents keep their ratio to the tails whatever IB and ISB do
-        vbq = 0.5
-        for _ in range(100):
-            i_bq = self.current("MBQN", vbt, rail - vbq)
-            new = self.diode("MBQ", i_bq)
-            if abs(new - vbq) < 2e-6:
-                break
-            vbq = 0.5 * (vbq + new)
-        self.op("MBQN", vbt, rail - vbq)
+        vbq = self._copy_into_diode("MBQN", vbt, "MBQ", rail)
         self.bias = {"vbn": vbn, "vcn": vcn, "vcp": vcp, "vcq": vcq, "vbp": vbp, "vbt": vbt,
                      "vbq": vbq,
                      "vrp": vrp, "vrn": vrn, "vcm": vcm, "vrm": vrm}
