@@ -354,5 +354,14 @@ once with ``signoff sim signoff/himsi.toml conveyor_thd --corner slow_cold --sam
   sample 16 jumped onto such a state in the ramp: V(XA) at -1.83 V, below VSS, and a Miller
   node at kilovolts. With steps of at most 10 ns it gave 0.31 %, as from its DC point.
 * The bench now powers up with steps of at most 10 ns, and its figure script refuses a record
-  in which V(XA) leaves the rails by more than 0.3 V. Run so on the sizing before the MiM corner was
-  modelled (Miller capacitor 1.64 pF), all 30 samples gave 0.053 to 0.330 % (sigma 0.067 %), well under the biquad's 1 % THD row.
+  in which V(XA) leaves the rails by more than 0.3 V. Run so on the sizing before the MiM
+  corner was modelled (Miller capacitor 1.64 pF), the 30 samples gave 0.053 to 0.330 %
+  (sigma 0.067 %). On the sizing of the table above (1.73 pF) they gave 0.031 to 0.589 %
+  (sigma 0.108 %), under the biquad's 1 % THD row. The worst, sample 15, clips its positive
+  peak: V(XA) reaches 0.188 V against -0.204 V, so at slow_cold some device of that sample
+  is near the edge of saturation on the positive swing. Which device is not found yet.
+
+CI stage times (finding 13), ``.ci/run`` on a clean clone of commit ecd896e with an empty HOME,
+while the THD run above shared the eight cores: install 24 s, ``make`` 946 s (tables, sizing,
+schematic, netlists, benches, layout and the rule script), ``make test`` 54 s, ``signoff run``
+221 s; 1245 s in all, against the 60-minute bound.

@@ -18,7 +18,7 @@ the layout from the same device table.
 ## Use
 
     make        # tables, sizing of design/worked_case.toml, schematics, netlists, benches, layout
-    make test   # the tests
+    make test   # the tests; a listed miss is an expected failure (xfail) and is printed
 
 `make` needs ngspice, xschem, Magic, KLayout's Python module (in $PYTHON_EXE) and the sky130A kit
 in $PDK_ROOT. The Python package installs with `pip install -e '.[test]'` (numpy, scipy, sympy,
