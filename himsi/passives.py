@@ -13,7 +13,6 @@ RES_MIN_L = 0.5
 # cap_mim_m3_1 as the kit models it (models_capacitors.spice): C = ca (w + dw) (l + dw), with
 # ca and dw from the kit's cap corners (parameters_cap_nom, _low and _high)
 MIM = {"nominal": (2.0e-15, 0.15), "low": (1.78e-15, 0.055), "high": (2.23e-15, 0.245)}
-MIM_CA = MIM["nominal"][0]
 MIM_MIN_SIDE = 2.0
 
 
