@@ -106,32 +106,38 @@ C {code_shown.sym} -640 340 0 0 {name=CONTROL only_toplevel=false value="* The k
 + v(x1.SB1P)=-0.35 v(x1.SB1N)=-0.35 v(x1.CB1)=-0.35 v(x1.QB1)=-0.15 v(x1.KB1)=0.3 v(x1.JB1P)=-0.15 v(x1.JB1N)=-0.15
 + v(x1.SB2P)=-0.35 v(x1.SB2N)=-0.35 v(x1.CB2)=-0.35 v(x1.QB2)=-0.15 v(x1.KB2)=0.3 v(x1.JB2P)=-0.15 v(x1.JB2N)=-0.15
 + v(x1.ZCA)=0 v(x1.ZCB)=0
-* 1 TOhm from every node to ground, far below any leakage of the chip, kept from an earlier
-* form of the bench
-.option rshunt=1e12
+* No rshunt: the node between each Miller resistor and its capacitor has no DC path but the
+* resistor, and with 1 TOhm to ground ngspice settled tt mismatch sample 12 of the extracted
+* netlist with wire resistance at -0.8 GV there, where the kit's res_xhigh_po conducts the
+* shunt's 0.8 mA with a negative resistance. Without a shunt that node can only sit at the
+* potential of the resistor's other end
 .control
 set wr_singlescale
 set wr_vecnames
+* KLU solves the extracted netlist with wire resistance several times faster than the default
+* solver, but ngspice 45 has no noise analysis under KLU, so the noise run goes back to SPARSE
+option klu
 op
 wrdata conveyor_op.txt i(vdd) i(vss)
 
 * Y1 drives both sides: gain, peaking and Z copies
-ac dec 50 100 100meg
+ac dec 25 1k 100meg
 wrdata conveyor_y.txt v(y1) v(xa) v(xb) i(vxa) i(vxb) i(vzap1) i(vzap2) i(vzan) i(vzbp) i(vzbn)
 
 * test current into each X pin in turn
 alter @vy1[acmag]=0
 alter @ixa[acmag]=1
-ac dec 50 100 100meg
+ac lin 3 10k 250k
 wrdata conveyor_zxa.txt v(xa) i(vxa)
 alter @ixa[acmag]=0
 alter @ixb[acmag]=1
-ac dec 50 100 100meg
+ac lin 3 10k 250k
 wrdata conveyor_zxb.txt v(xb) i(vxb)
 alter @ixb[acmag]=0
 alter @vy1[acmag]=1
 
 * ZA+ current noise through HZAP1 at 1 V/A
+option sparse
 noise v(nzap1) vy1 dec 20 1k 1meg
 setplot previous
 wrdata conveyor_noise.txt onoise_spectrum

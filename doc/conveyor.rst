@@ -82,7 +82,7 @@ the worked case's target (0.3 dB) at every corner, then the least tail current t
 X impedance at 250 kHz. The Miller capacitor is taken at each corner's cap_mim_m3_1 value
 (the kit's cap corners move it by -11 % at fast_hot and +12 % at slow_cold). The target sits
 below the specification's 1 dB because the prediction is still low at fast_hot: 0.26 dB
-where the schematic netlist gives 0.51 dB and the extracted layout 0.64 dB (design review,
+where the schematic netlist gives 0.51 dB and the extracted layout 0.73 dB (design review,
 Runs). The rest of that gap is not found yet.
 
 Bias network
@@ -126,3 +126,24 @@ biquad must load U2.XB (pending row plan:biquad:u2_xb_load).
 junction estimate for every drain and source, into the small-signal network. ``make`` does not
 use it: a second sizing on the first layout's parasitics changed the sizes, which changed the
 layout, and the passes did not settle.
+
+Layout
+------
+
+``layout/fdccii.tcl`` places the devices in rows inside their rings and wells, and routes every
+net in the channels between rows: metal1 straps from each source, drain and gate column to a
+metal2 track, and metal1 columns on both sides of the cell for the ports and for nets that span
+several channels. VSS is the outermost column on the left, VDD on the right.
+
+The X stage and its copies match only as well as their sources sit at one potential. Every
+stack returns the signal current through the rails, so a rail resistance that X and a copy do
+not share adds a signal VGS to one of them, and a bias source whose reference diode sits
+elsewhere on the rail passes a share of the signal too. With 0.32 um rails the extracted layout
+read 3.8 to 4.3 % of copy error where the schematic netlist reads under 1 %. The rails are
+therefore drawn 2 um wide, tracks and columns alike, with via arrays along their width, and XA
+and XB 1 um wide. XA and XB are labelled where the strap from the input pair's gate meets their
+column, so that the wiring from the stack's drains to the pin stays inside the loop.
+
+Sign-off extracts the layout with wire resistance (parasitics = "rc"), about 33,000 resistors.
+The conveyor bench therefore solves under KLU, which is several times faster on that netlist,
+and returns to SPARSE for the noise run, which ngspice 45 does not support under KLU.

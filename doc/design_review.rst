@@ -240,7 +240,7 @@ ngspice. The design has since moved as the fix column says.
        took the Miller capacitor at its nominal value and predicted no peaking at fast_hot,
        where the kit's cap corner makes it 11 % smaller and the schematic netlist gave 0.71 dB;
        it now takes each corner's MiM value and predicts 0.26 dB, against 0.51 dB in the
-       schematic netlist and 0.64 dB in the extracted layout (runs below). The remaining
+       schematic netlist and 0.64 dB in the extracted layout (runs below; 0.73 dB with wire resistance, W1). The remaining
        gap is a listed miss.
        A sizing pass on the extracted parasitics (``himsi size --parasitics``) changed the
        layout it was fed from and did not settle, so ``make`` does not use it. The bare-X
@@ -307,8 +307,93 @@ Second review of the plan
        stay within 1 % of it fails.
      - Pending row plan:bench:startup.
 
+Review of the conveyor's landing
+--------------------------------
+
+The review of the landed conveyor signed it off once more with wire resistance extracted
+(parasitics = "rc" on fdccii, nothing else changed). Its other findings (crossings, bias loops,
+the resistor model) are taken up after this one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - W1
+     - With wire resistance the transfer error read 3.79, 4.32 and 3.95 % (worst output ZAN,
+       limit 2 %) and 5.43 % over 30 samples (limit 5 %); X impedance at 10 kHz rose from 22,
+       18 and 55 Ohm to 48, 51 and 82 Ohm. The spec stage took 2533 s against 172 s.
+     - serious
+     - The cause was the rails, not the circuit. Probed with an operating point and a 10 kHz
+       solution of the extracted netlist at tt, VDD sagged 7 to 11 mV at the sources of the
+       driven devices and carried about 10 mV of signal for 1 V at X (the four A-side stacks
+       return 180 uA of signal through 0.32 um rails). The driven PMOS of ZAN saw 1.3 % more
+       signal VGS than the X stage, and the Z- bias source on VBP, whose reference diode sits
+       elsewhere on the rail, passed 3.6 % of the signal current. The layout generator now
+       draws VDD and VSS as 2 um metal2 tracks and metal1 columns with via arrays, and XA and
+       XB at 1 um. The same probe then gives at most 2.5 mV of DC drop on VDD (11 mV before),
+       at most 1.9 mV of signal at any driven source, and copy errors 0.17 to 0.33 % above
+       the schematic netlist's. XA and XB are labelled where the
+       strap from the input pair's gate meets the bus, so the loop senses X at its pin. The
+       cell grew from 32,354 to 37,366 um2. For time, the conveyor bench solves under KLU
+       (noise under SPARSE, which ngspice 45 needs) and takes X impedance at 10 and 250 kHz
+       only, and its gain sweep from 1 kHz at 25 points a decade; the spec stage now takes
+       537 s with wire resistance.
+     - Rows conveyor_transfer, mc_conveyor_transfer and conveyor_zx_10k in sign-off with
+       parasitics = "rc" (Runs, wire resistance).
+   * - W2
+     - With wire resistance, tt mismatch sample 12 settled at a DC state with the node
+       between XB's Miller resistor and capacitor at -0.81 GV and 2.07 mA flowing into the VDD
+       source (found on the first sign-off of the wider rails).
+     - serious
+     - That node has no DC path but the resistor. The bench's 1 TOhm shunt to ground let the
+       kit's res_xhigh_po, whose resistance turns negative at tens of volts, carry the shunt's
+       0.8 mA. The conveyor bench has no rshunt now; the same sample then settles at 305 uA.
+       The THD bench, which no row uses, keeps its shunt.
+     - mc_conveyor_transfer over 30 samples in sign-off; pending row plan:dc:second_solution
+       stays open for the other benches.
+
 Runs
 ----
+
+Wire resistance (finding W1), on the sizing that ``make`` writes from the worked case (Miller
+capacitor 1.71 pF). The first two columns are the landed layout (0.32 um rails): capacitance
+only from the landing's CI run, wire resistance from the review's run. The last two are the
+layout with 2 um rails: ``signoff run`` on a scratch copy of signoff/himsi.toml without the
+parasitics key (``--only lvs,pex,spec``), and ``signoff run signoff/himsi.toml``, both on 24
+December 2026 with the short KLU form of the conveyor bench. Each cell gives tt, slow_cold and
+fast_hot.
+
+=======================================  ==================  ==================  ==================  ==================
+Row (limit)                              C, 0.32 um rails    RC, 0.32 um rails   C, 2 um rails       RC, 2 um rails
+=======================================  ==================  ==================  ==================  ==================
+X impedance at 10 kHz (100 Ohm)          22.3, 18.0, 55.2    48.1, 51.2, 81.9    22.3, 18.0, 55.2    26.2, 22.5, 61.2
+X impedance at 250 kHz (500 Ohm)         403, 353, 432       367 to 446          403, 353, 433       411, 360, 442
+Transfer error (2 %)                     0.56, 0.44, 1.03    3.79, 4.32, 3.95    0.56, 0.45, 1.03    0.77, 0.71, 1.27
+Transfer error, 30 samples (5 %)         0.95 to 2.40        2.66 to 5.43        0.61 to 3.04        0.82 to 3.35
+Peaking, X loaded (1 dB)                 0, 0, 0.64          0, 0, 0.75          0, 0, 0.67          0, 0, 0.73
+Supply current (400 uA)                  321, 315, 324       323 to 330          321, 315, 324       322, 316, 325
+=======================================  ==================  ==================  ==================  ==================
+
+The samples' mismatch draws follow the extracted devices' order, which the new layout changed,
+so a sample number names a different draw in the two layouts (the worst is sample 21 in both
+runs of the new layout). The spec stage took 537 s with wire resistance and 84 s without.
+
+The short form of the bench was held against its full form (SPARSE throughout, sweeps from
+100 Hz at 50 points a decade) on one extracted netlist at tt, the layout with 3 um rails:
+X impedance 24.898 against 24.908 Ohm at 10 kHz and 410.77 against 410.82 Ohm at 250 kHz,
+transfer error 0.67893 against 0.67905 %, supply current 321.28 uA and noise 5.6336 nA in
+both. The run took 127 s against 452 s.
+
+X impedance at 10 kHz still reads 3.9 Ohm (tt) to 6.1 Ohm (fast_hot) above the
+capacitance-only figure, although X is now labelled at its sensing tap. A probe with a test
+current into XA of the extracted netlist at tt shows the bias nodes IB and ISB moving by 2.6
+and 2.8 mV per mA of X current, so the reference diodes see signal on their rail. The tool's
+X impedance does not model it.
 
 Sign-off of the conveyor (``signoff run signoff/himsi.toml``, 24 December 2026, on the sizing
 that ``make`` writes from the worked case: peaking target 0.3 dB, MiM at its corner value,

@@ -11,6 +11,12 @@ proc env_or {name default} {
 set table_path [env_or HIMSI_DEVICES build/size/fdccii.tcl]
 set out_dir [env_or HIMSI_LAYOUT build/layout]
 
+# The rails carry every stack's current, and a few ohms that the X stage and a copy do not
+# share move the copy by a percent: the review measured 3.8 to 4.3 % with 0.32 um rails.
+# X is labelled where the loop senses it, so its wiring stays inside the loop.
+set lay::wide {VDD 2000 VSS 2000 XA 1000 XB 1000}
+set lay::sensed {XA XB}
+
 # device order in a row: devices sharing a source sit together so their
 # diffusions merge, otherwise the order of the table
 proc row_items {table names} {

@@ -18,6 +18,12 @@ namespace eval lay {
     variable via1 260
     variable track_pitch 400
     variable column_pitch 460
+    # nets that carry the stacks' currents get wider tracks and bus columns:
+    # net -> width in nm, for its metal2 tracks and its metal1 column
+    variable wide {}
+    # ports whose label sits where the strap from the input pair's gate (a deep
+    # n-well band) meets the bus, so that the loop senses the port at its label
+    variable sensed {}
 
     # rings
     variable tap_width 290
@@ -26,6 +32,7 @@ namespace eval lay {
     variable shapes {}
     variable fingers {}
     variable pins {}
+    variable column_centres {}
 }
 
 # geometry buffer
@@ -992,6 +999,43 @@ proc lay::channel_tracks {nets spans below} {
     return [list $track $t {}]
 }
 
+proc lay::wire_width {net} {
+    # height of a net's tracks
+    variable wide
+    variable via1
+    set net [lindex [split $net /] 0]
+    if {[dict exists $wide $net]} {return [dict get $wide $net]}
+    return $via1
+}
+
+proc lay::column_width {net} {
+    variable wide
+    variable strap
+    if {[dict exists $wide $net]} {return [expr {max($strap, [dict get $wide $net])}]}
+    return $strap
+}
+
+proc lay::column_x {side k} {
+    variable column_centres
+    return [dict get $column_centres [list $side $k]]
+}
+
+proc lay::track_offsets {tracks} {
+    # offset of each track from the channel's base, and the channel's height
+    set heights {}
+    dict for {key t} $tracks {
+        set h [wire_width $key]
+        if {![dict exists $heights $t] || [dict get $heights $t] < $h} {dict set heights $t $h}
+    }
+    set offsets {}
+    set y 0
+    foreach t [lsort -integer [dict keys $heights]] {
+        dict set offsets $t $y
+        set y [expr {$y + [dict get $heights $t] + 140}]
+    }
+    return [list $offsets [expr {$y ? $y - 140 : 0}]]
+}
+
 proc lay::compare_spans {spans a b} {
     set la [lindex [dict get $spans $a] 0]
     set lb [lindex [dict get $spans $b] 0]
@@ -1162,6 +1206,8 @@ proc lay::build {table ports bands} {
     set far 100000000
     set channel_tracks {}
     set channel_count {}
+    set channel_offsets {}
+    set channel_height {}
     for {set c 0} {$c <= $nb} {incr c} {
         while 1 {
             set here {}
@@ -1234,6 +1280,9 @@ proc lay::build {table ports bands} {
         }
         dict set channel_tracks $c $tracks
         dict set channel_count $c $count
+        lassign [track_offsets $tracks] offsets height
+        dict set channel_offsets $c $offsets
+        dict set channel_height $c $height
     }
 
     # vertical placement: channel 0, band 0, channel 1, ...  A channel's
@@ -1247,7 +1296,7 @@ proc lay::build {table ports bands} {
     for {set c 0} {$c <= $nb} {incr c} {
         set count [dict get $channel_count $c]
         dict set channel_y $c $base
-        set used [expr {$count ? $base + ($count - 1) * $track_pitch + $via1 : $base - 140}]
+        set used [expr {$count ? $base + [dict get $channel_height $c] : $base - 140}]
         if {$c == $nb} break
         set box [lindex $band_boxes $c]
         lassign [band_limits $box] floor ceiling
@@ -1341,17 +1390,32 @@ proc lay::build {table ports bands} {
         lappend placed_pins [list $net $x [expr {$y + [dict get $band_y $band]}] $side $c $key]
     }
 
+    # the sensing tap of each sensed port
+    variable sensed
+    set sense_at {}
+    foreach pin $pins {
+        lassign $pin net x y side c band key
+        if {$net in $sensed && [lindex $band_boxes $band 3] && ![dict exists $sense_at $net]} {
+            set ty [expr {[dict get $channel_y $c] + [dict get $channel_offsets $c [dict get $channel_tracks $c $key]]}]
+            dict set sense_at $net [list $ty [expr {$ty + [wire_width $key]}]]
+        }
+    }
+    foreach net $sensed {
+        if {![dict exists $sense_at $net]} {fail "port $net has no gate in a deep n-well band to sense it"}
+    }
+
     # bus columns: nets packed by their height range, VSS and VDD outermost
     set ranges {}
     foreach pin $placed_pins {
         lassign $pin net x y side c key
         if {[lsearch -exact $global $net] < 0} continue
-        set ty [expr {[dict get $channel_y $c] + $track_pitch * [dict get [dict get $channel_tracks $c] $key]}]
+        set ty [expr {[dict get $channel_y $c] + [dict get $channel_offsets $c [dict get $channel_tracks $c $key]]}]
+        set th [wire_width $key]
         if {[dict exists $ranges $net]} {
             lassign [dict get $ranges $net] lo hi
-            dict set ranges $net [list [expr {min($lo, $ty)}] [expr {max($hi, $ty + $via1)}]]
+            dict set ranges $net [list [expr {min($lo, $ty)}] [expr {max($hi, $ty + $th)}]]
         } else {
-            dict set ranges $net [list $ty [expr {$ty + $via1}]]
+            dict set ranges $net [list $ty [expr {$ty + $th}]]
         }
     }
     foreach link $dnw_links {
@@ -1392,10 +1456,28 @@ proc lay::build {table ports bands} {
     }
     set left_edge -400
     set right_edge [expr {$total_width + 400}]
-    proc ::lay::column_x {side k} [string map [list @L $left_edge @R $right_edge @P $column_pitch] {
-        if {$side eq "left"} {return [expr {@L - 160 - $k * @P}]}
-        return [expr {@R + 160 + $k * @P}]
-    }]
+    # column centres, each column as wide as its widest net
+    set column_widths {}
+    dict for {net column} $column_of {
+        set w [column_width $net]
+        if {![dict exists $column_widths $column] || [dict get $column_widths $column] < $w} {
+            dict set column_widths $column $w
+        }
+    }
+    set centres {}
+    foreach side {left right} {
+        set edge [expr {$side eq "left" ? $left_edge : $right_edge}]
+        set sign [expr {$side eq "left" ? -1 : 1}]
+        set reach 0
+        for {set k 0} {$k < $column_count($side)} {incr k} {
+            set w $strap
+            if {[dict exists $column_widths [list $side $k]]} {set w [dict get $column_widths [list $side $k]]}
+            dict set centres [list $side $k] [expr {$edge + $sign * ($reach + $w / 2)}]
+            set far_edge($side) [expr {$edge + $sign * ($reach + $w)}]
+            set reach [expr {$reach + $w + 140}]
+        }
+    }
+    variable column_centres $centres
 
     # straps, tracks and vias
     set extents {}
@@ -1403,9 +1485,10 @@ proc lay::build {table ports bands} {
     set straps {}
     foreach pin $placed_pins {
         lassign $pin net x y side c key
-        set ty [expr {[dict get $channel_y $c] + $track_pitch * [dict get [dict get $channel_tracks $c] $key]}]
+        set ty [expr {[dict get $channel_y $c] + [dict get $channel_offsets $c [dict get $channel_tracks $c $key]]}]
+        set th [wire_width $key]
         if {$side eq "up"} {
-            rect m1 [expr {$x - $strap / 2}] $y [expr {$x + $strap / 2}] [expr {$ty + $via1}]
+            rect m1 [expr {$x - $strap / 2}] $y [expr {$x + $strap / 2}] [expr {$ty + $th}]
         } else {
             rect m1 [expr {$x - $strap / 2}] $ty [expr {$x + $strap / 2}] $y
         }
@@ -1418,14 +1501,14 @@ proc lay::build {table ports bands} {
             }
         }
         if {!$shared} {
-            rect via1 [expr {$x - $via1 / 2}] $ty [expr {$x + $via1 / 2}] [expr {$ty + $via1}]
+            rect via1 [expr {$x - $via1 / 2}] $ty [expr {$x + $via1 / 2}] [expr {$ty + $th}]
             dict lappend vias $key $x
         }
         # and closer than the metal1 spacing they are bridged over the track
         if {[dict exists $straps $key]} {
             foreach other [dict get $straps $key] {
                 if {$other != $x && abs($other - $x) < $strap + 140} {
-                    rect m1 [expr {min($other, $x)}] $ty [expr {max($other, $x)}] [expr {$ty + $via1}]
+                    rect m1 [expr {min($other, $x)}] $ty [expr {max($other, $x)}] [expr {$ty + $th}]
                 }
             }
         }
@@ -1441,23 +1524,29 @@ proc lay::build {table ports bands} {
         lassign $key c net
         set net [lindex [split $net /] 0]
         lassign $extent l r ty
+        set th [wire_width $net]
+        set l [expr {$l - 160}]
+        set r [expr {$r + 160}]
         if {[dict exists $column_of $net]} {
             lassign [dict get $column_of $net] side k
             set cx [column_x $side $k]
-            set l [expr {min($l, $cx)}]
-            set r [expr {max($r, $cx)}]
-            rect via1 [expr {$cx - $via1 / 2}] $ty [expr {$cx + $via1 / 2}] [expr {$ty + $via1}]
+            set half [expr {[column_width $net] / 2}]
+            set l [expr {min($l, $cx - $half)}]
+            set r [expr {max($r, $cx + $half)}]
+            rect via1 [expr {$cx - $half + 30}] $ty [expr {$cx + $half - 30}] [expr {$ty + $th}]
         }
-        rect m2 [expr {$l - 160}] $ty [expr {$r + 160}] [expr {$ty + $via1}]
+        rect m2 $l $ty $r [expr {$ty + $th}]
     }
     set labels {}
     dict for {net column} $column_of {
         lassign $column side k
         lassign [dict get $ranges $net] lo hi
         set cx [column_x $side $k]
-        rect m1 [expr {$cx - $strap / 2}] $lo [expr {$cx + $strap / 2}] $hi
+        set half [expr {[column_width $net] / 2}]
+        rect m1 [expr {$cx - $half}] $lo [expr {$cx + $half}] $hi
+        if {[dict exists $sense_at $net]} {lassign [dict get $sense_at $net] lo hi}
         if {[lsearch -exact $ports $net] >= 0} {
-            lappend labels [list $net [expr {$cx - $strap / 2}] $lo [expr {$cx + $strap / 2}] $hi \
+            lappend labels [list $net [expr {$cx - $half}] $lo [expr {$cx + $half}] $hi \
                 [expr {[lsearch -exact $ports $net] + 1}]]
         }
     }
@@ -1474,8 +1563,8 @@ proc lay::build {table ports bands} {
     }
 
     # VSS guard ring round the whole cell, joined to the VSS column
-    set x1 [expr {[column_x left [expr {$column_count(left) - 1}]] - 160 - 600 - $tap_width}]
-    set x2 [expr {[column_x right [expr {$column_count(right) - 1}]] + 160 + 600 + $tap_width}]
+    set x1 [expr {$far_edge(left) - 600 - $tap_width}]
+    set x2 [expr {$far_edge(right) + 600 + $tap_width}]
     set y1 [expr {-600 - $tap_width}]
     set y2 [expr {$top_y + 600 + $tap_width}]
     set keep_pins $::lay::pins

@@ -301,7 +301,7 @@ def _fast_hot_prediction():
 
 
 MISS_PEAK = ("listed miss: at fast_hot the model predicts 0.26 dB of peaking where the schematic "
-             "netlist gives 0.51 dB (the extracted layout 0.64 dB)")
+             "netlist gives 0.51 dB (the extracted layout with wire resistance 0.73 dB)")
 
 
 @pytest.mark.parametrize("figure, key, rel", [

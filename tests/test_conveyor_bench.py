@@ -265,6 +265,12 @@ def test_deck_connects_every_pin(decks):
         assert instances == [["X1", *PORTS, "fdccii"]]
 
 
+def test_conveyor_deck_puts_no_shunt_on_the_miller_nodes(decks):
+    # a shunt to ground gives the Miller resistor's far end a second DC state (finding W2)
+    text = (decks / "conveyor.spice").read_text().lower()
+    assert not re.search(r"(?m)^\s*\.?options?\b.*\brshunt", text)
+
+
 def test_netlisting_without_the_symbol_fails(tmp_path):
     shutil.copytree(BENCHES, tmp_path / "benches")
     done = subprocess.run(["sh", str(tmp_path / "benches" / "netlist.sh"), str(tmp_path / "out")],

@@ -37,8 +37,8 @@ The project is judged by the `signoff` command, which must be installed on the m
 
     signoff run signoff/himsi.toml
 
-It runs DRC, LVS and extraction on the layout and the conveyor bench on the extracted netlist at
-every locked corner and over mismatch. Only a run whose last line is SIGNOFF PASS is signed off.
+It runs DRC, LVS and extraction on the layout and the conveyor bench on the extracted netlist, with
+wire resistance and capacitance, at every locked corner and over mismatch. Only a run whose last line is SIGNOFF PASS is signed off.
 Every figure not yet met, and every row, cell and fault of the specification not built yet,
 stands in signoff/pending with its reason. CI (.ci/run) runs `make`, `make test` and the whole
 sign-off, and prints that list.
