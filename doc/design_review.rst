@@ -357,6 +357,72 @@ the resistor model) are taken up after this one.
      - mc_conveyor_transfer over 30 samples in sign-off; pending row plan:dc:second_solution
        stays open for the other benches.
 
+   * - W3
+     - Model.diode and Model.stacked stopped after 60 steps and took the last value when
+       their loop had not settled (miss 8 of the conveyor's landing).
+     - minor
+     - Both now raise SizingError naming the device and the corner, as the other loops do.
+     - ``test_unsettled_diode_is_refused``, ``test_unsettled_cascode_is_refused`` and
+       ``test_settling_diode_still_solves``; ``make`` sizes the worked case as before.
+
+Review of the biquad revision
+-----------------------------
+
+The plan's review of the biquad revision (T1 to T6) bears on parts that later issues build;
+each stands in signoff/pending under plan: until its part exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - T1
+     - A trim switch with its body on VSS is nearly off at slow_cold (25.8 kOhm at ss and
+       -40 C); the filter then gave Q of 0.35 to 0.47.
+     - serious
+     - Not built yet: switches in deep n-well with the body on GND, sized at slow_cold and
+       -40 C, come with the f0 trim.
+     - The f0 trim's issue; pending row plan:trim:f0.
+   * - T2
+     - The kit's older model set reads res_xhigh_po 6 % low and drifts with temperature; the
+       combined set, which sign-off includes, reads 22.49 kOhm at every temperature.
+     - serious (partly wrong)
+     - The tool's resistor value is the combined set's: process spread only, no tempco in
+       simulation.
+     - ``test_resistor_corner_against_ngspice`` (combined set, -40, 27 and 85 C, res high,
+       low and nominal, within 1 %).
+   * - T3
+     - ``reset`` after ``alterparam`` returns the analyses to the deck's temperature, so the
+       trim search would run at the corner's temperature unseen.
+     - minor
+     - Not built yet: the code steps by ``alter`` on the TRIM sources and the bench prints
+       both temperatures, which its post script checks.
+     - The f0 trim's issue; pending rows plan:trim:f0 and plan:bench:ac.
+   * - T4
+     - A linear stand-in declared in a deck is ignored by ngspice, so a second noise figure
+       would equal the first.
+     - minor
+     - Not built yet: the noise bench rewrites the extracted netlist and holds the resistors'
+       share against a hand figure.
+     - The biquad benches' issue; pending rows plan:bench:noise and plan:noise:res_xhigh_po.
+   * - T5
+     - The older set's body tc1 is -1.47e-3; the combined set declares -2.47e-3 at
+       2000 Ohm/sq.
+     - minor
+     - The tool carries -2.47e-3 (worked case, [resistor]); the silicon drift will be given
+       for both.
+     - Pending row plan:study:f0_tempco.
+   * - T6
+     - A 2 % step at 0.72 of 20 pF needs a 0.29 pF least part, about 97 pF and 0.06 mm2 at
+       full code.
+     - minor
+     - Budget in the plan; the area row is a stretch row.
+     - The biquad layout's issue; pending row plan:spec:area.
+
 Runs
 ----
 
@@ -450,3 +516,7 @@ CI stage times (finding 13), ``.ci/run`` on a clean clone of commit ecd896e with
 while the THD run above shared the eight cores: install 24 s, ``make`` 946 s (tables, sizing,
 schematic, netlists, benches, layout and the rule script), ``make test`` 54 s, ``signoff run``
 221 s; 1245 s in all, against the 60-minute bound.
+
+CI stage times with wire resistance, ``.ci/run`` on a clean clone of commit f3525ed with an
+empty HOME, while a second sizing run shared the eight cores: install 18 s, ``make`` 588 s,
+``make test`` 42 s, ``signoff run`` 702 s (spec stage 701 s); 1350 s in all.

@@ -162,6 +162,8 @@ class Model:
             if abs(new - vgs) < 2e-6:
                 break
             vgs = new
+        else:
+            raise SizingError(f"diode {name} does not settle at {self.corner['name']}")
         self.op(name, vgs, vgs, vsb)
         return vgs
 
@@ -179,6 +181,8 @@ class Model:
             if abs(new - below) < 2e-6:
                 break
             below = new
+        else:
+            raise SizingError(f"cascode {cascode} does not settle at {self.corner['name']}")
         # a gate too low leaves the device below at zero VDS; its margin then says so
         return max(below, 0.0)
 

@@ -359,3 +359,62 @@ print imag(i(V1))
     current = float(re.search(r"imag\(i\(v1\)\) = *([-+0-9.e]+)", out, re.I).group(1))
     got = abs(current) / (2 * math.pi * 1e6)
     assert passives.mim_value(28.6, 28.6, cap) == pytest.approx(got, rel=2e-3)
+
+
+# res_xhigh_po in the combined set, as sign-off includes it, at three temperatures and both
+# res corners; the older set under libs.tech/ngspice reads 21.07 kOhm and drifts, so it is not
+# the model simulated (design review T2)
+
+@pytest.mark.parametrize("temp", [-40, 27, 85])
+@pytest.mark.parametrize("res, lib", [("high", ("ss", "high", "high")), ("low", ("ff", "low", "low")),
+                                      ("nominal", ("tt", "nom", "nom"))])
+def test_resistor_corner_against_ngspice(tmp_path, res, lib, temp, case):
+    length = passives.res_length(22.5e3, circuit.RES_W)
+    out = _ngspice(f"""* resistor at a res corner
+{_corner_models(*lib)}
+.temp {temp}
+V1 a 0 0.01
+X1 a 0 0 {circuit.RES} l={length}
+.control
+op
+print -v(a)/i(V1)
+.endc
+.end
+""", tmp_path)
+    got = float(re.search(r"= *([-+0-9.e]+)", out.split("-v(a)/i(v1)")[-1]).group(1))
+    corner = {"name": f"probe_{res}", "res": res, "temp": temp}
+    want = passives.res_value(length, circuit.RES_W) * passives.simulated_factor(corner, case.resistor)
+    assert want == pytest.approx(got, rel=0.01)
+
+
+
+# bias loops that never settle
+
+class SwingingTech:
+    """Tables whose VGS swings between two values on every look-up, so no loop can settle."""
+
+    def __init__(self):
+        self.calls = 0
+
+    def vgs(self, kind, corner, length, per_finger, vds, vsb=0.0):
+        self.calls += 1
+        return 0.4 if self.calls % 2 else 0.6
+
+
+def test_unsettled_diode_is_refused(case, sized):
+    model = conveyor.Model(SwingingTech(), sized, case, case.corner("slow_cold"))
+    with pytest.raises(conveyor.SizingError, match="diode MBS does not settle at slow_cold"):
+        model.diode("MBS", 10e-6)
+
+
+def test_unsettled_cascode_is_refused(case, sized):
+    model = conveyor.Model(SwingingTech(), sized, case, case.corner("fast_hot"))
+    with pytest.raises(conveyor.SizingError, match="cascode MNCXA does not settle at fast_hot"):
+        model.stacked("MNCXA", 20e-6, 0.9, 0.0)
+
+
+def test_settling_diode_still_solves(case, tech, sized):
+    model = conveyor.Model(tech, sized, case, case.corner("tt"))
+    vgs = model.diode("MBS", case.conveyor["isb_ua"] * 1e-6)
+    assert 0.3 < vgs < 0.9
+    assert model.ops["MBS"].current == pytest.approx(case.conveyor["isb_ua"] * 1e-6, rel=0.01)
