@@ -145,11 +145,10 @@ def _ngspice(deck, folder):
     return run.stdout
 
 
-def test_resistor_model_against_ngspice(tmp_path):
-    kit = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined/sky130.lib.spice"
-    length = passives.res_length(25e3, circuit.RES_W)
+def _resistor_reading(models, length, folder):
+    """Resistance of one res_xhigh_po of the given length, read by ngspice with 10 mV across it."""
     out = _ngspice(f"""* resistor
-.lib {kit} tt
+{models}
 V1 a 0 0.01
 X1 a 0 0 {circuit.RES} l={length}
 .control
@@ -157,9 +156,14 @@ op
 print -v(a)/i(V1)
 .endc
 .end
-""", tmp_path)
-    value = float(re.search(r"= *([-+0-9.e]+)", out.split("-v(a)/i(v1)")[-1]).group(1))
-    assert value == pytest.approx(25e3, rel=0.01)
+""", folder)
+    return float(re.search(r"= *([-+0-9.e]+)", out.split("-v(a)/i(v1)")[-1]).group(1))
+
+
+def test_resistor_model_against_ngspice(tmp_path):
+    kit = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined/sky130.lib.spice"
+    length = passives.res_length(25e3, circuit.RES_W)
+    assert _resistor_reading(f".lib {kit} tt", length, tmp_path) == pytest.approx(25e3, rel=0.01)
 
 
 def test_operating_point_against_ngspice(case, tech, sized, tmp_path):
@@ -370,18 +374,7 @@ print imag(i(V1))
                                       ("nominal", ("tt", "nom", "nom"))])
 def test_resistor_corner_against_ngspice(tmp_path, res, lib, temp, case):
     length = passives.res_length(22.5e3, circuit.RES_W)
-    out = _ngspice(f"""* resistor at a res corner
-{_corner_models(*lib)}
-.temp {temp}
-V1 a 0 0.01
-X1 a 0 0 {circuit.RES} l={length}
-.control
-op
-print -v(a)/i(V1)
-.endc
-.end
-""", tmp_path)
-    got = float(re.search(r"= *([-+0-9.e]+)", out.split("-v(a)/i(v1)")[-1]).group(1))
+    got = _resistor_reading(f"{_corner_models(*lib)}.temp {temp}", length, tmp_path)
     corner = {"name": f"probe_{res}", "res": res, "temp": temp}
     want = passives.res_value(length, circuit.RES_W) * passives.simulated_factor(corner, case.resistor)
     assert want == pytest.approx(got, rel=0.01)
