@@ -393,8 +393,8 @@ each stands in signoff/pending under plan: until its part exists.
      - serious (partly wrong)
      - The tool's resistor value is the combined set's: process spread only, no tempco in
        simulation.
-     - ``test_resistor_corner_against_ngspice`` (combined set, -40, 27 and 85 C, res high,
-       low and nominal, within 1 %).
+     - ``test_resistor_corner_against_ngspice`` (combined set, -40, 27 and 85 C, res high
+       and low, within 1 %) and ``test_resistor_model_against_ngspice`` (tt).
    * - T3
      - ``reset`` after ``alterparam`` returns the analyses to the deck's temperature, so the
        trim search would run at the corner's temperature unseen.

@@ -16,8 +16,6 @@ namespace eval lay {
     # metal
     variable strap 320
     variable via1 260
-    variable track_pitch 400
-    variable column_pitch 460
     # nets that carry the stacks' currents get wider tracks and bus columns:
     # net -> width in nm, for its metal2 tracks and its metal1 column
     variable wide {}
@@ -1075,8 +1073,6 @@ proc lay::band_gap {lower upper} {
 proc lay::build {table ports bands} {
     variable strap
     variable via1
-    variable track_pitch
-    variable column_pitch
     variable tap_width
     set dnw_margin 1430
 
@@ -1390,14 +1386,23 @@ proc lay::build {table ports bands} {
         lappend placed_pins [list $net $x [expr {$y + [dict get $band_y $band]}] $side $c $key]
     }
 
+    # bottom and height of every track
+    set track_at {}
+    dict for {c tracks} $channel_tracks {
+        dict for {key t} $tracks {
+            dict set track_at [list $c $key] \
+                [list [expr {[dict get $channel_y $c] + [dict get $channel_offsets $c $t]}] [wire_width $key]]
+        }
+    }
+
     # the sensing tap of each sensed port
     variable sensed
     set sense_at {}
     foreach pin $pins {
         lassign $pin net x y side c band key
         if {$net in $sensed && [lindex $band_boxes $band 3] && ![dict exists $sense_at $net]} {
-            set ty [expr {[dict get $channel_y $c] + [dict get $channel_offsets $c [dict get $channel_tracks $c $key]]}]
-            dict set sense_at $net [list $ty [expr {$ty + [wire_width $key]}]]
+            lassign [dict get $track_at [list $c $key]] ty th
+            dict set sense_at $net [list $ty [expr {$ty + $th}]]
         }
     }
     foreach net $sensed {
@@ -1409,8 +1414,7 @@ proc lay::build {table ports bands} {
     foreach pin $placed_pins {
         lassign $pin net x y side c key
         if {[lsearch -exact $global $net] < 0} continue
-        set ty [expr {[dict get $channel_y $c] + [dict get $channel_offsets $c [dict get $channel_tracks $c $key]]}]
-        set th [wire_width $key]
+        lassign [dict get $track_at [list $c $key]] ty th
         if {[dict exists $ranges $net]} {
             lassign [dict get $ranges $net] lo hi
             dict set ranges $net [list [expr {min($lo, $ty)}] [expr {max($hi, $ty + $th)}]]
@@ -1485,8 +1489,7 @@ proc lay::build {table ports bands} {
     set straps {}
     foreach pin $placed_pins {
         lassign $pin net x y side c key
-        set ty [expr {[dict get $channel_y $c] + [dict get $channel_offsets $c [dict get $channel_tracks $c $key]]}]
-        set th [wire_width $key]
+        lassign [dict get $track_at [list $c $key]] ty th
         if {$side eq "up"} {
             rect m1 [expr {$x - $strap / 2}] $y [expr {$x + $strap / 2}] [expr {$ty + $th}]
         } else {
