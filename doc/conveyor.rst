@@ -111,11 +111,12 @@ Headroom
 --------
 
 ``himsi size`` solves every device at both extremes of the THD swing, the swing taken from R on
-silicon at each corner, at every locked corner, in two cases: the inputs, X and the Z pins all at
-the swing (U1's pairs), and each pair driven differentially by the swing while X sits at it
-(U2's pairs, which see V(XA) between their gates). It refuses a sizing in which any device has
-VDS - VDSAT under 50 mV, naming the device, the corner, the case and its margin. A cascode whose
-bleed takes nearly all its half's current counts as a device without margin.
+silicon at each corner, at every corner of the worked case (the three locked corners), in two
+cases: the inputs, X and the Z pins all at the swing (U1's pairs), and each pair driven
+differentially by the swing while X sits at it (U2's pairs, which see V(XA) between their
+gates). It refuses a sizing in which any device has VDS - VDSAT under 50 mV, naming the device,
+the corner, the case and its margin. A cascode whose bleed takes nearly all its half's current
+counts as a device without margin.
 
 Stability is checked twice at every corner: with X loaded by 22.5 kOhm and 2 pF as in the
 conveyor bench, and with X bare but for 20 fF, as U2.XB sits in the biquad. Only the loaded
@@ -126,6 +127,22 @@ biquad must load U2.XB (pending row plan:biquad:u2_xb_load).
 junction estimate for every drain and source, into the small-signal network. ``make`` does not
 use it: a second sizing on the first layout's parasitics changed the sizes, which changed the
 layout, and the passes did not settle.
+
+Crossings
+---------
+
+The worked case also lists the crossings of the plan that missed a conveyor row on the extracted
+layout: fs at 1.98 V and 85 C with res and cap low, ff at 1.98 V and 85 C with res and cap high,
+and ss at 1.62 V and 85 C with res and cap high. ``himsi size`` does not search over them, but
+holds the sizing at each with the same targets and headroom as at the corners it sizes for. A
+miss refuses the sizing unless the crossing is listed out of reach in the worked case, and the
+report prints each crossing with its predictions and misses. All three are listed now: the
+first because the PMOS mirror and its output cascode must fit in one driven-PMOS VSG, which the
+kit's fs corner (a fast pfet_01v8_lvt) leaves at 0.35 V, the other two because the Miller MiM
+that holds the peaking at cap low is 25 % larger at cap high. The analysis, the three attempts
+behind each listing and every crossing's figures are in the design review (C1 to C4, and Runs,
+Crossings). The gm/ID tables are swept at every process and temperature that a corner or a
+crossing uses.
 
 Layout
 ------

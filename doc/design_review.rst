@@ -364,6 +364,69 @@ the resistor model) are taken up after this one.
      - Both now raise SizingError naming the device and the corner, as the other loops do.
      - ``test_unsettled_diode_is_refused``, ``test_unsettled_cascode_is_refused`` and
        ``test_settling_diode_still_solves``; ``make`` sizes the worked case as before.
+   * - C1
+     - At the crossing fs, 1.98 V, 85 C, res and cap low, X impedance at 10 kHz read 131.7 Ohm
+       on the landed layout (limit 100), and 142.4 Ohm on the layout with 2 um rails; peaking
+       0.88 dB (limit 1 dB).
+     - serious
+     - Out of reach of the present topology; listed (pending row plan:crossing:fs_hot). The
+       cause: in the kit's combined set, fs is the fast PMOS corner for the low-VT devices
+       (pfet_01v8_lvt |VTH| 155 mV under tt and 0.165 V at 85 C; nfet_01v8_lvt 27 mV over
+       tt). The first stage's output sits one driven-PMOS VSG under VDD, 0.354 V at fs_hot,
+       and the mirror's lower device (VSD 0.238 V, VDSAT 0.184 V) and its output cascode
+       MLAOC (VSD 0.116 V, VDSAT 0.088 V) must both fit in it; at the negative swing the
+       cascode is 5 mV under VDSAT, its gm/gds falls from 38 at tt to 4.9, and the first-stage
+       gain with it (the tool's model predicts 131.9 Ohm). The diode side has the same budget
+       in one mirror VSG. Attempts, each a full bias search of the tool at one tail with the
+       crossings as corners (predictions of the tool's model): (1) the worked case as it
+       stands, at tails 12.5, 15 and 20 uA: 136, 130 and 138 Ohm, and the search over tails
+       did not settle in 28 minutes; (2) the mirror at gm/ID 14 with its cascodes at 20, for
+       less VDSAT: the search lost the sinks (MNXA 56 mV under VDSAT at fs_hot, 657 Ohm);
+       (3) the driven devices at gm/ID 9, for more VSG: 97.2 Ohm and 40 mV at fs_hot, but 26 mV
+       at slow_cold and 7 and 8 mV under VDSAT at ss_hot and ff_hot_high. A level shift between
+       the first stage and the driven gates, or a diode side with its own level, would give
+       the room; either is a change to the architecture and needs its own review first.
+     - ``test_earlier_sizing_is_refused_for_headroom_at_a_crossing``,
+       ``test_earlier_sizing_misses_impedance_targets_at_the_crossings`` and
+       ``test_listed_crossings_are_reported_with_their_misses``; ``himsi size`` prints the
+       crossing with its misses; run of 24 December 2026 (Runs, Crossings).
+   * - C2
+     - At the crossing ff, 1.98 V, 85 C, res and cap high, X impedance at 250 kHz read 573 Ohm
+       on the landed layout (limit 500), and 583.5 Ohm on the layout with 2 um rails.
+     - serious
+     - Out of reach at the plan's 20 uA class-A bias; listed (plan:crossing:ff_hot_high). The
+       Miller capacitor is a MiM sized for peaking where it is least (cap low, fast_hot and
+       fs_hot), and at cap high it is 25 % larger (2.23 against 1.78 fF/um2), while gm falls
+       at 85 C. X impedance at 250 kHz then falls only slowly with the tail current, because
+       the second pole (gm2 of 218 uS over 1.40 pF of copy gates and 2 pF at X) bounds the loop.
+       Attempts (tool predictions, target 420 Ohm, sign-off reads about 1.15 times more): (1)
+       tails of 12.5, 15 and 20 uA gave 505, 469 and 451 Ohm; (2) the weaker-inversion mirror
+       of C1 gave 600 Ohm; (3) the driven devices at gm/ID 13, for more gm2, gave 401 Ohm
+       but left 15, 12 and 7 mV of headroom at tt, slow_cold and fast_hot and 3 mV under
+       VDSAT at fs_hot. The driven devices at gm/ID 9 gave 463 Ohm. More class-A current
+       (the plan's 20 uA is the THD budget; the supply row leaves about 78 uA) or a
+       process-tracking compensation capacitor would move it; both change the architecture.
+     - ``test_earlier_sizing_misses_impedance_targets_at_the_crossings`` and
+       ``test_listed_crossings_are_reported_with_their_misses``; run of 24 December 2026.
+   * - C3
+     - At the crossing ss, 1.62 V, 85 C, res and cap high, X impedance at 250 kHz read 527 Ohm
+       on the landed layout and 536.3 Ohm on the layout with 2 um rails.
+     - serious
+     - Out of reach for the reason of C2; listed (plan:crossing:ss_hot). The attempts of C2
+       gave 467 (the full search at 12.5 uA), 531, 354 and 427 Ohm in the same order; the 354 Ohm
+       of gm/ID 13 came with the headroom losses of C2.
+     - As C2.
+   * - C4
+     - Run once on the layout with 2 um rails, the crossing ff, 1.62 V, 85 C, res and cap low
+       gave 493 kOhm at X, 5.65 % of transfer error and 271 uA of supply; the review's run on
+       the landed layout met every row there.
+     - serious (bench)
+     - A second DC state, not a circuit fault: the pair-cascode gate KA2 settled at -26 V,
+       where the kit's res_xhigh_po turns negative, and XA's loop was dead. The schematic
+       netlist at the same crossing gives 54.2 Ohm (the tool predicts 55.0 Ohm), and an
+       operating point of the extracted deck without the first Newton pass (``option
+       noopiter``) lands on the same state. Listed under plan:dc:second_solution.
+     - Run of 24 December 2026 (Runs, Crossings); pending row plan:dc:second_solution.
 
 Review of the biquad revision
 -----------------------------
@@ -520,3 +583,32 @@ schematic, netlists, benches, layout and the rule script), ``make test`` 54 s, `
 CI stage times with wire resistance, ``.ci/run`` on a clean clone of commit f3525ed with an
 empty HOME, while a second sizing run shared the eight cores: install 18 s, ``make`` 588 s,
 ``make test`` 42 s, ``signoff run`` 702 s (spec stage 701 s); 1350 s in all.
+
+Crossings
+~~~~~~~~~
+
+The plan's conveyor crossings, each run once with ``signoff sim`` on the extracted layout with
+wire resistance (commit 81f342a, scratch configuration with the crossing as a corner,
+``--samples 0``), 24 December 2026. Rows: X impedance at 10 and 250 kHz (100 and 500 Ohm),
+transfer error (2 %), peaking (1 dB), supply (400 uA), noise (10 nA, stretch).
+
+=========================================  ========  ========  ========  ========  ========  ========
+Crossing                                   Zx 10k    Zx 250k   Err %     Peak dB   IDD uA    Noise
+=========================================  ========  ========  ========  ========  ========  ========
+fs, 1.98 V, 85 C, res and cap low          142.4     496.2     1.22      0.88      322.6     5.47
+ff, 1.98 V, 85 C, res and cap high         73.2      583.5     0.71      0         326.9     6.29
+ss, 1.62 V, 85 C, res and cap high         31.6      536.3     0.70      0         321.0     6.26
+ff, 1.98 V, -40 C, res and cap low         21.3      290.6     0.90      0.10      321.8     5.05
+ff, 1.62 V, 85 C, res and cap low          493 k     181 k     5.65      0.92      271.4     5.49
+ss, 1.62 V, -40 C, res and cap low         20.5      264.1     0.88      0         313.4     5.01
+ss, 1.98 V, -40 C, res and cap high        22.1      356.5     0.69      0         320.5     5.65
+sf, 1.62 V, -40 C, res and cap high        22.7      342.8     0.73      0         318.2     5.67
+fs, 1.62 V, -40 C, res and cap high        25.2      430.5     0.68      0         316.2     5.50
+sf, 1.98 V, 85 C, res and cap low          27.0      383.2     1.33      0.28      323.7     5.60
+=========================================  ========  ========  ========  ========  ========  ========
+
+The first three are C1 to C3, the fifth is C4 (a second DC state; the schematic netlist there
+gives 54.2 Ohm, 392.6 Ohm, 0.95 %, 0.53 dB and 319.3 uA). The others meet every row. The tool's
+model, which ``himsi size`` now holds at the three listed crossings, predicted 131.9, 506 and
+463 Ohm for the first three figures that miss.
+

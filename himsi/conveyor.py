@@ -41,9 +41,11 @@ class Case:
     resistor: dict
     conveyor: dict
     source: str = ""
+    # corners that the sizing is checked at but not searched over; see check_crossings
+    crossings: list = field(default_factory=list)
 
     def corner(self, name):
-        for corner in self.corners:
+        for corner in self.corners + self.crossings:
             if corner["name"] == name:
                 return corner
         raise KeyError(f"no corner {name}")
@@ -54,24 +56,45 @@ class Case:
         return self.thd["peak_ua"] * 1e-6 * self.filter["r_ohm"] * factor
 
 
+def table_corner(corner, path="the worked case"):
+    """The table set swept at this corner's process and temperature: the supply and the
+    passives do not enter the device tables."""
+    from himsi.tables import CORNERS
+    for name, swept in CORNERS.items():
+        if swept.process == corner["process"] and swept.temp == float(corner["temp"]):
+            return name
+    raise SizingError(f"{path}: corner {corner['name']} ({corner['process']} at "
+                      f"{corner['temp']} C) has no gm/ID tables; the tables are swept at "
+                      + ", ".join(f"{c.process} {c.temp:g} C" for c in CORNERS.values()))
+
+
 def load_case(path):
     with open(path, "rb") as handle:
         data = tomllib.load(handle)
     for key in ("corner", "filter", "thd", "resistor", "conveyor"):
         if key not in data:
             raise SizingError(f"{path}: no [{key}] in the worked case")
-    for corner in data["corner"]:
+    crossings = data.get("crossing", [])
+    for corner in data["corner"] + crossings:
         for key in ("name", "process", "vdd", "temp", "res", "cap"):
             if key not in corner:
                 raise SizingError(f"{path}: corner {corner.get('name', '?')} has no {key}")
         if corner["cap"] not in passives.MIM:
             raise SizingError(f"{path}: corner {corner['name']} has cap = {corner['cap']!r}; "
                               f"the kit has {', '.join(passives.MIM)}")
-    names = [c["name"] for c in data["corner"]]
+        corner["tables"] = table_corner(corner, path)
+    for corner in crossings:
+        reason = corner.get("out_of_reach", "")
+        if not isinstance(reason, str):
+            raise SizingError(f"{path}: crossing {corner['name']} has an out_of_reach that is "
+                              f"not text")
+    names = [c["name"] for c in data["corner"] + crossings]
     if "tt" not in names:
         raise SizingError(f"{path}: the corners must include tt")
+    if len(set(names)) != len(names):
+        raise SizingError(f"{path}: a corner name is used twice")
     return Case(data["corner"], data["filter"], data["thd"], data["resistor"],
-                data["conveyor"], str(path))
+                data["conveyor"], str(path), crossings)
 
 
 # operating point of one transistor, in magnitudes (VSG, VSD, VBS for a pfet)
@@ -124,14 +147,14 @@ class Model:
         dev = self.devices[name]
         if not current > 0:
             raise SizingError(f"{name} carries no current at {self.corner['name']}")
-        return self.tech.vgs(KIND[dev.model], self.corner["name"], dev.l, current / dev.nf,
+        return self.tech.vgs(KIND[dev.model], self.corner["tables"], dev.l, current / dev.nf,
                              _on_grid(vds, VDS_RANGE), _on_grid(vsb, VSB_RANGE))
 
     def op(self, name, vgs, vds, vsb=0.0):
         """Operating point; a VDS under the tables' floor is looked up at the floor, so the
         margin it reports (VDS - VDSAT) is still the device's own and negative."""
         dev = self.devices[name]
-        vals = self.tech.op(KIND[dev.model], self.corner["name"], dev.l, vgs,
+        vals = self.tech.op(KIND[dev.model], self.corner["tables"], dev.l, vgs,
                             _on_grid(vds, VDS_RANGE), _on_grid(vsb, VSB_RANGE), self.lean)
         op = Op(vgs, vds, vsb, vals["id"] * dev.nf, vals)
         self.ops[name] = op
@@ -522,7 +545,7 @@ def build_network(model, drives=None, sense_ohm=1.0, parasitics=(), loaded=True)
             net.capacitor(g, s, vals["cgs"])
             net.capacitor(g, d, vals["cgd"])
             net.capacitor(g, b, max(vals["cgg"] - vals["cgs"] - vals["cgd"], 0.0))
-            density = model.tech.noise(KIND[dev.model], model.corner["name"], dev.l,
+            density = model.tech.noise(KIND[dev.model], model.corner["tables"], dev.l,
                                        op.vgs, op.vds)
             net.noise_current(d, s, drain_noise(density[0] * dev.nf, density[1] * dev.nf), name)
         elif dev.model == RES:
@@ -691,6 +714,7 @@ class Sizer:
         self.roles = {}
         self.passive = {}
         self.pool = None
+        self.crossings = []
         self.echo = False
         self.parasitics = ()
 
@@ -1010,12 +1034,12 @@ class Sizer:
         return [self.model(devices, corner, level_sign, differential=differential)
                 for corner in self.case.corners]
 
-    def scores(self, settings, prevs=None):
-        """Sorted per-device least margins for each (roles, passive) setting, in parallel, and
-        the VDS of every device at every corner and swing extreme. prevs, from a nearby
-        setting, lets each solve take one pass."""
+    def scores(self, settings, prevs=None, conditions=None):
+        """Sorted per-device least margins for each (roles, passive) setting, in parallel, the
+        VDS of every device at every corner and swing extreme, and the condition that holds
+        the least margin. conditions narrows the solve to some of them."""
         currents = (self.i_x, self.i_t, self.i_k)
-        conditions = self.conditions()
+        conditions = conditions or self.conditions()
         jobs = [(roles, passive, currents) + condition
                 for roles, passive in settings for condition in conditions]
         if self.pool is not None:
@@ -1028,15 +1052,22 @@ class Sizer:
         per = len(conditions)
         out = []
         for k in range(len(settings)):
-            least, vds = {}, {}
+            least, vds, lowest = {}, {}, None
             for condition, result in zip(conditions, results[k * per:(k + 1) * per]):
                 if result is None:
                     least = None
+                    lowest = condition
                     break
                 margins, vds[condition] = result
                 for name, margin in margins.items():
                     least[name] = min(least.get(name, 1.0), margin)
-            out.append(([-1.0], None) if least is None else (sorted(least.values()), vds))
+                here = min(margins.values(), default=1.0)
+                if lowest is None or here < lowest[0]:
+                    lowest = (here, condition)
+            if least is None:
+                out.append(([-1.0], None, lowest))
+            else:
+                out.append((sorted(least.values()), vds, lowest[1]))
         return out
 
     def worst(self, devices, roles=None):
@@ -1160,7 +1191,7 @@ class Sizer:
         def state():
             return dict(self.roles), dict(self.passive)
 
-        score, prevs = self.scores([state()])[0]
+        score, prevs, binding = self.scores([state()])[0]
         for _ in range(rounds):
             improved = False
             for name, (values, apply) in knobs.items():
@@ -1172,9 +1203,20 @@ class Sizer:
                     apply(values[other])
                     settings.append(state())
                 apply(values[index])
-                for other, (trial, vds) in zip(tried, self.scores(settings, prevs)):
+                # a setting whose margin at the present setting's worst condition is already
+                # under the present least margin cannot be better, so only the rest are solved
+                # at every condition
+                if score[0] > -0.999:
+                    first = self.scores(settings, conditions=[binding])
+                    kept = [j for j, (trial, _, _) in enumerate(first)
+                            if trial[0] >= score[0] - 1e-4]
+                else:
+                    kept = list(range(len(settings)))
+                full = self.scores([settings[j] for j in kept], prevs)
+                for j, (trial, vds, where) in zip(kept, full):
                     if better(trial, score):
-                        score, index, prevs, improved = trial, other, vds, True
+                        score, index, prevs, binding, improved = (trial, tried[j], vds, where,
+                                                                  True)
                 apply(values[index])
             if not improved:
                 break
@@ -1251,8 +1293,13 @@ class Tech:
             value = float(nodes[0])
         else:
             i = int(below[-1])
-            value = brentq(lambda v: table._along_vgs(column, v, point) - target,
-                           nodes[i], nodes[i + 1], xtol=1e-7)
+            # within one segment the interpolated log ID is a cubic in t
+            index, matrix = self._lookup._segment(table._nodes["vgs"], i, table._breaks["vgs"])
+            a0, a1, a2, a3 = (column[index] @ matrix).tolist()
+            a0 -= target
+            h = float(nodes[i + 1] - nodes[i])
+            t = brentq(lambda t: ((a3 * t + a2) * t + a1) * t + a0, 0.0, 1.0, xtol=1e-7 / h)
+            value = float(nodes[i]) + t * h
         self._cache[key] = value
         return value
 
@@ -1302,7 +1349,7 @@ def size(case, tech, jobs=None, echo=False, parasitics=None):
     if jobs > 1:
         for kind in ("n", "p"):
             for corner in case.corners:
-                tech.table(kind, corner["name"])
+                tech.table(kind, corner["tables"])
         _start_worker(sizer)
         sizer.pool = multiprocessing.get_context("fork").Pool(jobs)
     try:
@@ -1450,24 +1497,97 @@ def _size(sizer):
         sizer.bias()
         devices = sizer.devices()
         after = _predict_all(sizer, devices)
-        if (_worst(after, "peak_db").peak_db <= c["peak_db"]
-                and (_worst(after, "peak_unloaded_db").peak_unloaded_db
-                     <= c.get("peak_unloaded_db", float("inf")))
-                and _worst(after, "zx_250k").zx_250k <= c["zx_250k_ohm"]
-                and _worst(after, "zx_10k").zx_10k <= c["zx_10k_ohm"]
-                and _worst(after, "z_err_pct").z_err_pct <= c["z_err_pct"]):
+        missed = target_misses(c, after)
+        if not missed:
             break
-        sizer.say("bias", "the bias search moved a prediction over its target: tune again")
+        sizer.say("bias", f"the bias search moved a prediction over its target ({missed[0]}): "
+                  f"tune again")
     else:
-        raise SizingError("the bias search and the X impedance targets do not settle")
+        raise SizingError("the bias search and the X impedance targets do not settle: "
+                          + "; ".join(missed))
+    check_targets(sizer, after)
     check_headroom(sizer, devices)
     sizer.predictions = after
+    sizer.crossings = check_crossings(sizer, devices)
     for key, attr, unit in (("noise_na", "noise_na", "nA"), ("supply_ua", "idd_ua", "uA")):
         p = _worst(after, attr)
         if getattr(p, attr) > c[key]:
             raise SizingError(f"{key.split('_')[0]} target of {c[key]} {unit} is out of reach: "
                               f"the sizing predicts {getattr(p, attr):.1f} {unit} at {p.corner}")
     return sizer, devices
+
+
+TARGETS = (("zx_10k", "zx_10k_ohm", "Ohm at 10 kHz"), ("zx_250k", "zx_250k_ohm", "Ohm at 250 kHz"),
+           ("peak_db", "peak_db", "dB of peaking"),
+           ("peak_unloaded_db", "peak_unloaded_db", "dB of peaking with X bare"),
+           ("z_err_pct", "z_err_pct", "% of copy error"))
+
+
+def target_misses(c, predictions):
+    """Each X impedance, stability and copy target that a prediction misses, at its worst
+    corner, worst first within each target; empty when every corner meets every target."""
+    if not predictions:
+        raise SizingError("no predictions to hold against the targets")
+    out = []
+    for attr, key, unit in TARGETS:
+        if key not in c:
+            continue
+        over = sorted((p for p in predictions if not getattr(p, attr) <= c[key]),
+                      key=lambda p: -getattr(p, attr))
+        if over:
+            p = over[0]
+            out.append(f"{getattr(p, attr):.2f} {unit} at {p.corner}, over the {c[key]} target")
+    return out
+
+
+def check_targets(sizer, predictions):
+    """Refuse a sizing whose predictions miss a target at any corner of the worked case."""
+    missed = target_misses(sizer.c, predictions)
+    if missed:
+        raise SizingError("targets missed: " + "; ".join(missed))
+
+
+def crossing_misses(sizer, devices, corner):
+    """The prediction at one crossing corner and each target and headroom miss there."""
+    model = Model(sizer.tech, devices, sizer.case, corner)
+    model.solve()
+    guess = predict(model, noise=False, parasitics=sizer.parasitics)
+    missed = target_misses(sizer.c, [guess])
+    need = sizer.c["headroom_v"]
+    worst = None
+    for sign in (-1, 1):
+        for differential in (False, True):
+            try:
+                solved = sizer.model(devices, corner, sign, differential=differential)
+            except UNSOLVED as error:
+                worst = (-1.0, str(error), corner["name"], sign, differential)
+                break
+            for name, op in solved.ops.items():
+                if worst is None or op.margin < worst[0]:
+                    worst = (op.margin, name, corner["name"], sign, differential)
+    if not worst[0] >= need:
+        missed.append(f"headroom: {worst[1]} has VDS - VDSAT of {worst[0]*1e3:.1f} mV at "
+                      f"{describe(worst)}, under the {need*1e3:.0f} mV the design needs")
+    return guess, worst, missed
+
+
+def check_crossings(sizer, devices):
+    """Hold the sizing at each crossing of the worked case, with the same targets and headroom
+    as the corners it is sized at. A crossing listed out of reach (with the analysis and the
+    attempts behind it in the worked case) is reported with its misses; any other miss
+    refuses the sizing."""
+    results = []
+    for corner in sizer.case.crossings:
+        guess, worst, missed = crossing_misses(sizer, devices, corner)
+        listed = corner.get("out_of_reach", "")
+        if missed and not listed:
+            raise SizingError(f"crossing {corner['name']}: " + "; ".join(missed))
+        state = "listed out of reach" if missed else "met"
+        sizer.say("crossings", f"{corner['name']} {state}: "
+                  + ("; ".join(missed) if missed else
+                     f"worst VDS - VDSAT {worst[0]*1e3:.0f} mV at {worst[1]}"))
+        results.append((corner["name"], guess, worst, missed, bool(listed)))
+    return results
 
 
 def check_headroom(sizer, devices):

@@ -46,21 +46,41 @@ def _hermite_weights(nodes, x, breaks=()):
     The weights do not depend on the data, so one set serves every quantity and the
     interpolation in four axes is the product of four one-axis sets. Slopes never reach
     across a break (a node where the model's bin changes), so the kink there stays local.
+    Within a segment each weight is a cubic in t, kept as its coefficients (_segment).
     """
     n = len(nodes)
     if n == 1:
         return np.array([0]), np.array([1.0])
     i = min(max(int(np.searchsorted(nodes, x, side="right")) - 1, 0), n - 2)
+    index, matrix = _segment(nodes, i, breaks)
+    t = (x - nodes[i]) / (nodes[i + 1] - nodes[i])
+    return index, matrix @ np.array([1.0, t, t * t, t * t * t])
+
+
+_SEGMENTS = {}
+
+
+def _segment(nodes, i, breaks):
+    """The weights of segment i as polynomials in t: node indices and one row of
+    coefficients (1, t, t^2, t^3) for each."""
+    key = (id(nodes), i, tuple(breaks))
+    hit = _SEGMENTS.get(key)
+    if hit is not None and hit[0] is nodes:
+        return hit[1], hit[2]
+    n = len(nodes)
     first = max([b for b in breaks if b <= i], default=0)
     last = min([b for b in breaks if b >= i + 1], default=n - 1)
     h = nodes[i + 1] - nodes[i]
-    t = (x - nodes[i]) / h
-    weights = {i: 2 * t**3 - 3 * t**2 + 1, i + 1: -2 * t**3 + 3 * t**2}
-    for j, factor in ((i, h * (t**3 - 2 * t**2 + t)), (i + 1, h * (t**3 - t**2))):
+    # the cubic Hermite basis: values at both ends, then h times the slopes at both ends
+    rows = {i: np.array([1.0, 0.0, -3.0, 2.0]), i + 1: np.array([0.0, 0.0, 3.0, -2.0])}
+    for j, basis in ((i, h * np.array([0.0, 1.0, -2.0, 1.0])),
+                     (i + 1, h * np.array([0.0, 0.0, -1.0, 1.0]))):
         for k, w in _slope_at(nodes, first, last, j - first).items():
-            weights[k + first] = weights.get(k + first, 0.0) + factor * w
-    index = np.array(sorted(weights))
-    return index, np.array([weights[k] for k in index])
+            rows[k + first] = rows.get(k + first, np.zeros(4)) + basis * w
+    index = np.array(sorted(rows))
+    matrix = np.array([rows[k] for k in index])
+    _SEGMENTS[key] = (nodes, index, matrix)
+    return index, matrix
 
 
 _SLOPES = {}
@@ -140,13 +160,14 @@ class Table:
     def _weights(self, axis, value, point):
         nodes = self.axes[axis]
         lo, hi = nodes[0], nodes[-1]
-        name, unit = self._label(axis)
         if len(nodes) == 1 and not abs(value - lo) <= EDGE:
+            name, unit = self._label(axis)
             raise OffGrid(f"{self._where()}: the table holds only {name} {lo:g} {unit}, "
                           f"not {value:g} {unit}, at {point}")
         if len(nodes) == 1:
             return np.array([0]), np.array([1.0])
         if not lo - EDGE <= value <= hi + EDGE:
+            name, unit = self._label(axis)
             raise OffGrid(f"{self._where()}: {name} {value:g} {unit} is off the table "
                           f"({lo:g} to {hi:g} {unit}) at {point}")
         value = min(max(value, lo), hi)
@@ -302,6 +323,8 @@ def load(device, corner, directory=DEFAULT_DIR):
     for key, want in (("device", device), ("corner", corner)):
         if manifest.get(key) != want:
             raise _damaged(path, device, corner, f"it holds {key} {manifest.get(key)!r}")
+    if manifest.get("process") != CORNERS[corner].process:
+        raise _damaged(path, device, corner, f"process {manifest.get('process')!r} for {corner}")
     if manifest.get("temp") != CORNERS[corner].temp:
         raise _damaged(path, device, corner, f"temperature {manifest.get('temp')!r} for {corner}")
     if not isinstance(manifest.get("finger_w"), (int, float)):

@@ -30,7 +30,7 @@ def sizing_report(case, sizer, devices):
     tt = sizer.predictions[0]
     out = ["Conveyor fdccii, sized by himsi size", ""]
     # the search lines are kept in order; every other role shows its final choice
-    search = ("miller", "cascodes", "bias", "headroom", "parasitics")
+    search = ("miller", "cascodes", "bias", "headroom", "parasitics", "crossings")
     final = {}
     for choice in sizer.log:
         if choice.role not in search:
@@ -55,6 +55,11 @@ def sizing_report(case, sizer, devices):
         out.append(f"{p.corner:<12} {p.zx_10k:>11.1f} {p.zx_250k:>12.1f} {p.peak_db:>8.2f} "
                    f"{p.peak_unloaded_db:>8.2f} {p.z_err_pct:>8.2f} {p.noise_na:>9.2f} "
                    f"{p.idd_ua:>7.1f}")
+    for name, p, worst, missed, listed in getattr(sizer, "crossings", []):
+        mark = " (crossing, listed out of reach)" if missed and listed else " (crossing)"
+        out.append(f"{p.corner:<12} {p.zx_10k:>11.1f} {p.zx_250k:>12.1f} {p.peak_db:>8.2f} "
+                   f"{p.peak_unloaded_db:>8.2f} {p.z_err_pct:>8.2f} {'':>9} "
+                   f"{p.idd_ua:>7.1f}{mark}")
     c = case.conveyor
     out.append(f"{'target':<12} {c['zx_10k_ohm']:>11.1f} {c['zx_250k_ohm']:>12.1f} "
                f"{c['peak_db']:>8.2f} {c.get('peak_unloaded_db', float('nan')):>8.2f} "

@@ -1,4 +1,5 @@
-"""gm/ID tables of the kit's low-VT transistors, swept in ngspice at the locked corners."""
+"""gm/ID tables of the kit's low-VT transistors, swept in ngspice at each process and
+temperature that a corner of the worked case or of sign-off uses."""
 
 from __future__ import annotations
 
@@ -39,6 +40,9 @@ CORNERS = {
     "tt": Corner("tt", "tt", 27.0),
     "slow_cold": Corner("slow_cold", "ss", -40.0),
     "fast_hot": Corner("fast_hot", "ff", 85.0),
+    # the crossings that the project holds as corners of its own: fs, and ss hot
+    "fs_hot": Corner("fs_hot", "fs", 85.0),
+    "ss_hot": Corner("ss_hot", "ss", 85.0),
 }
 
 # table quantities and their units, all per finger of FINGER_W

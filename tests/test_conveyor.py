@@ -6,6 +6,7 @@ import os
 import re
 import shutil
 import subprocess
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -408,3 +409,146 @@ def test_settling_diode_still_solves(case, tech, sized):
     vgs = model.diode("MBS", case.conveyor["isb_ua"] * 1e-6)
     assert 0.3 < vgs < 0.9
     assert model.ops["MBS"].current == pytest.approx(case.conveyor["isb_ua"] * 1e-6, rel=0.01)
+
+
+# crossings: the corners that sign-off holds beyond the locked three
+
+BEFORE = ROOT / "tests" / "cases" / "conveyor" / "sized_before_crossings.json"
+
+
+def _signoff_corners():
+    out = []
+    for name in ("himsi.limits.toml", "himsi.toml"):
+        out += tomllib.loads((ROOT / "signoff" / name).read_text()).get("corner", [])
+    return out
+
+
+def _corner_key(corner):
+    return (corner["process"], float(corner["vdd"]), float(corner["temp"]),
+            corner.get("res", "nominal"), corner.get("cap", "nominal"))
+
+
+def test_worked_case_holds_every_signoff_corner(case):
+    ours = {_corner_key(c) for c in case.corners}
+    for corner in _signoff_corners():
+        assert _corner_key(corner) in ours, f"sign-off corner {corner['name']} is not sized for"
+
+
+def test_worked_case_holds_the_crossings_that_missed(case):
+    crossings = {c["name"]: _corner_key(c) for c in case.crossings}
+    assert crossings == {"fs_hot": ("fs", 1.98, 85.0, "low", "low"),
+                         "ff_hot_high": ("ff", 1.98, 85.0, "high", "high"),
+                         "ss_hot": ("ss", 1.62, 85.0, "high", "high")}
+
+
+def _as_corners(case):
+    """The worked case with its crossings searched and checked as ordinary corners."""
+    return conveyor.Case(case.corners + case.crossings, case.filter, case.thd, case.resistor,
+                         case.conveyor, case.source)
+
+
+def test_corner_without_tables_is_refused(tmp_path):
+    broken = tmp_path / "case.toml"
+    broken.write_text(CASE.read_text().replace("temp = 85\n", "temp = 150\n", 1))
+    with pytest.raises(conveyor.SizingError,
+                       match=r"corner fast_hot \(ff at 150 C\) has no gm/ID tables"):
+        conveyor.load_case(broken)
+
+
+def _prediction(corner, **figures):
+    base = dict(zx_10k=10.0, zx_250k=100.0, peak_db=0.0, z_err_pct=0.1, noise_na=1.0,
+                idd_ua=100.0)
+    base.update(figures)
+    return conveyor.Prediction(corner, **base)
+
+
+def test_target_just_past_is_missed(case):
+    c = case.conveyor
+    inside = [_prediction("tt", zx_250k=c["zx_250k_ohm"], zx_10k=c["zx_10k_ohm"])]
+    assert conveyor.target_misses(c, inside) == []
+    past = [_prediction("tt", zx_250k=c["zx_250k_ohm"] + 0.01)]
+    assert conveyor.target_misses(c, past) == [
+        f"{c['zx_250k_ohm'] + 0.01:.2f} Ohm at 250 kHz at tt, over the {c['zx_250k_ohm']} target"]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_target_miss_names_the_worst_corner_in_either_order(case, order):
+    c = case.conveyor
+    guesses = [_prediction("fs_hot", zx_10k=c["zx_10k_ohm"] + 5),
+               _prediction("ss_hot", zx_10k=c["zx_10k_ohm"] + 30)][::order]
+    missed = conveyor.target_misses(c, guesses)
+    assert len(missed) == 1 and missed[0].endswith("at ss_hot, over the 80 target")
+
+
+def test_undecided_or_absent_predictions_fail(case):
+    c = case.conveyor
+    assert conveyor.target_misses(c, [_prediction("tt", peak_db=float("nan"))])
+    with pytest.raises(conveyor.SizingError, match="no predictions"):
+        conveyor.target_misses(c, [])
+
+
+def test_earlier_sizing_is_refused_for_headroom_at_a_crossing(case, tech):
+    # the sizing of the conveyor's landing: at fs the PMOS is fast, the driven device's VSG
+    # shrinks, and the first stage's output cascode is left with too little VDS
+    devices = circuit.load_json(BEFORE.read_text())
+    with pytest.raises(conveyor.SizingError) as refused:
+        conveyor.check_headroom(sizer_for(_as_corners(case), tech), devices)
+    assert re.search(r"headroom: ML[AB]OC has VDS - VDSAT of -?\d+\.\d mV at fs_hot",
+                     str(refused.value))
+
+
+def test_earlier_sizing_misses_impedance_targets_at_the_crossings(case, tech):
+    devices = circuit.load_json(BEFORE.read_text())
+    guesses = []
+    for corner in case.corners + case.crossings:
+        model = conveyor.Model(tech, devices, case, corner)
+        model.solve()
+        guesses.append(conveyor.predict(model, noise=False))
+    with pytest.raises(conveyor.SizingError) as refused:
+        conveyor.check_targets(sizer_for(case, tech), guesses)
+    message = str(refused.value)
+    assert re.search(r"Ohm at 10 kHz at fs_hot", message)
+    assert re.search(r"Ohm at 250 kHz at ff_hot_high", message)
+
+
+def test_listed_crossings_are_reported_with_their_misses(case, tech):
+    devices = circuit.load_json(BEFORE.read_text())
+    results = {name: (missed, listed)
+               for name, _, _, missed, listed in conveyor.check_crossings(sizer_for(case, tech),
+                                                                         devices)}
+    assert set(results) == {"fs_hot", "ff_hot_high", "ss_hot"}
+    assert all(listed for _, listed in results.values())
+    assert any("Ohm at 10 kHz" in m for m in results["fs_hot"][0])
+    assert any(m.startswith("headroom: ML") for m in results["fs_hot"][0])
+    assert any("Ohm at 250 kHz" in m for m in results["ff_hot_high"][0])
+    assert any("Ohm at 250 kHz" in m for m in results["ss_hot"][0])
+
+
+def test_unlisted_crossing_miss_refuses_the_sizing(case, tech):
+    devices = circuit.load_json(BEFORE.read_text())
+    crossings = [dict(c) for c in case.crossings]
+    del crossings[0]["out_of_reach"]
+    unlisted = conveyor.Case(case.corners, case.filter, case.thd, case.resistor, case.conveyor,
+                             case.source, crossings)
+    with pytest.raises(conveyor.SizingError, match=r"crossing fs_hot: .*Ohm at 10 kHz at fs_hot"):
+        conveyor.check_crossings(sizer_for(unlisted, tech), devices)
+
+
+def test_crossing_with_a_garbled_listing_is_refused(tmp_path):
+    broken = tmp_path / "case.toml"
+    text = CASE.read_text()
+    start = text.index('out_of_reach = """as ff_hot_high')
+    broken.write_text(text[:start] + "out_of_reach = 3\n" + text[text.index("[filter]"):])
+    with pytest.raises(conveyor.SizingError, match="crossing ss_hot has an out_of_reach"):
+        conveyor.load_case(broken)
+
+
+@pytest.mark.parametrize("kind, corner, length, per_finger", [
+    ("n", "tt", 1.0, 2e-6), ("p", "fs_hot", 2.0, 1.3e-6), ("p", "slow_cold", 0.5, 40e-9),
+    ("n", "ss_hot", 4.0, 5e-6)])
+def test_gate_voltage_search_returns_the_current(tech, kind, corner, length, per_finger):
+    # the VGS search solves the interpolating cubic of one segment; the table read back at
+    # that VGS must give the current asked for
+    vgs = tech.vgs(kind, corner, length, per_finger, 0.6, 0.1)
+    got = tech.op(kind, corner, length, vgs, 0.6, 0.1)["id"]
+    assert got == pytest.approx(per_finger, rel=1e-5)

@@ -252,6 +252,7 @@ DAMAGE = {
     "wrong device": (change(lambda c, m: m.update(device=PFET)), "holds device"),
     "wrong corner": (change(lambda c, m: m.update(corner="fast_hot")), "holds corner"),
     "wrong temperature": (change(lambda c, m: m.update(temp=85.0)), "temperature 85"),
+    "wrong process": (change(lambda c, m: m.update(process="ff")), "process 'ff'"),
     "no manifest": (change(lambda c, m: c.pop("manifest")), "no manifest"),
     "manifest not json": (change(lambda c, m: c.update(manifest=np.array("{grid"))),
                           "not JSON"),
@@ -278,3 +279,35 @@ def test_unknown_corner_and_device_fail(folder):
         lookup.load("nfet", "nocorner", folder)
     with pytest.raises(ValueError, match="unknown device"):
         lookup.load("nokit_nfet", "tt", folder)
+
+
+def _hermite_by_hand(nodes, x, i):
+    """The cubic Hermite weights of segment i written out: values at both ends, and the
+    slopes from the parabola through each end node and its neighbours."""
+    h = nodes[i + 1] - nodes[i]
+    t = (x - nodes[i]) / h
+    weights = np.zeros(len(nodes))
+    weights[i] += 2 * t**3 - 3 * t**2 + 1
+    weights[i + 1] += -2 * t**3 + 3 * t**2
+    for j, factor in ((i, h * (t**3 - 2 * t**2 + t)), (i + 1, h * (t**3 - t**2))):
+        a = min(max(j - 1, 0), len(nodes) - 3)
+        xs = nodes[a:a + 3]
+        for k in range(3):
+            others = [xs[m] for m in range(3) if m != k]
+            # derivative at nodes[j] of the Lagrange basis polynomial of xs[k]
+            slope = ((nodes[j] - others[0]) + (nodes[j] - others[1])) / (
+                (xs[k] - others[0]) * (xs[k] - others[1]))
+            weights[a + k] += factor * slope
+    return weights
+
+
+@pytest.mark.parametrize("x", [0.05, 0.37, 0.5, 0.93, 1.61, 1.99])
+def test_segment_weights_match_the_hermite_formula(x):
+    nodes = np.array([0.05, 0.2, 0.5, 0.75, 1.0, 1.6, 2.0])
+    index, weights = lookup._hermite_weights(nodes, x)
+    got = np.zeros(len(nodes))
+    got[index] = weights
+    i = min(max(int(np.searchsorted(nodes, x, side="right")) - 1, 0), len(nodes) - 2)
+    assert got == pytest.approx(_hermite_by_hand(nodes, x, i), abs=1e-12)
+    # a cubic through the nodes with those slopes reproduces a quadratic exactly
+    assert float(got @ nodes**2) == pytest.approx(x * x, rel=1e-12)

@@ -109,11 +109,22 @@ def small(tmp_path_factory):
     return {"folder": folder, "manifest": manifest, "direct": by_device}
 
 
-def test_corners_are_the_locked_corners():
-    limits = tomllib.loads((ROOT / "signoff" / "himsi.limits.toml").read_text())
-    locked = {c["name"]: (c["process"], float(c["temp"])) for c in limits["corner"]}
-    ours = {name: (c.process, c.temp) for name, c in tables.CORNERS.items()}
-    assert ours == locked
+def _corners(*files):
+    out = []
+    for name in files:
+        data = tomllib.loads((ROOT / name).read_text())
+        out += data.get("corner", []) + data.get("crossing", [])
+    return out
+
+
+def test_every_corner_has_its_tables():
+    """Each corner of sign-off (locked and the project's own) and each corner and crossing of
+    the worked case is swept at its process and temperature, and no table set goes unused."""
+    corners = _corners("signoff/himsi.limits.toml", "signoff/himsi.toml", "design/worked_case.toml")
+    swept = {(c.process, c.temp) for c in tables.CORNERS.values()}
+    used = {(c["process"], float(c["temp"])) for c in corners}
+    assert used <= swept, sorted(used - swept)
+    assert swept <= used, sorted(swept - used)
 
 
 def test_default_grid_covers_the_plan():

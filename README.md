@@ -27,7 +27,7 @@ pytest).
 | Command | What it does |
 |---|---|
 | `himsi tables` | ngspice sweeps of both transistors at tt, slow_cold and fast_hot into build/tables |
-| `himsi size design/worked_case.toml` | sizes the conveyor, prints the device table beside the predictions, writes build/size, design/fdccii.sch and .sym, build/netlist/fdccii.spice |
+| `himsi size design/worked_case.toml` | sizes the conveyor at the worked case's corners, holds it at its crossings (refusing a miss that is not listed out of reach), prints the device table beside the predictions, writes build/size, design/fdccii.sch and .sym, build/netlist/fdccii.spice |
 | `himsi size CASE --parasitics FILE` | the same, with the wiring capacitance of an extracted netlist and a junction estimate in the small-signal network (not used by `make`) |
 | `himsi report` | prints the last sizing report |
 
