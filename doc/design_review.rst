@@ -377,15 +377,16 @@ the resistor model) are taken up after this one.
        MLAOC (VSD 0.116 V, VDSAT 0.088 V) must both fit in it; at the negative swing the
        cascode is 5 mV under VDSAT, its gm/gds falls from 38 at tt to 4.9, and the first-stage
        gain with it (the tool's model predicts 131.9 Ohm). The diode side has the same budget
-       in one mirror VSG. Attempts, each a full bias search of the tool at one tail with the
-       crossings as corners (predictions of the tool's model): (1) the worked case as it
-       stands, at tails 12.5, 15 and 20 uA: 136, 130 and 138 Ohm, and the search over tails
-       did not settle in 28 minutes; (2) the mirror at gm/ID 14 with its cascodes at 20, for
-       less VDSAT: the search lost the sinks (MNXA 56 mV under VDSAT at fs_hot, 657 Ohm);
-       (3) the driven devices at gm/ID 9, for more VSG: 97.2 Ohm and 40 mV at fs_hot, but 26 mV
-       at slow_cold and 7 and 8 mV under VDSAT at ss_hot and ff_hot_high. A level shift between
-       the first stage and the driven gates, or a diode side with its own level, would give
-       the room; either is a change to the architecture and needs its own review first.
+       in one mirror VSG. Attempts (predictions of the tool's model with the crossings
+       searched as corners): (1) the tool's own search over tails, at 12.5, 15 and 20 uA:
+       136, 130 and 138 Ohm, and it did not settle in 28 minutes; then each a full bias search
+       at a 15 uA tail: (2) the mirror at gm/ID 14 with its cascodes at 20, for less VDSAT:
+       the search lost the sinks (MNXA 56 mV under VDSAT at fs_hot, 657 Ohm); (3) the driven
+       devices at gm/ID 9, for more VSG: 97.2 Ohm and 40 mV at fs_hot, but 26 mV at slow_cold
+       and 7 and 8 mV under VDSAT at ss_hot and ff_hot_high; (4) copy gates of 40 um2: 143.6
+       Ohm and 31 mV. A level shift between the first stage and the driven gates, or a diode
+       side with its own level, would give the room; either is a change to the architecture
+       and needs its own review first.
      - ``test_earlier_sizing_is_refused_for_headroom_at_a_crossing``,
        ``test_earlier_sizing_misses_impedance_targets_at_the_crossings`` and
        ``test_listed_crossings_are_reported_with_their_misses``; ``himsi size`` prints the
@@ -403,7 +404,12 @@ the resistor model) are taken up after this one.
        tails of 12.5, 15 and 20 uA gave 505, 469 and 451 Ohm; (2) the weaker-inversion mirror
        of C1 gave 600 Ohm; (3) the driven devices at gm/ID 13, for more gm2, gave 401 Ohm
        but left 15, 12 and 7 mV of headroom at tt, slow_cold and fast_hot and 3 mV under
-       VDSAT at fs_hot. The driven devices at gm/ID 9 gave 463 Ohm. More class-A current
+       VDSAT at fs_hot. The driven devices at gm/ID 9 gave 463 Ohm. Copy gates of 40 um2
+       instead of 60, for less capacitance on the Miller node, gave 345 Ohm (and 318 Ohm at
+       ss_hot), but 28 mV of headroom at slow_cold, 31 mV at fs_hot and 15 and 4 mV under
+       VDSAT at ff_hot_high (the Z- mirror's cascode, whose gate VCN carries 15 % more I R at
+       res high with an ideal ISB) and ss_hot (the driven cascode); with the driven devices
+       at gm/ID 12 as well, 353 Ohm and 5 to 37 mV everywhere. More class-A current
        (the plan's 20 uA is the THD budget; the supply row leaves about 78 uA) or a
        process-tracking compensation capacitor would move it; both change the architecture.
      - ``test_earlier_sizing_misses_impedance_targets_at_the_crossings`` and
@@ -413,8 +419,8 @@ the resistor model) are taken up after this one.
        on the landed layout and 536.3 Ohm on the layout with 2 um rails.
      - serious
      - Out of reach for the reason of C2; listed (plan:crossing:ss_hot). The attempts of C2
-       gave 467 (the full search at 12.5 uA), 531, 354 and 427 Ohm in the same order; the 354 Ohm
-       of gm/ID 13 came with the headroom losses of C2.
+       gave 467 (the full search at 12.5 uA), 531, 354, 427, 318 and 320 Ohm in the same order;
+       each figure under the 420 Ohm target came with the headroom losses of C2.
      - As C2.
    * - C4
      - Run once on the layout with 2 um rails, the crossing ff, 1.62 V, 85 C, res and cap low
@@ -583,6 +589,11 @@ schematic, netlists, benches, layout and the rule script), ``make test`` 54 s, `
 CI stage times with wire resistance, ``.ci/run`` on a clean clone of commit f3525ed with an
 empty HOME, while a second sizing run shared the eight cores: install 18 s, ``make`` 588 s,
 ``make test`` 42 s, ``signoff run`` 702 s (spec stage 701 s); 1350 s in all.
+
+CI stage times with the crossings held by the tool and the faster search, ``.ci/run`` on a
+clean clone of commit 1a73a67 with an empty HOME, while two sizing experiments shared the
+eight cores during ``make``: install 37 s, ``make`` 829 s (sizing alone on the same tree
+took 468 s), ``make test`` 75 s, ``signoff run`` 766 s (spec stage 765 s); 1707 s in all.
 
 Crossings
 ~~~~~~~~~
