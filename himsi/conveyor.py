@@ -1505,7 +1505,6 @@ def _size(sizer):
     else:
         raise SizingError("the bias search and the X impedance targets do not settle: "
                           + "; ".join(missed))
-    check_targets(sizer, after)
     check_headroom(sizer, devices)
     sizer.predictions = after
     sizer.crossings = check_crossings(sizer, devices)
@@ -1538,13 +1537,6 @@ def target_misses(c, predictions):
             p = over[0]
             out.append(f"{getattr(p, attr):.2f} {unit} at {p.corner}, over the {c[key]} target")
     return out
-
-
-def check_targets(sizer, predictions):
-    """Refuse a sizing whose predictions miss a target at any corner of the worked case."""
-    missed = target_misses(sizer.c, predictions)
-    if missed:
-        raise SizingError("targets missed: " + "; ".join(missed))
 
 
 def crossing_misses(sizer, devices, corner):

@@ -504,9 +504,7 @@ def test_earlier_sizing_misses_impedance_targets_at_the_crossings(case, tech):
         model = conveyor.Model(tech, devices, case, corner)
         model.solve()
         guesses.append(conveyor.predict(model, noise=False))
-    with pytest.raises(conveyor.SizingError) as refused:
-        conveyor.check_targets(sizer_for(case, tech), guesses)
-    message = str(refused.value)
+    message = "; ".join(conveyor.target_misses(case.conveyor, guesses))
     assert re.search(r"Ohm at 10 kHz at fs_hot", message)
     assert re.search(r"Ohm at 250 kHz at ff_hot_high", message)
 
