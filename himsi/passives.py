@@ -1,8 +1,11 @@
-"""Drawn geometry of res_xhigh_po and cap_mim_m3_1, and the silicon resistor model."""
+"""The filter's R and C from equation (5) of the reference paper, drawn geometry of
+res_xhigh_po and cap_mim_m3_1, and the silicon resistor model."""
 
 from __future__ import annotations
 
 import math
+
+import sympy as sp
 
 # res_xhigh_po as the kit models it (models_resistors.spice): end resistance and body
 RES_DL = 0.0592
@@ -76,3 +79,83 @@ def mim_side(capacitance, grid=0.01):
     if side < MIM_MIN_SIDE:
         raise ValueError(f"{capacitance*1e15:.1f} fF is under the smallest MiM of {MIM_MIN_SIDE} um")
     return round(side, 4)
+
+
+# equation (5) of the reference paper (Gür and Anday, section III)
+R1, R2, R3, C1, C2 = ELEMENTS = sp.symbols("R1 R2 R3 C1 C2", positive=True)
+W0 = 1 / sp.sqrt(R1 * C1 * R2 * C2)
+Q = sp.sqrt(R1 * R2 * C1 / C2) / R3
+# R grid of the worked case's entries
+R_GRID = 100.0
+
+
+class FilterError(ValueError):
+    """A filter target or entry of the worked case that equation (5) cannot meet."""
+
+
+def equal_r(f0_hz, c1, c2):
+    """The R of R1 = R2 = R3 = R that puts w0 at 2 pi f0 with C1 and C2."""
+    r = sp.symbols("R", positive=True)
+    roots = sp.solve(sp.Eq(W0.subs({R1: r, R2: r, C1: c1, C2: c2}), 2 * sp.pi * f0_hz), r)
+    if len(roots) != 1:
+        raise FilterError(f"equation (5) gives {len(roots)} values of R for f0 {f0_hz:g} Hz")
+    return float(roots[0])
+
+
+def _subs(values):
+    return {sym: values[str(sym)] for sym in ELEMENTS}
+
+
+def response(values):
+    """f0 in Hz and Q of equation (5) for {"R1": ohm, ..., "C2": farad}."""
+    subs = _subs(values)
+    return float(W0.subs(subs)) / (2 * math.pi), float(Q.subs(subs))
+
+
+def sensitivities(values):
+    """d ln F / d ln x of w0 and Q to each element, from sympy: {("w0", "R1"): ...}."""
+    subs = _subs(values)
+    out = {}
+    for figure, expr in (("w0", W0), ("q", Q)):
+        for sym in ELEMENTS:
+            out[(figure, str(sym))] = float(sp.simplify(sp.diff(expr, sym) * sym / expr)
+                                            .subs(subs))
+    return out
+
+
+def filter_passives(filt, res_w):
+    """R1 to R3, C1 and C2 of the worked case: R from equation (5), the entries, the drawn
+    res_xhigh_po lengths and MiM units, and f0 and Q from the drawn values."""
+    for key in ("f0_hz", "q", "c1_pf", "c2_pf", "unit_pf", "r_ohm", "r1_ohm", "r2_ohm", "r3_ohm"):
+        if not isinstance(filt.get(key), (int, float)) or isinstance(filt.get(key), bool):
+            raise FilterError(f"[filter] has no number {key}")
+    c1, c2 = filt["c1_pf"] * 1e-12, filt["c2_pf"] * 1e-12
+    found = equal_r(filt["f0_hz"], c1, c2)
+    rounded = round(found / R_GRID) * R_GRID
+    if filt["r_ohm"] != rounded:
+        raise FilterError(f"[filter] r_ohm is {filt['r_ohm']:g} Ohm, but equation (5) gives "
+                          f"{found:.0f} Ohm for f0 {filt['f0_hz']:g} Hz, {rounded:.0f} Ohm on "
+                          f"the {R_GRID:g} Ohm grid")
+    q_equal = response({"R1": rounded, "R2": rounded, "R3": rounded, "C1": c1, "C2": c2})[1]
+    if abs(q_equal / filt["q"] - 1) > 0.005:
+        raise FilterError(f"with R1 = R2 = R3, C1 {filt['c1_pf']:g} pF and C2 "
+                          f"{filt['c2_pf']:g} pF give Q {q_equal:.4f}, not the {filt['q']:g} "
+                          f"asked for")
+    side = mim_side(filt["unit_pf"] * 1e-12)
+    unit = mim_value(side, side)
+    parts = {}
+    for name in ("R1", "R2", "R3"):
+        value = filt[f"{name.lower()}_ohm"]
+        length = res_length(value, res_w)
+        parts[name] = {"entry": value, "l": length, "w": res_w, "drawn": res_value(length, res_w)}
+    for name, value in (("C1", c1), ("C2", c2)):
+        count = filt[f"{name.lower()}_pf"] / filt["unit_pf"]
+        units = round(count)
+        if units < 1 or abs(count - units) > 1e-6:
+            raise FilterError(f"{name} of {value*1e12:g} pF is not a whole number of "
+                              f"{filt['unit_pf']:g} pF units")
+        parts[name] = {"entry": value, "units": units, "side": side, "drawn": units * unit}
+    drawn = {name: part["drawn"] for name, part in parts.items()}
+    f0, q = response(drawn)
+    return {"found_ohm": found, "parts": parts, "f0_hz": f0, "q": q,
+            "sensitivities": sensitivities(drawn)}

@@ -6,6 +6,29 @@ from himsi import conveyor
 from himsi.circuit import CAP, RES
 
 
+def filter_report(filt, case):
+    """The filter's passives from equation (5), as drawn, with f0, Q and their sensitivities."""
+    f = case.filter
+    out = ["Filter passives from equation (5)",
+           f"  R1 = R2 = R3 = {filt['found_ohm']:.1f} Ohm for f0 {f['f0_hz']/1e3:g} kHz with "
+           f"C1 {f['c1_pf']:g} pF and C2 {f['c2_pf']:g} pF; the worked case takes "
+           f"{f['r_ohm']:g} Ohm",
+           f"  {'part':<5} {'entry':>13} {'drawn':>13}  geometry"]
+    for name, part in filt["parts"].items():
+        if name.startswith("R"):
+            out.append(f"  {name:<5} {part['entry']:>9.0f} Ohm {part['drawn']:>9.1f} Ohm  "
+                       f"res_xhigh_po w {part['w']} um, l {part['l']} um")
+        else:
+            out.append(f"  {name:<5} {part['entry']*1e12:>10.3f} pF {part['drawn']*1e12:>10.3f} pF  "
+                       f"{part['units']} MiM units of {part['side']} um square")
+    out.append(f"  from the drawn values: f0 {filt['f0_hz']/1e3:.2f} kHz, Q {filt['q']:.4f}")
+    sens = filt["sensitivities"]
+    for figure, label in (("w0", "w0"), ("q", "Q")):
+        out.append(f"  sensitivity of {label}: " + ", ".join(
+            f"{name} {sens[(figure, name)]:+.2f}" for name in ("R1", "R2", "R3", "C1", "C2")))
+    return "\n".join(out) + "\n"
+
+
 def device_table(devices, model, share):
     lines = [f"{'device':<9} {'role':<19} {'L um':>5} {'nf':>3} {'W um':>6} {'ID uA':>7} "
              f"{'gm/ID':>6} {'VDS-VDSAT mV':>13} {'noise %':>8}"]
@@ -24,11 +47,11 @@ def device_table(devices, model, share):
     return "\n".join(lines)
 
 
-def sizing_report(case, sizer, devices):
+def sizing_report(case, sizer, devices, filt=None):
     model = conveyor.Model(sizer.tech, devices, case, case.corner("tt"))
     model.solve()
     tt = sizer.predictions[0]
-    out = ["Conveyor fdccii, sized by himsi size", ""]
+    out = ([filter_report(filt, case)] if filt else []) + ["Conveyor fdccii, sized by himsi size", ""]
     # the search lines are kept in order; every other role shows its final choice
     search = ("miller", "cascodes", "bias", "headroom", "parasitics", "crossings")
     final = {}

@@ -7,7 +7,7 @@ pairs in deep n-well, cascoded into a wide-swing PMOS mirror, driving a PMOS com
 in unity feedback. The X stage and every Z copy are identical cascoded stacks on one Miller node.
 The conveyor is the building block of the current-mode universal biquad of Gür and Anday ("A
 Novel Current Mode Universal Active-RC Filter Using FDCCIIs"), which comes next together with its
-bias generator. doc/conveyor.rst describes the circuit and doc/design_review.rst the review of
+bias generator. doc/conveyor.rst describes the circuit, doc/filter.rst the filter's passives, and doc/design_review.rst the review of
 the plan and how each finding is covered.
 
 The tool builds its own gm/ID tables from ngspice, picks every W, L and finger count of the
@@ -27,7 +27,7 @@ pytest).
 | Command | What it does |
 |---|---|
 | `himsi tables` | ngspice sweeps of both transistors at tt, slow_cold and fast_hot into build/tables |
-| `himsi size design/worked_case.toml` | sizes the conveyor at the worked case's corners, holds it at its crossings (refusing a miss that is not listed out of reach), prints the device table beside the predictions, writes build/size, design/fdccii.sch and .sym, build/netlist/fdccii.spice |
+| `himsi size design/worked_case.toml` | prints the filter's passives from equation (5) as drawn, with f0, Q and their sensitivities (see The filter's passives); sizes the conveyor at the worked case's corners, holds it at its crossings (refusing a miss that is not listed out of reach), prints the device table beside the predictions, writes build/size, design/fdccii.sch and .sym, build/netlist/fdccii.spice |
 | `himsi size CASE --parasitics FILE` | the same, with the wiring capacitance of an extracted netlist and a junction estimate in the small-signal network (not used by `make`) |
 | `himsi report` | prints the last sizing report |
 
