@@ -9,12 +9,13 @@ CASE = design/worked_case.toml
 TABLES = build/tables/manifest.json
 SIZES = build/size/fdccii.tcl
 NETLIST = build/netlist/fdccii.spice
+BIQUAD = build/netlist/biquad.spice
 GDS = build/layout/fdccii.gds
-BENCHES = build/benches/conveyor.spice build/benches/conveyor_thd.spice
+BENCHES = build/benches/conveyor.spice build/benches/conveyor_thd.spice build/benches/ac.spice
 
-.PHONY: all tables size layout layout-only benches rules test signoff clean
+.PHONY: all tables size biquad copies layout layout-only benches rules test signoff clean
 
-all: tables size benches layout rules
+all: tables size biquad benches layout rules
 
 tables: $(TABLES)
 $(TABLES): himsi/tables.py
@@ -24,8 +25,19 @@ size: $(SIZES)
 $(SIZES) $(NETLIST) &: $(TABLES) $(CASE) $(wildcard himsi/*.py)
 	$(PYTHON) -m himsi.cli size $(CASE)
 
+# the biquad alone, from the worked case and the conveyor's symbol: a change of R1 to R3 does
+# not size the conveyor again
+biquad: $(BIQUAD)
+$(BIQUAD): $(CASE) design/fdccii.sym himsi/biquad.py himsi/passives.py himsi/schematic.py
+	$(PYTHON) -m himsi.cli biquad $(CASE)
+
+# the conveyor's schematic and netlist from its last sizing, with the worked case's copy ratios
+# applied again ([conveyor.copies]), without the search
+copies:
+	$(PYTHON) -m himsi.cli copies $(CASE)
+
 benches: $(BENCHES)
-$(BENCHES) &: benches/conveyor.sch benches/conveyor_thd.sch design/fdccii.sym
+$(BENCHES) &: benches/conveyor.sch benches/conveyor_thd.sch benches/ac.sch design/fdccii.sym design/biquad.sym
 	sh benches/netlist.sh build/benches
 
 layout: $(GDS)

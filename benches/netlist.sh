@@ -5,12 +5,13 @@ cd "$(dirname "$0")/.."
 out=${1:-build/benches}
 mkdir -p "$out" "${HOME:?}/.xschem"
 
-for bench in conveyor conveyor_thd; do
+for bench in conveyor conveyor_thd ac; do
     rm -f "$out/$bench.spice"
-    # xschem runs from the project root, where it finds design/fdccii.sym. The cell itself is
-    # left out (xschem_libs) because each deck includes build/netlist/fdccii.spice.
+    # xschem runs from the project root, where it finds design/fdccii.sym and biquad.sym. The
+    # cells themselves are left out (xschem_libs) because each deck includes their netlists from
+    # build/netlist.
     xschem -q -x -n -s --rcfile "${PDK_ROOT:?}/sky130A/libs.tech/xschem/xschemrc" \
-        --tcl 'set undo_type memory; set xschem_libs {/design/fdccii}' \
+        --tcl 'set undo_type memory; set xschem_libs {/design/fdccii /design/biquad}' \
         -o "$out" -N "$bench.spice" "benches/$bench.sch" >"$out/$bench.xschem.log" 2>&1
     if [ ! -s "$out/$bench.spice" ] || grep -q "IS MISSING" "$out/$bench.spice"; then
         echo "netlist.sh: xschem did not netlist benches/$bench.sch; see $out/$bench.xschem.log" >&2

@@ -492,6 +492,51 @@ each stands in signoff/pending under plan: until its part exists.
      - Budget in the plan; the area row is a stretch row.
      - The biquad layout's issue; pending row plan:spec:area.
 
+The biquad at schematic level
+----------------------------
+
+The biquad's first part (passives from equation (5), the cell's schematic and netlist, the ac
+bench on the schematic, and the R3 and Z-copy faults) against the review of the biquad
+revision and the plan's items it touches. Figures are from ``signoff sim signoff/himsi.toml ac
+--schematic`` on 25 December 2026 (The filter's passives, The ac bench on the schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Finding or item
+     - What the biquad does
+     - Covered by
+   * - Review, checked sound: U2.XB loaded with R carries -V(XA) and changes no DC current;
+       LP gain at 10 kHz 0.996 to 0.997, Q 0.69 to 0.70 at the three corners
+     - RXB loads U2.XB; on the schematic lp_gain reads -0.023 to -0.029 dB and bp_q 0.700 to
+       0.704 at the three corners, xb_peak_db 0
+     - Rows lp_gain and bp_q on the schematic in sign-off (the /schematic items);
+       ``test_connections_are_the_plans``
+   * - Plan, U2.XB load (second review of our change, S5)
+     - Built: RXB of R at U2.XB
+     - xb_peak_db of the ac bench (0 dB at the three corners; 142 dB in mismatch sample 3,
+       pending row plan:biquad:xb_low_value)
+   * - T3, ``reset`` undoes the search temperature
+     - Not built: the trim's code search comes with the f0 trim
+     - The f0 trim's issue; pending row plan:trim:f0
+   * - Plan, f0 and Q from the drawn values before any bench
+     - ``himsi size`` and ``himsi biquad`` print them (250.22 kHz, 0.7071)
+     - ``test_worked_case_comes_out_at_250_khz_and_0707``, ``test_equation_5_by_hand``
+   * - Plan, sensitivities from sympy against the transistor-level biquad
+     - sympy gives -1/2, 0 and -1 as the plan states; held against a closed-form finite
+       difference only
+     - ``test_sensitivities_from_sympy``, ``test_sensitivities_against_finite_differences``;
+       the ngspice test is pending (plan:test:sensitivity_ngspice)
+   * - Plan, faults r3_doubled and zap2_half
+     - Patches in tests/faults/, rebuilt by ``make biquad`` and ``make copies``
+     - Not yet in sign-off (pending rows plan:fault:r3_doubled and plan:fault:zap2_half);
+       ``test_biquad_rebuild_does_not_size_the_conveyor``
+   * - A second DC state in the biquad (tt sample 23, U2's KA2 at -24 V, Q 11.2)
+     - The ac bench solves the operating point under KLU without gmin stepping
+     - mc_bp_q on the schematic over 30 samples (0.659 to 0.747); pending row
+       plan:dc:second_solution stays open
+
 Runs
 ----
 

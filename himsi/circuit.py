@@ -221,3 +221,20 @@ def load_json(text):
     for row in data["devices"]:
         table[row["name"]] = {"l": row["l"], "nf": row["nf"], "w": row["w"]}
     return apply_sizes(topology(), table)
+
+
+def apply_copies(devices, copies):
+    """Set the finger count of each Z output's driven PMOS to its side's X device times the
+    output's entry in [conveyor.copies] (1 copies the X current), as the sizing does."""
+    by_name = {d.name: d for d in devices}
+    unknown = sorted(set(copies) - {pin for side in SIDES.values()
+                                    for pin, kind in side["outputs"] if kind != "x"})
+    if unknown:
+        raise KeyError(f"[conveyor.copies] names no Z output: {', '.join(unknown)}")
+    for side in SIDES.values():
+        base = by_name[f"MP{side['outputs'][0][0]}"]
+        for pin, kind in side["outputs"][1:]:
+            dev = by_name[f"MP{pin}"]
+            dev.nf = max(1, round(base.nf * copies.get(pin, 1.0)))
+            dev.w = dev.nf * FINGER_W
+    return devices

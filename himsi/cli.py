@@ -17,7 +17,7 @@ def cmd_tables(args, rest):
 
 
 def cmd_size(args, rest):
-    from himsi import circuit, conveyor, passives, report, schematic
+    from himsi import biquad, circuit, conveyor, passives, report, schematic
 
     start = time.monotonic()
     case = conveyor.load_case(args.case)
@@ -58,8 +58,54 @@ def cmd_size(args, rest):
         [p.__dict__ for p in sizer.predictions], indent=1) + "\n")
     schematic.build(devices, args.design / Path("fdccii.sch"), args.design / Path("fdccii.sym"),
                     Path(args.netlist))
+    biquad.build(filt, case.filter["r_ohm"], args.design,
+                 Path(args.netlist).with_name("biquad.spice"))
     print(text, end="")
     print(f"himsi size: {time.monotonic() - start:.1f} s")
+    return 0
+
+
+def cmd_biquad(args, rest):
+    """The filter's passives and the biquad's schematic and netlist alone, from the worked case
+    and the conveyor's symbol, without sizing the conveyor again."""
+    from himsi import biquad, circuit, conveyor, passives, report, schematic
+
+    case = conveyor.load_case(args.case)
+    try:
+        filt = passives.filter_passives(case.filter, circuit.RES_W)
+    except ValueError as error:
+        print(f"himsi biquad: refused: {error}", file=sys.stderr)
+        return 1
+    print(report.filter_report(filt, case), end="")
+    try:
+        biquad.build(filt, case.filter["r_ohm"], args.design, Path(args.netlist))
+    except schematic.NetlistError as error:
+        print(f"himsi biquad: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+def cmd_copies(args, rest):
+    """The conveyor's schematic and netlist from its last sizing with the copy ratios of the
+    worked case ([conveyor.copies]) applied again, without the search."""
+    from himsi import circuit, conveyor, schematic
+
+    case = conveyor.load_case(args.case)
+    sized = Path(args.out) / "fdccii.json"
+    if not sized.is_file():
+        print(f"himsi copies: {sized} is missing; run himsi size first", file=sys.stderr)
+        return 1
+    try:
+        devices = circuit.apply_copies(circuit.load_json(sized.read_text()),
+                                       case.conveyor.get("copies", {}))
+        schematic.build(devices, args.design / "fdccii.sch", args.design / "fdccii.sym",
+                        Path(args.netlist))
+    except (KeyError, ValueError, schematic.NetlistError) as error:
+        print(f"himsi copies: {error}", file=sys.stderr)
+        return 1
+    for dev in devices:
+        if dev.role == "driven":
+            print(f"  {dev.name:<8} {dev.nf} fingers")
     return 0
 
 
@@ -84,12 +130,24 @@ def main(argv=None):
     size.add_argument("--design", type=Path, default=ROOT / "design")
     size.add_argument("--netlist", default=str(ROOT / "build" / "netlist" / "fdccii.spice"))
     size.add_argument("--parasitics", help="an extracted netlist of an earlier layout")
+    bq = sub.add_parser("biquad", help="the filter's passives and the biquad's schematic and "
+                        "netlist, without sizing the conveyor")
+    bq.add_argument("case")
+    bq.add_argument("--design", type=Path, default=ROOT / "design")
+    bq.add_argument("--netlist", default=str(ROOT / "build" / "netlist" / "biquad.spice"))
+    cp = sub.add_parser("copies", help="the conveyor's schematic and netlist from its last "
+                        "sizing with the worked case's copy ratios, without the search")
+    cp.add_argument("case")
+    cp.add_argument("--out", default=str(ROOT / "build" / "size"))
+    cp.add_argument("--design", type=Path, default=ROOT / "design")
+    cp.add_argument("--netlist", default=str(ROOT / "build" / "netlist" / "fdccii.spice"))
     rep = sub.add_parser("report", help="print the last sizing report")
     rep.add_argument("--out", default=str(ROOT / "build" / "size"))
     args, rest = parser.parse_known_args(argv)
     if args.command != "tables" and rest:
         parser.error(f"unrecognised arguments: {' '.join(rest)}")
-    handler = {"tables": cmd_tables, "size": cmd_size, "report": cmd_report}[args.command]
+    handler = {"tables": cmd_tables, "size": cmd_size, "biquad": cmd_biquad,
+               "copies": cmd_copies, "report": cmd_report}[args.command]
     return handler(args, rest)
 
 

@@ -140,8 +140,8 @@ def test_build_refuses_a_netlist_that_differs(tmp_path, monkeypatch):
     devices = sized(sizes())
     real = schematic.schematic_text
 
-    def altered(devs, generator=schematic.GENERATOR):
-        return real(devs, generator).replace("name=MBT\nL=", "name=MBT\nL=9", 1)
+    def altered(devs, generator=schematic.GENERATOR, pins=None):
+        return real(devs, generator, pins).replace("name=MBT\nL=", "name=MBT\nL=9", 1)
 
     monkeypatch.setattr(schematic, "schematic_text", altered)
     with pytest.raises(NetlistError, match="MBT: l="):

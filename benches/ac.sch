@@ -1,0 +1,95 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Biquad ac testbench: IN1, IN2 and IN3 driven in turn, OUT held at 0 V} -640 -620 0 0 0.6 0.6 {}
+C {design/biquad.sym} 0 0 0 0 {name=X1}
+C {lab_pin.sym} -120 -60 0 0 {name=p1 sig_type=std_logic lab=IN1}
+C {lab_pin.sym} -120 -40 0 0 {name=p2 sig_type=std_logic lab=IN2}
+C {lab_pin.sym} -120 -20 0 0 {name=p3 sig_type=std_logic lab=IN3}
+C {lab_pin.sym} 120 -60 0 1 {name=p4 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 0 -100 0 0 {name=p5 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 0 100 0 0 {name=p6 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 120 60 0 1 {name=p7 sig_type=std_logic lab=GND}
+C {lab_pin.sym} -120 0 0 0 {name=p8 sig_type=std_logic lab=IB1}
+C {lab_pin.sym} -120 20 0 0 {name=p9 sig_type=std_logic lab=ISB1}
+C {lab_pin.sym} -120 40 0 0 {name=p10 sig_type=std_logic lab=IB2}
+C {lab_pin.sym} -120 60 0 0 {name=p11 sig_type=std_logic lab=ISB2}
+C {vsource.sym} -640 -480 0 0 {name=VDD value="\{vdd/2\}"}
+C {lab_pin.sym} -640 -510 0 0 {name=p12 sig_type=std_logic lab=VDD}
+C {gnd.sym} -640 -450 0 0 {name=l13 lab=GND}
+C {vsource.sym} -520 -480 0 0 {name=VSS value="\{-vdd/2\}"}
+C {lab_pin.sym} -520 -510 0 0 {name=p14 sig_type=std_logic lab=VSS}
+C {gnd.sym} -520 -450 0 0 {name=l15 lab=GND}
+C {isource.sym} -400 -480 2 0 {name=IIB1 value="5u"}
+C {lab_pin.sym} -400 -510 0 0 {name=p16 sig_type=std_logic lab=IB1}
+C {gnd.sym} -400 -450 0 0 {name=l17 lab=GND}
+C {isource.sym} -280 -480 2 0 {name=IISB1 value="10u"}
+C {lab_pin.sym} -280 -510 0 0 {name=p18 sig_type=std_logic lab=ISB1}
+C {gnd.sym} -280 -450 0 0 {name=l19 lab=GND}
+C {isource.sym} -160 -480 2 0 {name=IIB2 value="5u"}
+C {lab_pin.sym} -160 -510 0 0 {name=p20 sig_type=std_logic lab=IB2}
+C {gnd.sym} -160 -450 0 0 {name=l21 lab=GND}
+C {isource.sym} -40 -480 2 0 {name=IISB2 value="10u"}
+C {lab_pin.sym} -40 -510 0 0 {name=p22 sig_type=std_logic lab=ISB2}
+C {gnd.sym} -40 -450 0 0 {name=l23 lab=GND}
+C {isource.sym} -640 -300 2 0 {name=IIN1 value="0 ac 0"}
+C {lab_pin.sym} -640 -330 0 0 {name=p24 sig_type=std_logic lab=IN1}
+C {gnd.sym} -640 -270 0 0 {name=l25 lab=GND}
+C {isource.sym} -520 -300 2 0 {name=IIN2 value="0 ac 0"}
+C {lab_pin.sym} -520 -330 0 0 {name=p26 sig_type=std_logic lab=IN2}
+C {gnd.sym} -520 -270 0 0 {name=l27 lab=GND}
+C {isource.sym} -400 -300 2 0 {name=IIN3 value="0 ac 0"}
+C {lab_pin.sym} -400 -330 0 0 {name=p28 sig_type=std_logic lab=IN3}
+C {gnd.sym} -400 -270 0 0 {name=l29 lab=GND}
+C {vsource.sym} 320 -300 0 0 {name=VOUT value="0"}
+C {lab_pin.sym} 320 -330 0 0 {name=p30 sig_type=std_logic lab=OUT}
+C {gnd.sym} 320 -270 0 0 {name=l31 lab=GND}
+T {Inputs: AC current into IN1, IN2 and IN3 in turn; OUT into a 0 V source that senses its current} -640 -380 0 0 0.3 0.3 {}
+C {code_shown.sym} -640 200 0 0 {name=MODELS only_toplevel=false value=".lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../netlist/fdccii.spice
+.include ../netlist/biquad.spice
+.param vdd=1.8"}
+C {code_shown.sym} -640 340 0 0 {name=CONTROL only_toplevel=false value="* Starting guesses near the working state of both conveyors, as in the conveyor bench: the
+* kit's res_xhigh_po turns negative at tens of volts, so the circuit has DC solutions that no
+* chip reaches; ngspice releases the guesses before it converges
+.nodeset
++ v(x1.xU1.SA1P)=-0.35 v(x1.xU1.SA1N)=-0.35 v(x1.xU1.CA1)=-0.35 v(x1.xU1.QA1)=-0.15 v(x1.xU1.KA1)=0.3 v(x1.xU1.JA1P)=-0.15 v(x1.xU1.JA1N)=-0.15
++ v(x1.xU1.SA2P)=-0.35 v(x1.xU1.SA2N)=-0.35 v(x1.xU1.CA2)=-0.35 v(x1.xU1.QA2)=-0.15 v(x1.xU1.KA2)=0.3 v(x1.xU1.JA2P)=-0.15 v(x1.xU1.JA2N)=-0.15
++ v(x1.xU1.SB1P)=-0.35 v(x1.xU1.SB1N)=-0.35 v(x1.xU1.CB1)=-0.35 v(x1.xU1.QB1)=-0.15 v(x1.xU1.KB1)=0.3 v(x1.xU1.JB1P)=-0.15 v(x1.xU1.JB1N)=-0.15
++ v(x1.xU1.SB2P)=-0.35 v(x1.xU1.SB2N)=-0.35 v(x1.xU1.CB2)=-0.35 v(x1.xU1.QB2)=-0.15 v(x1.xU1.KB2)=0.3 v(x1.xU1.JB2P)=-0.15 v(x1.xU1.JB2N)=-0.15
++ v(x1.xU1.ZCA)=0 v(x1.xU1.ZCB)=0
++ v(x1.xU2.SA1P)=-0.35 v(x1.xU2.SA1N)=-0.35 v(x1.xU2.CA1)=-0.35 v(x1.xU2.QA1)=-0.15 v(x1.xU2.KA1)=0.3 v(x1.xU2.JA1P)=-0.15 v(x1.xU2.JA1N)=-0.15
++ v(x1.xU2.SA2P)=-0.35 v(x1.xU2.SA2N)=-0.35 v(x1.xU2.CA2)=-0.35 v(x1.xU2.QA2)=-0.15 v(x1.xU2.KA2)=0.3 v(x1.xU2.JA2P)=-0.15 v(x1.xU2.JA2N)=-0.15
++ v(x1.xU2.SB1P)=-0.35 v(x1.xU2.SB1N)=-0.35 v(x1.xU2.CB1)=-0.35 v(x1.xU2.QB1)=-0.15 v(x1.xU2.KB1)=0.3 v(x1.xU2.JB1P)=-0.15 v(x1.xU2.JB1N)=-0.15
++ v(x1.xU2.SB2P)=-0.35 v(x1.xU2.SB2N)=-0.35 v(x1.xU2.CB2)=-0.35 v(x1.xU2.QB2)=-0.15 v(x1.xU2.KB2)=0.3 v(x1.xU2.JB2P)=-0.15 v(x1.xU2.JB2N)=-0.15
++ v(x1.xU2.ZCA)=0 v(x1.xU2.ZCB)=0
+.control
+set wr_singlescale
+set wr_vecnames
+* The operating point under KLU and without gmin stepping. On the schematic netlist at tt,
+* mismatch sample 23 settled under the default solver, through gmin stepping, on a state with
+* U2's KA2 at -24 V (Q 11); without gmin stepping alone, on one with U2's KB2 at 1.9 V; and
+* under KLU with gmin stepping, sample 12 raised ngspice errors on the way (a res_xhigh_po
+* expression out of range), which void a run. KLU without gmin stepping settles both
+option klu
+option gminsteps=0
+op
+* 1 A of AC current into each input in turn, 100 Hz to 5 MHz at 50 points a decade
+alter @iin1[acmag]=1
+ac dec 50 100 5meg
+let xb = v(x1.xb2)
+wrdata ac_in1.txt i(vout) xb
+alter @iin1[acmag]=0
+alter @iin2[acmag]=1
+ac dec 50 100 5meg
+let xb = v(x1.xb2)
+wrdata ac_in2.txt i(vout) xb
+alter @iin2[acmag]=0
+alter @iin3[acmag]=1
+ac dec 50 100 5meg
+let xb = v(x1.xb2)
+wrdata ac_in3.txt i(vout) xb
+.endc"}

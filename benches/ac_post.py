@@ -1,0 +1,115 @@
+#!/usr/bin/env python3
+"""Figures of the biquad's ac bench, from the tables that its deck writes into the run folder.
+
+The deck drives IN1, IN2 and IN3 in turn with 1 A of AC current and writes, for each, the
+current out of OUT (into the 0 V source that holds it) and the voltage at U2.XB (as the vector
+xb). The low-pass is IN3's response, the band-pass IN2's and the high-pass IN1's.
+"""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from spicedata import DataError, at_frequency, check_reach, column, frequency_scale, read_table  # noqa: E402
+
+FILES = {"hp": "ac_in1.txt", "bp": "ac_in2.txt", "lp": "ac_in3.txt"}
+SWEEP_HZ = (100.0, 5e6)
+POINTS_PER_DECADE = 50
+LP_GAIN_HZ = 10e3
+HP_GAIN_HZ = 2.5e6
+
+
+def sweep(name, folder):
+    """(frequency, I(OUT) per A in, V(U2.XB) per A in) of one drive."""
+    path = Path(folder) / FILES[name]
+    table = read_table(path)
+    freq = frequency_scale(table, path)
+    check_reach(freq, *SWEEP_HZ, path)
+    decades = math.log10(freq[-1] / freq[0])
+    # ngspice's "ac dec N" gives floor(N times the decades) steps
+    if len(freq) - 1 < math.floor(POINTS_PER_DECADE * decades + 1e-6):
+        raise DataError(f"{path}: {len(freq)} points over {decades:.2f} decades, fewer than "
+                        f"{POINTS_PER_DECADE} a decade")
+    out = column(table, "i(vout)", path)
+    xb = column(table, "xb", path)
+    for label, values in (("i(vout)", out), ("xb", xb)):
+        if not np.iscomplexobj(values):
+            raise DataError(f"{path}: {label} is not complex (an ac sweep writes two columns)")
+    return freq, out, xb, path
+
+
+def crossing(freq, values, level, path, what):
+    """The first frequency, interpolated in log frequency, where values rise through level."""
+    above = np.flatnonzero(values >= level)
+    if above.size == 0 or above[0] == 0:
+        raise DataError(f"{path}: {what} is never crossed inside the sweep")
+    k = int(above[0])
+    f1, f2, v1, v2 = math.log(freq[k - 1]), math.log(freq[k]), values[k - 1], values[k]
+    return math.exp(f1 + (level - v1) * (f2 - f1) / (v2 - v1))
+
+
+def lp_f0_hz(freq, h, path):
+    """Where the phase has turned 90 degrees from its value at the lowest frequency."""
+    turned = np.abs(np.unwrap(np.angle(h)) - np.angle(h[0])) * 180 / math.pi
+    return crossing(freq, turned, 90.0, path, "a 90 degree turn of the low-pass phase")
+
+
+def band_pass(freq, h, path):
+    """(peak gain, lower and upper -3 dB frequencies) of the band-pass magnitude."""
+    gain = np.abs(h)
+    top = int(np.argmax(gain))
+    peak = float(gain[top])
+    if not peak > 0:
+        raise DataError(f"{path}: the band-pass response is zero")
+    if top in (0, len(gain) - 1):
+        raise DataError(f"{path}: the band-pass peak lies at the end of the sweep")
+    half = peak / math.sqrt(2)
+    # below the peak the gain rises through half; above it, the reversed sweep does
+    low = crossing(freq[:top + 1], gain[:top + 1], half, path, "the lower -3 dB point")
+    high = crossing(freq[top:][::-1], gain[top:][::-1], half, path, "the upper -3 dB point")
+    return peak, low, high
+
+
+def figures(folder):
+    values = {}
+    freq, h, xb, path = sweep("lp", folder)
+    values["lp_f0_khz"] = lp_f0_hz(freq, h, path) / 1e3
+    values["lp_gain_10k_db"] = 20 * math.log10(abs(at_frequency(freq, h, LP_GAIN_HZ, path)))
+    if abs(xb[0]) == 0:
+        raise DataError(f"{path}: xb is zero at {freq[0]:g} Hz")
+    # rounded to 1e-4 dB (and -0 made 0), so that a flat response reads 0
+    values["xb_peak_db"] = round(20 * math.log10(float(np.max(np.abs(xb))) / abs(xb[0])), 4) + 0.0
+
+    freq, h, _, path = sweep("bp", folder)
+    peak, low, high = band_pass(freq, h, path)
+    centre = math.sqrt(low * high)
+    values["bp_q"] = centre / (high - low)
+    values["bp_centre_khz"] = centre / 1e3
+    values["bp_peak_db"] = 20 * math.log10(peak)
+
+    freq, h, _, path = sweep("hp", folder)
+    values["hp_gain_2p5meg_db"] = 20 * math.log10(abs(at_frequency(freq, h, HP_GAIN_HZ, path)))
+    return values
+
+
+def main(argv):
+    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("ac_post: give the run folder as an argument or in SIGNOFF_DIR", file=sys.stderr)
+        return 2
+    try:
+        values = figures(folder)
+    except DataError as error:
+        print(f"ac_post: {error}", file=sys.stderr)
+        return 1
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,80 @@
+"""The biquad cell: two conveyors and the filter's passives, and its xschem views.
+
+The connections are the plan's (The filter): U1 simulates the grounded inductor R1 R2 C1 at
+N, U2 the series R3 and C2 from N, and U2's second ZA+ copies that current to OUT.
+"""
+
+from __future__ import annotations
+
+from pathlib import Path
+
+from . import schematic
+from .circuit import CAP, PORTS as FDCCII_PORTS, RES, RES_W, Device
+
+GENERATOR = "himsi.biquad (himsi size, himsi biquad) from the worked case's filter"
+
+# symbol pins: name, direction, x, y of the stub end (xschem units); the list is the port order
+PINS = [
+    ("IN1", "in", -120, -60),
+    ("IN2", "in", -120, -40),
+    ("IN3", "in", -120, -20),
+    ("OUT", "out", 120, -60),
+    ("VDD", "inout", 0, -100),
+    ("VSS", "inout", 0, 100),
+    ("GND", "inout", 120, 60),
+    ("IB1", "in", -120, 0),
+    ("ISB1", "in", -120, 20),
+    ("IB2", "in", -120, 40),
+    ("ISB2", "in", -120, 60),
+]
+PORTS = [name for name, _, _, _ in PINS]
+
+# nets of the conveyors' pins; IN1 is node N, IN2 is U2.XA and IN3 is the C2 node
+U1 = {"Y1": "GND", "Y2": "GND", "Y3": "IN1", "Y4": "C1N", "XA": "XA1", "XB": "XB1",
+      "ZAP1": "C1N", "ZAP2": "GND", "ZAN": "GND", "ZBP": "GND", "ZBN": "IN1",
+      "IB": "IB1", "ISB": "ISB1", "VDD": "VDD", "VSS": "VSS"}
+U2 = {"Y1": "IN1", "Y2": "IN3", "Y3": "GND", "Y4": "GND", "XA": "IN2", "XB": "XB2",
+      "ZAP1": "IN3", "ZAP2": "OUT", "ZAN": "IN1", "ZBP": "GND", "ZBN": "GND",
+      "IB": "IB2", "ISB": "ISB2", "VDD": "VDD", "VSS": "VSS"}
+# each resistor's X terminal; the other end is on GND and the body on VSS, the substrate
+RESISTORS = {"R1": "XA1", "R2": "XB1", "R3": "IN2", "RXB": "XB2"}
+# each capacitor's signal node, on the top plate (c0); the bottom plate is on GND
+CAPACITORS = {"C1": "C1N", "C2": "IN3"}
+
+
+def devices(filt, r_ohm):
+    """The biquad's instances from the filter's drawn passives (passives.filter_passives).
+    U2.XB's load is a res_xhigh_po of the worked case's R. Each capacitor is its MiM units,
+    one instance each, since no m= is put on a subcircuit."""
+    from .passives import res_length
+    out = []
+    for name, pins in (("U1", U1), ("U2", U2)):
+        if sorted(pins) != sorted(FDCCII_PORTS):
+            raise ValueError(f"{name}: pins {sorted(pins)} are not the conveyor's")
+        out.append(Device(name, schematic.FDCCII, dict(pins), "conveyor", name))
+    parts = filt["parts"]
+    for name, node in RESISTORS.items():
+        length = parts[name]["l"] if name in parts else res_length(r_ohm, RES_W)
+        out.append(Device(name, RES, {"r0": "GND", "r1": node, "b": "VSS"}, name, "resistors",
+                          l=length, w=RES_W))
+    for name, node in CAPACITORS.items():
+        part = parts[name]
+        for k in range(1, part["units"] + 1):
+            out.append(Device(f"{name}_{k}", CAP, {"c0": node, "c1": "GND"}, name, name,
+                              l=part["side"], w=part["side"]))
+    return out
+
+
+def build(filt, r_ohm, design, netlist_path):
+    """Write design/biquad.sch and .sym and netlist them; returns the device list."""
+    design = Path(design)
+    if not (design / "fdccii.sym").is_file():
+        raise schematic.NetlistError(f"no conveyor symbol {design / 'fdccii.sym'}: run himsi size")
+    found = devices(filt, r_ohm)
+    parsed = schematic.build(found, design / "biquad.sch", design / "biquad.sym", netlist_path,
+                             pins=PINS, generator=GENERATOR)
+    problems = schematic.mismatches(found, parsed)
+    if problems:
+        raise schematic.NetlistError("xschem netlist of the biquad differs from its device list:\n"
+                                     + "\n".join(problems))
+    return found

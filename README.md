@@ -26,9 +26,11 @@ pytest).
 
 | Command | What it does |
 |---|---|
-| `himsi tables` | ngspice sweeps of both transistors at tt, slow_cold and fast_hot into build/tables |
-| `himsi size design/worked_case.toml` | prints the filter's passives from equation (5) as drawn, with f0, Q and their sensitivities (see The filter's passives); sizes the conveyor at the worked case's corners, holds it at its crossings (refusing a miss that is not listed out of reach), prints the device table beside the predictions, writes build/size, design/fdccii.sch and .sym, build/netlist/fdccii.spice |
+| `himsi tables` | ngspice sweeps of both transistors at every process and temperature of a corner or crossing (tt, ss and ff at their locked temperatures, fs and ss at 85 C) into build/tables |
+| `himsi size design/worked_case.toml` | prints the filter's passives from equation (5) as drawn, with f0, Q and their sensitivities (see The filter's passives); sizes the conveyor at the worked case's corners, holds it at its crossings (refusing a miss that is not listed out of reach), prints the device table beside the predictions, writes build/size, design/fdccii.sch and .sym, build/netlist/fdccii.spice, and the biquad's design/biquad.sch and .sym and build/netlist/biquad.spice |
 | `himsi size CASE --parasitics FILE` | the same, with the wiring capacitance of an extracted netlist and a junction estimate in the small-signal network (not used by `make`) |
+| `himsi biquad design/worked_case.toml` (`make biquad`) | the filter's passives and the biquad's schematic and netlist alone, without sizing the conveyor |
+| `himsi copies design/worked_case.toml` (`make copies`) | the conveyor's schematic and netlist from its last sizing with the worked case's copy ratios, without the search |
 | `himsi report` | prints the last sizing report |
 
 ## Sign-off
@@ -37,8 +39,10 @@ The project is judged by the `signoff` command, which must be installed on the m
 
     signoff run signoff/himsi.toml
 
-It runs DRC, LVS and extraction on the layout and the conveyor bench on the extracted netlist, with
-wire resistance and capacitance, at every locked corner and over mismatch. Only a run whose last line is SIGNOFF PASS is signed off.
+It runs DRC, LVS and extraction on the conveyor's layout and its bench on the extracted netlist, with
+wire resistance and capacitance, at every locked corner and over mismatch, the biquad's ac bench on
+its schematic netlist until its layout exists. Only a run whose
+last line is SIGNOFF PASS is signed off.
 Every figure not yet met, and every row, cell and fault of the specification not built yet,
 stands in signoff/pending with its reason. CI (.ci/run) runs `make`, `make test` and the whole
 sign-off, and prints that list.
