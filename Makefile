@@ -22,13 +22,13 @@ $(TABLES): himsi/tables.py
 	$(PYTHON) -m himsi.cli tables --out build/tables
 
 size: $(SIZES)
-$(SIZES) $(NETLIST) &: $(TABLES) $(CASE) $(wildcard himsi/*.py)
+$(SIZES) $(NETLIST) build/size/fdccii.json &: $(TABLES) $(CASE) $(wildcard himsi/*.py)
 	$(PYTHON) -m himsi.cli size $(CASE)
 
-# the biquad alone, from the worked case and the conveyor's symbol: a change of R1 to R3 does
-# not size the conveyor again
+# the trim and the biquad alone, from the worked case, the tables and the conveyor's last sizing:
+# a change of R1 to R3 does not size the conveyor again
 biquad: $(BIQUAD)
-$(BIQUAD): $(CASE) design/fdccii.sym himsi/biquad.py himsi/passives.py himsi/schematic.py
+$(BIQUAD) build/size/trim.json &: $(CASE) $(TABLES) design/fdccii.sym himsi/biquad.py himsi/biquad_model.py himsi/trim.py himsi/passives.py himsi/schematic.py
 	$(PYTHON) -m himsi.cli biquad $(CASE)
 
 # the conveyor's schematic and netlist from its last sizing, with the worked case's copy ratios
@@ -37,7 +37,7 @@ copies:
 	$(PYTHON) -m himsi.cli copies $(CASE)
 
 benches: $(BENCHES)
-$(BENCHES) &: benches/conveyor.sch benches/conveyor_thd.sch benches/ac.sch design/fdccii.sym design/biquad.sym
+$(BENCHES) &: benches/conveyor.sch benches/conveyor_thd.sch benches/ac.sch design/fdccii.sym design/biquad.sym benches/trim_search.spice benches/trim_insert.py build/size/trim.json
 	sh benches/netlist.sh build/benches
 
 layout: $(GDS)

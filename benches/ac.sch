@@ -10,9 +10,9 @@ C {lab_pin.sym} -120 -60 0 0 {name=p1 sig_type=std_logic lab=IN1}
 C {lab_pin.sym} -120 -40 0 0 {name=p2 sig_type=std_logic lab=IN2}
 C {lab_pin.sym} -120 -20 0 0 {name=p3 sig_type=std_logic lab=IN3}
 C {lab_pin.sym} 120 -60 0 1 {name=p4 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} 0 -100 0 0 {name=p5 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 0 100 0 0 {name=p6 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 120 60 0 1 {name=p7 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 0 -160 0 0 {name=p5 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 0 160 0 0 {name=p6 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 120 120 0 1 {name=p7 sig_type=std_logic lab=GND}
 C {lab_pin.sym} -120 0 0 0 {name=p8 sig_type=std_logic lab=IB1}
 C {lab_pin.sym} -120 20 0 0 {name=p9 sig_type=std_logic lab=ISB1}
 C {lab_pin.sym} -120 40 0 0 {name=p10 sig_type=std_logic lab=IB2}
@@ -48,10 +48,37 @@ C {vsource.sym} 320 -300 0 0 {name=VOUT value="0"}
 C {lab_pin.sym} 320 -330 0 0 {name=p30 sig_type=std_logic lab=OUT}
 C {gnd.sym} 320 -270 0 0 {name=l31 lab=GND}
 T {Inputs: AC current into IN1, IN2 and IN3 in turn; OUT into a 0 V source that senses its current} -640 -380 0 0 0.3 0.3 {}
+C {lab_pin.sym} 120 -20 0 1 {name=p40 sig_type=std_logic lab=TRIM0}
+C {lab_pin.sym} 120 0 0 1 {name=p41 sig_type=std_logic lab=TRIM1}
+C {lab_pin.sym} 120 20 0 1 {name=p42 sig_type=std_logic lab=TRIM2}
+C {lab_pin.sym} 120 40 0 1 {name=p43 sig_type=std_logic lab=TRIM3}
+C {lab_pin.sym} 120 60 0 1 {name=p44 sig_type=std_logic lab=TRIM4}
+C {lab_pin.sym} 120 80 0 1 {name=p45 sig_type=std_logic lab=TRIM5}
+C {vsource.sym} 80 -480 0 0 {name=VTRIM0 value="\{-vdd/2\}"}
+C {lab_pin.sym} 80 -510 0 0 {name=p50 sig_type=std_logic lab=TRIM0}
+C {gnd.sym} 80 -450 0 0 {name=l60 lab=GND}
+C {vsource.sym} 200 -480 0 0 {name=VTRIM1 value="\{-vdd/2\}"}
+C {lab_pin.sym} 200 -510 0 0 {name=p51 sig_type=std_logic lab=TRIM1}
+C {gnd.sym} 200 -450 0 0 {name=l61 lab=GND}
+C {vsource.sym} 320 -480 0 0 {name=VTRIM2 value="\{-vdd/2\}"}
+C {lab_pin.sym} 320 -510 0 0 {name=p52 sig_type=std_logic lab=TRIM2}
+C {gnd.sym} 320 -450 0 0 {name=l62 lab=GND}
+C {vsource.sym} 440 -480 0 0 {name=VTRIM3 value="\{-vdd/2\}"}
+C {lab_pin.sym} 440 -510 0 0 {name=p53 sig_type=std_logic lab=TRIM3}
+C {gnd.sym} 440 -450 0 0 {name=l63 lab=GND}
+C {vsource.sym} 560 -480 0 0 {name=VTRIM4 value="\{-vdd/2\}"}
+C {lab_pin.sym} 560 -510 0 0 {name=p54 sig_type=std_logic lab=TRIM4}
+C {gnd.sym} 560 -450 0 0 {name=l64 lab=GND}
+C {vsource.sym} 680 -480 0 0 {name=VTRIM5 value="\{-vdd/2\}"}
+C {lab_pin.sym} 680 -510 0 0 {name=p55 sig_type=std_logic lab=TRIM5}
+C {gnd.sym} 680 -450 0 0 {name=l65 lab=GND}
+T {Code pins: all at VSS (the least C) until the trim search sets them} 80 -560 0 0 0.3 0.3 {}
 C {code_shown.sym} -640 200 0 0 {name=MODELS only_toplevel=false value=".lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../netlist/fdccii.spice
 .include ../netlist/biquad.spice
-.param vdd=1.8"}
+.param vdd=1.8
+* temper on a node, for the trim search and the post script
+BTEMPER temp_sense 0 V=temper"}
 C {code_shown.sym} -640 340 0 0 {name=CONTROL only_toplevel=false value="* Starting guesses near the working state of both conveyors, as in the conveyor bench: the
 * kit's res_xhigh_po turns negative at tens of volts, so the circuit has DC solutions that no
 * chip reaches; ngspice releases the guesses before it converges
@@ -69,27 +96,29 @@ C {code_shown.sym} -640 340 0 0 {name=CONTROL only_toplevel=false value="* Start
 .control
 set wr_singlescale
 set wr_vecnames
-* The operating point under KLU and without gmin stepping. On the schematic netlist at tt,
-* mismatch sample 23 settled under the default solver, through gmin stepping, on a state with
-* U2's KA2 at -24 V (Q 11); without gmin stepping alone, on one with U2's KB2 at 1.9 V; and
-* under KLU with gmin stepping, sample 12 raised ngspice errors on the way (a res_xhigh_po
-* expression out of range), which void a run. KLU without gmin stepping settles both
+* The working state, which every analysis's own operating point is held to (benches/netlist.sh
+* writes out each checked analysis): filter nodes within 50 mV of GND, every pair source
+* between -0.75 V and GND
+*@state (abs(v(in1)) gt 0.05) + (abs(v(in2)) gt 0.05) + (abs(v(in3)) gt 0.05) + (abs(v(x1.c1n)) gt 0.05) + (abs(v(x1.xa1)) gt 0.05) + (abs(v(x1.xb1)) gt 0.05) + (abs(v(x1.xb2)) gt 0.05) + (v(x1.xu1.sa1p) gt 0) + (v(x1.xu1.sa1p) lt -0.75) + (v(x1.xu1.sa1n) gt 0) + (v(x1.xu1.sa1n) lt -0.75) + (v(x1.xu1.sa2p) gt 0) + (v(x1.xu1.sa2p) lt -0.75) + (v(x1.xu1.sa2n) gt 0) + (v(x1.xu1.sa2n) lt -0.75) + (v(x1.xu1.sb1p) gt 0) + (v(x1.xu1.sb1p) lt -0.75) + (v(x1.xu1.sb1n) gt 0) + (v(x1.xu1.sb1n) lt -0.75) + (v(x1.xu1.sb2p) gt 0) + (v(x1.xu1.sb2p) lt -0.75) + (v(x1.xu1.sb2n) gt 0) + (v(x1.xu1.sb2n) lt -0.75) + (v(x1.xu2.sa1p) gt 0) + (v(x1.xu2.sa1p) lt -0.75) + (v(x1.xu2.sa1n) gt 0) + (v(x1.xu2.sa1n) lt -0.75) + (v(x1.xu2.sa2p) gt 0) + (v(x1.xu2.sa2p) lt -0.75) + (v(x1.xu2.sa2n) gt 0) + (v(x1.xu2.sa2n) lt -0.75) + (v(x1.xu2.sb1p) gt 0) + (v(x1.xu2.sb1p) lt -0.75) + (v(x1.xu2.sb1n) gt 0) + (v(x1.xu2.sb1n) lt -0.75) + (v(x1.xu2.sb2p) gt 0) + (v(x1.xu2.sb2p) lt -0.75) + (v(x1.xu2.sb2n) gt 0) + (v(x1.xu2.sb2n) lt -0.75)
 option klu
 option gminsteps=0
-op
+*@checked op
+* The code search at 27 C, then back at the corner's temperature with that code (benches/netlist.sh
+* puts the shared search here)
+*@trim_search
 * 1 A of AC current into each input in turn, 100 Hz to 5 MHz at 50 points a decade
 alter @iin1[acmag]=1
-ac dec 50 100 5meg
+*@checked ac dec 50 100 5meg
 let xb = v(x1.xb2)
 wrdata ac_in1.txt i(vout) xb
 alter @iin1[acmag]=0
 alter @iin2[acmag]=1
-ac dec 50 100 5meg
+*@checked ac dec 50 100 5meg
 let xb = v(x1.xb2)
 wrdata ac_in2.txt i(vout) xb
 alter @iin2[acmag]=0
 alter @iin3[acmag]=1
-ac dec 50 100 5meg
+*@checked ac dec 50 100 5meg
 let xb = v(x1.xb2)
 wrdata ac_in3.txt i(vout) xb
 .endc"}

@@ -1,13 +1,15 @@
 #!/usr/bin/env python3
 """Figures of the biquad's ac bench, from the tables that its deck writes into the run folder.
 
-The deck drives IN1, IN2 and IN3 in turn with 1 A of AC current and writes, for each, the
-current out of OUT (into the 0 V source that holds it) and the voltage at U2.XB (as the vector
-xb). The low-pass is IN3's response, the band-pass IN2's and the high-pass IN1's.
+The deck first sets the trim code by the shared search, then drives IN1, IN2 and IN3 in turn
+with 1 A of AC current and writes, for each, the current out of OUT (into the 0 V source that
+holds it) and the voltage at U2.XB (as the vector xb). The low-pass is IN3's response, the
+band-pass IN2's and the high-pass IN1's.
 """
 
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -17,6 +19,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from spicedata import DataError, at_frequency, check_reach, column, frequency_scale, read_table  # noqa: E402
 
 FILES = {"hp": "ac_in1.txt", "bp": "ac_in2.txt", "lp": "ac_in3.txt"}
+# what the trim search prints into the run's log, and the temperature it must search at
+TRIM_NAMES = ("trim_code", "trim_code_max", "trim_temp_search", "trim_temp_measure")
+SEARCH_TEMP = 27.0
 SWEEP_HZ = (100.0, 5e6)
 POINTS_PER_DECADE = 50
 LP_GAIN_HZ = 10e3
@@ -74,7 +79,52 @@ def band_pass(freq, h, path):
     return peak, low, high
 
 
+def trim_state(folder, corner_temp):
+    """The code that the search set, refused when an analysis found no operating point on the
+    working state, the search ran at another temperature than 27 C, the sweeps at another than
+    the corner's, or the code sits at an end of its range."""
+    path = Path(folder) / "run.log"
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise DataError(f"{path}: {error.strerror.lower()}") from None
+    failed = re.search(r"(?m)^bench_state_failed after (.*)$", text)
+    if failed:
+        raise DataError(f"{path}: {failed.group(1).strip()} found no operating point on the "
+                        f"working state")
+    found = {}
+    for name in TRIM_NAMES:
+        lines = re.findall(rf"(?m)^{name} = (\S+)\s*$", text)
+        if len(lines) != 1:
+            raise DataError(f"{path}: {len(lines)} lines of {name}, not one")
+        try:
+            found[name] = float(lines[0])
+        except ValueError:
+            raise DataError(f"{path}: {name} reads {lines[0]!r}") from None
+    code, top = found["trim_code"], found["trim_code_max"]
+    if code != round(code) or top != round(top) or top < 1:
+        raise DataError(f"{path}: code {code:g} of 0 to {top:g} is not a code")
+    if abs(found["trim_temp_search"] - SEARCH_TEMP) > 1e-6:
+        raise DataError(f"{path}: the trim was searched at {found['trim_temp_search']:g} C, not "
+                        f"{SEARCH_TEMP:g} C")
+    if abs(found["trim_temp_measure"] - corner_temp) > 1e-6:
+        raise DataError(f"{path}: the sweeps ran at {found['trim_temp_measure']:g} C, not at "
+                        f"the corner's {corner_temp:g} C")
+    if code <= 0 or code >= top:
+        raise DataError(f"{path}: the trim has run out: code {code:g} of 0 to {top:g}")
+    return int(code)
+
+
+def corner_temperature():
+    text = os.environ.get("SIGNOFF_TEMP")
+    try:
+        return float(text)
+    except (TypeError, ValueError):
+        raise DataError(f"SIGNOFF_TEMP is {text!r}, not the corner's temperature") from None
+
+
 def figures(folder):
+    trim_state(folder, corner_temperature())
     values = {}
     freq, h, xb, path = sweep("lp", folder)
     values["lp_f0_khz"] = lp_f0_hz(freq, h, path) / 1e3

@@ -515,27 +515,113 @@ revision and the plan's items it touches. Figures are from ``signoff sim signoff
        ``test_connections_are_the_plans``
    * - Plan, U2.XB load (second review of our change, S5)
      - Built: RXB of R at U2.XB
-     - xb_peak_db of the ac bench (0 dB at the three corners; 142 dB in mismatch sample 3,
-       pending row plan:biquad:xb_low_value)
+     - xb_peak_db of the ac bench: 0 dB at the three corners, 0 to 0.021 dB over 30 samples
+       at tt (the 142 dB that sample 3 read came from the sweep's own operating point, below)
+   * - T1, the trim switch nearly off at slow_cold with its body on VSS
+     - Switches are nfet_01v8_lvt in deep n-well with the body on GND, sized at every corner
+       for VGS - VTH of 0.1 V or more (191 mV at slow_cold, -40 C) and a zero above 20 f0 at
+       cap high (9.4 MHz for the largest part)
+     - ``test_switch_overdrive_just_either_side_of_its_limit``,
+       ``test_switches_put_their_zeros_above_20_f0``, ``test_switch_resistance_against_ngspice``
+       (slow_cold and tt, within 5 %); the ac bench at every corner (lp_f0 249.3 to 251.0 kHz,
+       Q 0.697 to 0.704); the crossing ss, 1.62 V, -40 C, res and cap low run once (code 53,
+       250.25 kHz, Q 0.702; The f0 trim)
    * - T3, ``reset`` undoes the search temperature
-     - Not built: the trim's code search comes with the f0 trim
-     - The f0 trim's issue; pending row plan:trim:f0
+     - The search steps the code with ``alter`` on the VTRIM sources and the temperature with
+       ``option temp``, never ``reset``; it prints both temperatures from a ``temper`` source,
+       and the post script refuses a run where either is wrong
+     - ``test_trim_lines_just_either_side_of_their_limits``,
+       ``test_measurement_at_another_temperature_than_the_corners_fails``,
+       ``test_search_runs_at_27_c_and_sweeps_at_the_corners`` (the ideal banked biquad at -40 C)
+   * - Plan, the search takes the code nearest 250 kHz; the tool predicts it
+     - Bisection, then the nearer of two neighbours; the tool runs the same bisection on its
+       small-signal model of the biquad at 27 C
+     - ``test_search_picks_the_nearer_of_two_unequal_codes`` (both orders, in ngspice),
+       ``test_nearest_picks_the_nearer_of_two_unequal_candidates``,
+       ``test_predicted_code_is_the_benchs_within_one`` (25, 6 and 52 at all three corners)
+   * - Plan, a trim that runs out is refused
+     - The post script refuses a run at code 0 or the greatest code. The tool prints THE TRIM
+       RUNS OUT beside a predicted code at either end and still writes the views, so that a
+       changed filter (R3 doubled runs out at fast_hot) can be simulated and judged
+     - ``test_a_trim_that_runs_out_is_refused`` (the bench),
+       ``test_a_trim_that_runs_out_is_reported_and_the_views_still_come``,
+       ``test_worked_case_codes_lie_inside_the_range``
+   * - Plan, Q and the low-pass gain do not move with the code
+     - C2's bank is C1's doubled at every code
+     - ``test_c2_bank_is_c1_doubled_at_every_code``; at tt, Q 0.697, 0.701 and 0.703 and gain
+       -0.023 to -0.024 dB at codes 0, 25 and 63 (run once, The f0 trim)
    * - Plan, f0 and Q from the drawn values before any bench
      - ``himsi size`` and ``himsi biquad`` print them (250.22 kHz, 0.7071)
      - ``test_worked_case_comes_out_at_250_khz_and_0707``, ``test_equation_5_by_hand``
    * - Plan, sensitivities from sympy against the transistor-level biquad
-     - sympy gives -1/2, 0 and -1 as the plan states; held against a closed-form finite
-       difference only
-     - ``test_sensitivities_from_sympy``, ``test_sensitivities_against_finite_differences``;
-       the ngspice test is pending (plan:test:sensitivity_ngspice)
+     - sympy gives -1/2, 0 and -1 as the plan states; ngspice reruns of the transistor-level
+       biquad at tt (+-1 % of one element) give all ten within 0.040 of sympy (The filter's
+       passives, Sensitivities against ngspice)
+     - ``test_sympy_sensitivities_hold_against_ngspice``, ``test_a_factor_of_two_fails``,
+       ``test_the_sign_is_caught``; ``test_sensitivities_from_sympy`` on the closed form
    * - Plan, faults r3_doubled and zap2_half
-     - Patches in tests/faults/, rebuilt by ``make biquad`` and ``make copies``
-     - Not yet in sign-off (pending rows plan:fault:r3_doubled and plan:fault:zap2_half);
+     - Patches in tests/faults/, rebuilt by ``make biquad`` and ``make copies``, neither of
+       which sizes the conveyor again
+     - Sign-off's fault check: zap2_half caught by lp_gain on the schematic (-5.72 to -5.97 dB).
+       r3_doubled was caught by bp_q before the trim (Q 0.357 to 0.362); with
+       the trim the fast_hot run ends on the greatest code and is refused, which sign-off counts
+       as an error, so the fault is a listed miss (pending row himsi:faults:r3_doubled);
        ``test_biquad_rebuild_does_not_size_the_conveyor``
    * - A second DC state in the biquad (tt sample 23, U2's KA2 at -24 V, Q 11.2)
-     - The ac bench solves the operating point under KLU without gmin stepping
-     - mc_bp_q on the schematic over 30 samples (0.659 to 0.747); pending row
-       plan:dc:second_solution stays open
+     - The ac bench solves under KLU without gmin stepping, and every analysis's own operating
+       point is held to the working state (next row)
+     - mc_bp_q on the schematic over 30 samples; pending row plan:dc:second_solution stays open
+   * - An analysis's own operating point on another state while the op before it was right
+       (seen on 25 December 2026: tt sample 3 under KLU and sample 25 under Sparse, U2's SB1N
+       near +12 V, V(U2.XB) near zero, lp_f0 244.36 kHz and bp_q 0.7376 in sample 3 against
+       247.60 kHz and 0.7447 on the working state; an op by transient put N at +0.138 V at
+       fast_hot, Q 0.669 against 0.704)
+     - Every analysis of the ac bench and the search is checked against the deck's working
+       state and rerun under Sparse, then from a transient op; a run with none on the state is
+       refused (The filter's passives, The ac bench on the schematic)
+     - ``test_state_check_reruns_and_then_refuses_an_analysis_off_the_working_state``,
+       ``test_a_run_with_an_analysis_off_the_working_state_fails``,
+       ``test_checked_analyses_are_written_out_with_the_state_check``; mc_lp_f0, mc_bp_q and
+       xb_peak_db on the schematic over 30 samples. The conveyor bench (no check) was probed
+       against Sparse over 30 samples (Runs, KLU and Sparse)
+   * - Plan, the low-pass f0 does not move with R3 (equation (5))
+     - On the transistor-level biquad the low-pass 90 degree point moves by +0.079 per unit
+       change of ln R3; the band-pass centre by +0.013
+     - ``test_the_low_pass_90_degree_point_does_not_move_with_r3``, a listed miss (pending
+       row plan:test:lp_f0_moves_with_q)
+
+The low-pass f0 and the Miller current
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+On the schematic at tt the low-pass 90 degree point reads 255.35 kHz, 2 % over equation (5),
+while the band-pass centre reads 244.4 kHz, 2.3 % under it. A study on 25 December 2026 measured
+each conveyor's 11-pin small-signal admittance at its operating point inside the biquad, in
+ngspice at tt and slow_cold, and rebuilt the biquad from those matrices in numpy (the scripts
+were a study and are not kept). The matrices give the transistor-level figures back exactly
+(255.54 kHz, 244.38 kHz, Q 0.7024, d ln f / d ln R3 of +0.079). Made ideal one group at a time:
+
+==============================================  ===========  ==========  ======  ===============
+Conveyors with only this departure              lp_f0 kHz    centre kHz  Q       lp_f0 to R3
+==============================================  ===========  ==========  ======  ===============
+none (equation (5) gives 250.34)                250.44       250.34      0.707   +0.001
+X-node capacitance carried by the copies        266.96       241.96      0.668   +0.104
+Y-to-X gain (-0.15 %, -2.3 degrees)             243.58       256.58      0.734   -0.026
+X impedance (26.7 + j327 Ohm at 249 kHz)        247.63       251.76      0.717   +0.001
+Z copy gain (+0.7 and +0.3 degrees)             252.81       248.67      0.699   +0.010
+==============================================  ===========  ==========  ======  ===============
+
+The X output device also supplies the Miller capacitor (about 1.75 pF, from X through the zero
+resistor to the first stage's output), so each Z copy carries V(X) (1/R + j w Cx) with Cx near
+1.9 pF: halving the Miller capacitor cut Cx to 1.05 pF. In the copy to OUT that is a zero at
+1/(2 pi R3 Cx), near 3.7 MHz, which lifts the low-pass 90 degree point about 5 % over the pole
+pair and makes it follow R3. In the pole pair itself the copied capacitance and the Y-to-X lag
+nearly cancel, and the node capacitance at N, C1N and IN3 puts the centre 2.3 % low.
+
+The tool's own small-signal model of the biquad (both conveyors from the sizing's model, with
+junction capacitances and the filter's passives) carries the same terms. With C1 and C2 fixed
+at 20 and 40 pF it gives 255.11, 196.35 and 340.67 kHz at tt, slow_cold and fast_hot, against
+255.35, 196.54 and 341.41 kHz from the ac bench on the schematic (``signoff sim`` of 25 December
+2026). The trim's code prediction uses that model.
 
 Runs
 ----
@@ -568,6 +654,13 @@ The short form of the bench was held against its full form (SPARSE throughout, s
 X impedance 24.898 against 24.908 Ohm at 10 kHz and 410.77 against 410.82 Ohm at 250 kHz,
 transfer error 0.67893 against 0.67905 %, supply current 321.28 uA and noise 5.6336 nA in
 both. The run took 127 s against 452 s.
+
+KLU and Sparse. After the biquad's ac bench was found to sweep on another state in one mismatch
+sample (The biquad at schematic level), the conveyor bench was run once more with its sweeps
+under Sparse (``signoff sim`` of a scratch copy of signoff/himsi.toml, tt and 30 samples,
+extracted with wire resistance, 25 December 2026). Every figure of every run agrees with the
+KLU run of the same day to 1e-5 of its value (the largest, 9.5e-6, in sample 6), so the
+conveyor bench keeps KLU and its own operating points. The Sparse run took 1257 s.
 
 X impedance at 10 kHz still reads 3.9 Ohm (tt) to 6.1 Ohm (fast_hot) above the
 capacitance-only figure, although X is now labelled at its sensing tap. A probe with a test

@@ -39,9 +39,37 @@ Q         +1/2   +1/2   -1     +1/2   -1/2
 ========  =====  =====  =====  =====  =====
 
 The tests hold equation (5) against a hand calculation, and hold each sensitivity against a
-finite difference of +-1 % on the closed form at unequal element values. The test that the
-plan asks for, against finite-difference reruns of the transistor-level biquad in ngspice, is
-not written yet (pending row plan:test:sensitivity_ngspice).
+finite difference of +-1 % on the closed form at unequal element values.
+
+Sensitivities against ngspice
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A second test reruns the transistor-level biquad (both conveyors' schematic netlist, the
+combined models at tt) eleven times: once as drawn, and once with each of R1, R2, R3, C1 and C2
+moved by +1 % and by -1 % of its drawn value. The change is a linear element added inside a copy
+of the biquad's netlist, a resistor in series with the res_xhigh_po or a capacitor across the MiM
+units, negative for -1 %, so the operating point does not move. Each run drives IN2 and IN3 from
+100 Hz to 5 MHz at 200 points a decade and reads them with the ac bench's own functions. w0 is
+the band-pass centre and Q the band-pass Q; the sensitivity is the central difference of
+d ln F / d ln x. The test passes when every one of the ten differs from sympy's by 0.05 or
+less, and it checks that sympy's values doubled, halved or with their sign turned fail. The
+banks stand at the tool's tt code (25), and C1 and C2 are their drawn values there. Run of 25
+December 2026:
+
+===================  =======  =======  =======  =======  =======
+Figure               R1       R2       R3       C1       C2
+===================  =======  =======  =======  =======  =======
+w0 (band-pass)       -0.526   -0.525   +0.011   -0.488   -0.498
+Q                    +0.461   +0.461   -0.960   +0.483   -0.467
+low-pass 90 degrees  -0.515   -0.515   +0.079   -0.522   -0.501
+===================  =======  =======  =======  =======  =======
+
+The unperturbed run gives a band-pass centre of 238.2 kHz, Q 0.7018 and a low-pass 90 degree
+point of 249.5 kHz. The largest departures from sympy are Q to R1 and R2 (+0.461 against
++1/2), Q to C2 (-0.467 against -1/2) and the low-pass point to R3 (+0.079 against 0). The
+low-pass point is what the row lp_f0 reads, so a change of Q moves lp_f0 on this circuit although equation (5) says it should not
+(design review, The low-pass f0 and the Miller current). The test keeps that case as a listed
+miss (pending row plan:test:lp_f0_moves_with_q).
 
 The biquad cell
 ---------------
@@ -63,57 +91,166 @@ U2 (fdccii)         Y1 = N, Y2 = IN3 (the C2 node), Y3 = Y4 = GND, XA = IN2 on R
                     ZA+ into the C2 node, ZA- from N, second ZA+ into OUT; XB on RXB; ZB+
                     and ZB- on GND
 R1, R2, R3, RXB     res_xhigh_po from the X terminal to GND, body on VSS
-C1, C2              80 and 160 MiM units, top plate on C1N or the C2 node, bottom on GND
+C1, C2              banks of MiM units (The f0 trim), top plates on C1N or the C2 node;
+                    the fixed part's bottom plates on GND, each switched part's on its
+                    own node C1Bk or C2Bk
+MSC1_k, MSC2_k      the switches: nfet_01v8_lvt in deep n-well from C1Bk or C2Bk to GND,
+                    gate on TRIMk, body on GND
 ==================  ===============================================================
 
-The pins are IN1, IN2, IN3, OUT, VDD, VSS and GND, and IB1, ISB1, IB2 and ISB2, which the
-benches feed from ideal sources (5 and 10 uA) until the bias generator is placed inside.
+The pins are IN1, IN2, IN3, OUT, TRIM0 to TRIM5, VDD, VSS and GND, and IB1, ISB1, IB2 and
+ISB2, which the benches feed from ideal sources (5 and 10 uA) until the bias generator is
+placed inside.
+
+The f0 trim
+-----------
+
+No fixed R and C puts the low-pass f0 inside 200 to 300 kHz at both slow_cold and fast_hot, so
+C1 and C2 are banks of the same 0.25 pF MiM unit set by one binary code on TRIM0 (least weight)
+to TRIM5. A pin at VDD switches its part in, and all pins at VSS give the least C. C2's bank is
+C1's with every part doubled and both take the same bits, so C2 = 2 C1 and Q hold at every code.
+
+``make`` on 25 December 2026 sized:
+
+=================  ====================================================================
+Quantity           Value
+=================  ====================================================================
+C1 bank            57 fixed units (14.25 pF) and parts of 1, 2, 4, 8, 16 and 32 units
+C2 bank            C1's doubled: 114 fixed units and parts of 2 to 64 units
+Node capacitance   53 fF on C1N and 84 fF on the C2 node (the conveyors' Z drains and Y
+                   gates, from the kit's zero-bias junction and overlap values)
+C scale            0.715 to 1.502 of 20 and 40 pF with the node capacitance counted
+Least step         1.75 % of C, at code 0
+Switches           one finger each (5 um by 0.35 um), nfet_01v8_lvt in deep n-well
+=================  ====================================================================
+
+The tool sizes the fixed part so that code 0 lies under 0.72 of nominal with the larger node
+capacitance counted, takes the unit as the least part while one unit stays under 2 % of the
+least C, and adds bits until the greatest code passes 1.40. Each switch is sized at every
+corner for at least 0.1 V of VGS - VTH with its gate at VDD/2, and for a zero of its
+on-resistance with its part at cap high above 20 times f0. The on-resistance comes from the
+gm/ID tables, with the conductance at VDS = 0 taken from a parabola through 50, 75 and 100 mV.
+slow_cold is the worst corner: one finger gives 948 Ohm with 191 mV of overdrive, and even the
+largest part (C2's 32-unit part, 17.84 pF at cap high) then has its zero at 9.4 MHz, so every
+switch is one finger. An open switch leaves its part in series with the switch's drain
+capacitance (about 4 fF), which the tool counts.
+
+==========  ==================  ==================  =======
+Corner      Tool, 1 finger      ngspice, 1 mV       Error
+==========  ==================  ==================  =======
+slow_cold   947.6 Ohm           982.3 Ohm           -3.5 %
+tt          714.1 Ohm           741.1 Ohm           -3.6 %
+fast_hot    629.2 Ohm           655.5 Ohm           -4.0 %
+==========  ==================  ==================  =======
+
+The test of the switch holds the tool within 5 % of ngspice at slow_cold and at tt.
+
+The search
+~~~~~~~~~~
+
+Every biquad bench starts with the same search, benches/trim_search.spice, which
+benches/netlist.sh puts in place of the bench's ``*@trim_search`` line with the number of code
+bits from the last sizing. After the operating point at the corner, it reads the corner's
+temperature from a ``temper`` source, sets 27 C with ``option temp``, and steps the code with
+``alter`` on the VTRIM sources. It never uses ``reset``, which would return the circuit to the
+deck's temperature and undo the code. A bisection of six low-pass sweeps (100 Hz to 2 MHz at 50
+points a decade) finds the greatest code whose low-pass f0 is at or above 250 kHz, and the
+search takes the nearer of that code and the next. It then restores the corner's temperature,
+solves the operating point there, and prints trim_code, trim_code_max, trim_temp_search and
+trim_temp_measure. The ac bench's post script refuses a run whose search was not at 27 C, whose
+sweeps were not at the corner's temperature, or whose code sits at either end of its range.
+
+The tool predicts the code with its small-signal model of the biquad (The low-pass f0 and the
+Miller current, in the design review) at 27 C with each corner's process, supply and passives,
+with every part's switch in place, through the same bisection. This needed gm/ID tables of ss
+and ff at 27 C as well. A predicted code at either end is printed as THE TRIM RUNS OUT, and the
+views are still written, so that a changed filter can be simulated and judged by the bench
+(with R3 doubled the low-pass 90 degree point rises, and the trim runs out at fast_hot).
+``signoff sim signoff/himsi.toml ac --schematic`` on 25 December 2026:
+
+==========  ==============  ===========  =========  =======  ==============
+Corner      Predicted code  Bench code   lp_f0 kHz  bp_q     lp_gain_10k_db
+==========  ==============  ===========  =========  =======  ==============
+tt          25              25           249.33     0.7016   -0.023
+slow_cold   6               6            251.01     0.6969   -0.023
+fast_hot    52              52           250.68     0.7043   -0.029
+==========  ==============  ===========  =========  =======  ==============
+
+At tt, the same bench held at the least and the greatest code gives Q 0.697 and 0.703 and
+low-pass gains of -0.023 and -0.024 dB (lp_f0 361.2 and 169.9 kHz), against 0.701 and -0.023 dB
+at the searched code 25 (ngspice on the netlisted bench with the kit's tt models, 25 December
+2026). The crossing ss, 1.62 V, -40 C with res and cap low, the weakest switch drive with the
+least RC, searched code 53 and gave lp_f0 250.25 kHz, Q 0.702 and -0.030 dB in the same way.
 
 The ac bench on the schematic
 -----------------------------
 
 benches/ac.sch drives IN1, IN2 and IN3 in turn with 1 A of AC current from 100 Hz to 5 MHz at
-50 points a decade, with OUT held at 0 V by a source that senses its current. It starts both
-conveyors from the conveyor bench's guesses and solves the operating point under KLU without
-gmin stepping: on the schematic at tt, mismatch sample 23 settled under the default solver on a
-state with U2's KA2 at -24 V (Q read 11.2), a state of the kit's res_xhigh_po that no chip
-reaches (pending row plan:dc:second_solution). ``signoff sim signoff/himsi.toml ac
---schematic`` on 25 December 2026 gave:
+50 points a decade, with OUT held at 0 V by a source that senses its current, after the trim
+search has set the code. It starts both conveyors from the conveyor bench's guesses and solves
+under KLU without gmin stepping. Each ngspice analysis solves its own operating point from the
+start, and a Newton path from the guesses can end on a state of the kit's res_xhigh_po that no
+chip reaches (pending row plan:dc:second_solution): on the schematic at tt, mismatch sample 23
+settled under the default solver with U2's KA2 at -24 V (Q read 11.2), and in samples 3 and 25
+the op before the sweeps was right while the sweeps' own op landed, under KLU in sample 3 and
+under Sparse in sample 25, on a state with U2's SB1N near +12 V. V(U2.XB) then read near zero
+(xb_peak_db 142 dB) and Q moved by up to 0.06. An op by transient (ngspice's optran) settled
+those two but put node N at +0.138 V at fast_hot, where Q read 0.669 against 0.704.
+
+So every analysis of the bench, the search's included, is checked. The deck states its working
+state once (``*@state``: filter nodes within 50 mV of GND, every pair source between -0.75 V and
+GND), and benches/netlist.sh writes out each ``*@checked`` analysis from
+benches/checked_analysis.spice: the analysis runs, its own operating point (kept by ``option
+keepopinfo``) is held to the state, and a failing analysis is rerun under Sparse, then under KLU
+from a 10 us transient op. A run where no try passes prints bench_state_failed, and the post
+script refuses it. ``signoff sim signoff/himsi.toml ac --schematic`` on 25 December 2026, with
+the trim search and the checked analyses, gave:
 
 ==================  ========  ===========  ==========  ==================
 Figure              tt        slow_cold    fast_hot    tt, 30 samples
 ==================  ========  ===========  ==========  ==================
-lp_f0_khz           255.35    196.54       341.41      244.36 to 261.19
-bp_q                0.7027    0.7004       0.7044      0.659 to 0.747
-lp_gain_10k_db      -0.023    -0.023       -0.029      -0.182 to 0.094
-bp_centre_khz       244.5     186.9        331.0       234.6 to 250.1
-bp_peak_db          -0.31     -0.37        -0.24       -0.49 to -0.11
-hp_gain_2p5meg_db   0.19      -0.005       0.43        0.007 to 0.42
-xb_peak_db          0         0            0           0 to 142
+trim_code           25        6            52          20 to 29
+lp_f0_khz           249.33    251.01       250.68      248.48 to 251.44
+bp_q                0.7016    0.6969       0.7043      0.640 to 0.741
+lp_gain_10k_db      -0.023    -0.023       -0.029      -0.180 to 0.091
+bp_centre_khz       238.3     236.2        242.7       236.6 to 241.4
+bp_peak_db          -0.33     -0.44        -0.26       -0.49 to -0.13
+hp_gain_2p5meg_db   0.16      0.04         0.29        -0.05 to 0.43
+xb_peak_db          0         0            0           0 to 0.012
 ==================  ========  ===========  ==========  ==================
 
-lp_f0 misses the 200 to 300 kHz row at slow_cold and fast_hot with fixed C1 and C2, as the
-plan expects before the trim. The low-pass f0 reads 4 % above the band-pass centre at every
-corner; the conveyors' X impedance and Z-node capacitance shift the two differently, which the
-trim's search will see. xb_peak_db reads 142 dB in sample 3 because V(U2.XB) at 100 Hz falls
-to 1.6e-7 V per A there (pending row plan:biquad:xb_low_value).
+Every row that the ac bench feeds is met on the schematic at every corner and over the samples.
+In 5 of the 30 samples one or more analyses left the working state on their first try and
+passed on the second. The low-pass f0 reads 4 to 5 % above the band-pass centre at every corner,
+because each Z copy carries the X node's Miller current (design review, The low-pass f0 and the
+Miller current). The samples' mismatch draws follow the netlist's device order, which the banks
+changed, so a sample number names a different draw than before the trim.
 
 Faults
 ------
 
-Two faults are written, each a patch in tests/faults/ that says it is a deliberate test bug.
-They are not yet [[fault]] entries of sign-off: its fault check, whose clean run repeats the
-conveyor's 30 samples with wire resistance, did not finish within 30 minutes on this machine,
-so it is not verified that either is caught (pending rows plan:fault:r3_doubled and
-plan:fault:zap2_half). Both builds ran in sign-off's copy: ``make biquad`` printed Q 0.3533,
-and ``make copies`` set MPZAP2 to 6 fingers.
+Two faults are [[fault]] entries of sign-off, each a patch in tests/faults/ whose first lines
+say that it is a deliberate test bug. ``signoff run signoff/himsi.toml`` on 25 December 2026,
+with the trim:
 
-==============  =========================================  ===========  =====================
-Fault           Patch                                      Build        Must fail
-==============  =========================================  ===========  =====================
-r3_doubled      R3 at 45 kOhm in the worked case           make biquad  bp_q on the schematic
-zap2_half       ZAP2 at 0.5 in [conveyor.copies]           make copies  lp_gain on the schematic
-==============  =========================================  ===========  =====================
+==============  =========================================  ===========  ========================  =========================================
+Fault           Patch                                      Build        Must fail                 Result
+==============  =========================================  ===========  ========================  =========================================
+r3_doubled      R3 at 45 kOhm in the worked case           make biquad  bp_q on the schematic     Q 0.359 (tt) and 0.363 (slow_cold); the
+                                                                                                  fast_hot run ends on code 63 and is
+                                                                                                  refused, so not a catch (listed)
+zap2_half       ZAP2 at 0.5 in [conveyor.copies]           make copies  lp_gain on the schematic  caught: -5.72 to -5.97 dB at the corners
+==============  =========================================  ===========  ========================  =========================================
+
+Before the trim, the same run caught r3_doubled at all three corners (Q 0.357 to 0.362). With
+R3 doubled the low-pass 90 degree point rises (design review, The low-pass f0 and the Miller
+current), and at fast_hot even the greatest code leaves it at 251.6 kHz. The post script
+refuses a run at an end code, and sign-off counts a refused run as an error rather than a
+failed row, so the fault stands as a listed miss (pending row himsi:faults:r3_doubled).
+
+Neither build sizes the conveyor again. ``make copies`` rewrites the conveyor's schematic and
+netlist only, not its layout, so zap2_half is caught on the schematic rows; once the biquad is
+judged after extraction, the fault's build has to redraw the layout too.
 
 
 The ac bench's figures
@@ -142,5 +279,4 @@ Its tests run it on made-up second-order responses (f0 and Q read back within 0.
 against hand figures), on sweeps and responses just either side of each of its limits, on a
 missing, a garbled and a real-valued table, and on the ideal biquad (ideal conveyors in
 ngspice, 22.5 kOhm, 20 and 40 pF), which gives 250.19 kHz and Q 0.7069 against 250.09 kHz and
-0.7071 by hand, and Q 0.3535 with R3 doubled. The bench deck itself (benches/ac.sch) and the
-transistor-level biquad it drives are not built yet.
+0.7071 by hand, and Q 0.3535 with R3 doubled.

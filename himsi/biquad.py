@@ -9,25 +9,37 @@ from __future__ import annotations
 from pathlib import Path
 
 from . import schematic
-from .circuit import CAP, PORTS as FDCCII_PORTS, RES, RES_W, Device
+from .circuit import CAP, NFET, PORTS as FDCCII_PORTS, RES, RES_W, Device
 
 GENERATOR = "himsi.biquad (himsi size, himsi biquad) from the worked case's filter"
 
-# symbol pins: name, direction, x, y of the stub end (xschem units); the list is the port order
+# symbol pins: name, direction, x, y of the stub end (xschem units), without the code pins
 PINS = [
     ("IN1", "in", -120, -60),
     ("IN2", "in", -120, -40),
     ("IN3", "in", -120, -20),
     ("OUT", "out", 120, -60),
-    ("VDD", "inout", 0, -100),
-    ("VSS", "inout", 0, 100),
-    ("GND", "inout", 120, 60),
+    ("VDD", "inout", 0, -160),
+    ("VSS", "inout", 0, 160),
+    ("GND", "inout", 120, 120),
     ("IB1", "in", -120, 0),
     ("ISB1", "in", -120, 20),
     ("IB2", "in", -120, 40),
     ("ISB2", "in", -120, 60),
 ]
-PORTS = [name for name, _, _, _ in PINS]
+
+
+def pins(bits):
+    """The cell's pins in port order: IN1 to OUT, TRIM0 (least weight) up, then the rest."""
+    trim = [(f"TRIM{k}", "in", 120, -20 + 20 * k) for k in range(bits)]
+    if bits > 6:
+        raise ValueError(f"{bits} code pins do not fit the symbol's side")
+    return PINS[:4] + trim + PINS[4:]
+
+
+def ports(bits):
+    return [name for name, _, _, _ in pins(bits)]
+
 
 # nets of the conveyors' pins; IN1 is node N, IN2 is U2.XA and IN3 is the C2 node
 U1 = {"Y1": "GND", "Y2": "GND", "Y3": "IN1", "Y4": "C1N", "XA": "XA1", "XB": "XB1",
@@ -38,41 +50,55 @@ U2 = {"Y1": "IN1", "Y2": "IN3", "Y3": "GND", "Y4": "GND", "XA": "IN2", "XB": "XB
       "IB": "IB2", "ISB": "ISB2", "VDD": "VDD", "VSS": "VSS"}
 # each resistor's X terminal; the other end is on GND and the body on VSS, the substrate
 RESISTORS = {"R1": "XA1", "R2": "XB1", "R3": "IN2", "RXB": "XB2"}
-# each capacitor's signal node, on the top plate (c0); the bottom plate is on GND
+# each capacitor's signal node, on the top plate (c0)
 CAPACITORS = {"C1": "C1N", "C2": "IN3"}
 
 
-def devices(filt, r_ohm):
-    """The biquad's instances from the filter's drawn passives (passives.filter_passives).
-    U2.XB's load is a res_xhigh_po of the worked case's R. Each capacitor is its MiM units,
-    one instance each, since no m= is put on a subcircuit."""
+def devices(filt, r_ohm, trim):
+    """The biquad's instances from the filter's drawn passives (passives.filter_passives) and
+    the trim's banks and switches (biquad_model.design_trim). U2.XB's load is a res_xhigh_po
+    of the worked case's R. Each bank is its MiM units, one instance each, since no m= is put
+    on a subcircuit: the fixed part's bottom plates on GND, each switched part's on its own
+    node, switched to GND by an NMOS in deep n-well whose body is GND."""
     from .passives import res_length
     out = []
-    for name, pins in (("U1", U1), ("U2", U2)):
-        if sorted(pins) != sorted(FDCCII_PORTS):
-            raise ValueError(f"{name}: pins {sorted(pins)} are not the conveyor's")
-        out.append(Device(name, schematic.FDCCII, dict(pins), "conveyor", name))
+    for name, pins_of in (("U1", U1), ("U2", U2)):
+        if sorted(pins_of) != sorted(FDCCII_PORTS):
+            raise ValueError(f"{name}: pins {sorted(pins_of)} are not the conveyor's")
+        out.append(Device(name, schematic.FDCCII, dict(pins_of), "conveyor", name))
     parts = filt["parts"]
     for name, node in RESISTORS.items():
         length = parts[name]["l"] if name in parts else res_length(r_ohm, RES_W)
         out.append(Device(name, RES, {"r0": "GND", "r1": node, "b": "VSS"}, name, "resistors",
                           l=length, w=RES_W))
+    bank = trim["banks"]["C1"]
     for name, node in CAPACITORS.items():
-        part = parts[name]
-        for k in range(1, part["units"] + 1):
+        scale = 2 if name == "C2" else 1
+        side = bank["side"]
+        for k in range(1, scale * bank["fixed"] + 1):
             out.append(Device(f"{name}_{k}", CAP, {"c0": node, "c1": "GND"}, name, name,
-                              l=part["side"], w=part["side"]))
+                              l=side, w=side))
+        for bit, units in enumerate(bank["parts"]):
+            bottom = f"{name}B{bit}"
+            for k in range(1, scale * units + 1):
+                out.append(Device(f"{name}_{bit}_{k}", CAP, {"c0": node, "c1": bottom}, name,
+                                  f"{name}_{bit}", l=side, w=side))
+            switch = trim["switches"][f"{name}_{bit}"]
+            out.append(Device(f"MS{name}_{bit}", NFET, {"d": bottom, "g": f"TRIM{bit}",
+                                                        "s": "GND", "b": "GND"},
+                              "switch", f"switches{name}", "dnwtrim", l=switch["l"],
+                              nf=switch["nf"]))
     return out
 
 
-def build(filt, r_ohm, design, netlist_path):
+def build(filt, r_ohm, trim, design, netlist_path):
     """Write design/biquad.sch and .sym and netlist them; returns the device list."""
     design = Path(design)
     if not (design / "fdccii.sym").is_file():
         raise schematic.NetlistError(f"no conveyor symbol {design / 'fdccii.sym'}: run himsi size")
-    found = devices(filt, r_ohm)
+    found = devices(filt, r_ohm, trim)
     parsed = schematic.build(found, design / "biquad.sch", design / "biquad.sym", netlist_path,
-                             pins=PINS, generator=GENERATOR)
+                             pins=pins(trim["banks"]["C1"]["bits"]), generator=GENERATOR)
     problems = schematic.mismatches(found, parsed)
     if problems:
         raise schematic.NetlistError("xschem netlist of the biquad differs from its device list:\n"

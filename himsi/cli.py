@@ -4,6 +4,7 @@ from __future__ import annotations
 
 import argparse
 import json
+import os
 import sys
 import time
 from pathlib import Path
@@ -58,17 +59,40 @@ def cmd_size(args, rest):
         [p.__dict__ for p in sizer.predictions], indent=1) + "\n")
     schematic.build(devices, args.design / Path("fdccii.sch"), args.design / Path("fdccii.sym"),
                     Path(args.netlist))
-    biquad.build(filt, case.filter["r_ohm"], args.design,
-                 Path(args.netlist).with_name("biquad.spice"))
     print(text, end="")
+    status = _biquad(case, filt, devices, tech, args.design,
+                     Path(args.netlist).with_name("biquad.spice"), out, "himsi size")
+    if status:
+        return status
     print(f"himsi size: {time.monotonic() - start:.1f} s")
     return 0
 
 
+def _biquad(case, filt, devices, tech, design, netlist, out, command):
+    """The trim and the biquad's schematic and netlist, with the trim written to out."""
+    from himsi import biquad, biquad_model, report, schematic, trim
+
+    try:
+        found = biquad_model.design_trim(case, filt, devices, tech)
+    except (trim.TrimError, biquad_model.ModelError) as error:
+        print(f"{command}: refused: {error}", file=sys.stderr)
+        return 1
+    print(report.trim_report(found), end="")
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    (out / "trim.json").write_text(json.dumps(found, indent=1) + "\n")
+    try:
+        biquad.build(filt, case.filter["r_ohm"], found, design, netlist)
+    except schematic.NetlistError as error:
+        print(f"{command}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
 def cmd_biquad(args, rest):
-    """The filter's passives and the biquad's schematic and netlist alone, from the worked case
-    and the conveyor's symbol, without sizing the conveyor again."""
-    from himsi import biquad, circuit, conveyor, passives, report, schematic
+    """The filter's passives, the trim, and the biquad's schematic and netlist, from the worked
+    case and the conveyor's last sizing, without sizing the conveyor again."""
+    from himsi import circuit, conveyor, passives, report
 
     case = conveyor.load_case(args.case)
     try:
@@ -77,12 +101,13 @@ def cmd_biquad(args, rest):
         print(f"himsi biquad: refused: {error}", file=sys.stderr)
         return 1
     print(report.filter_report(filt, case), end="")
-    try:
-        biquad.build(filt, case.filter["r_ohm"], args.design, Path(args.netlist))
-    except schematic.NetlistError as error:
-        print(f"himsi biquad: {error}", file=sys.stderr)
+    sized = Path(args.out) / "fdccii.json"
+    if not sized.is_file():
+        print(f"himsi biquad: {sized} is missing; run himsi size first", file=sys.stderr)
         return 1
-    return 0
+    devices = circuit.load_json(sized.read_text())
+    return _biquad(case, filt, devices, conveyor.Tech(args.tables), args.design,
+                   Path(args.netlist), args.out, "himsi biquad")
 
 
 def cmd_copies(args, rest):
@@ -119,6 +144,9 @@ def cmd_report(args, rest):
 
 
 def main(argv=None):
+    # the small-signal solves are small matrices, which run slower on many BLAS threads
+    for name in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS"):
+        os.environ.setdefault(name, "1")
     parser = argparse.ArgumentParser(prog="himsi")
     sub = parser.add_subparsers(dest="command", required=True)
     sub.add_parser("tables", help="build the gm/ID tables (options: himsi tables --help)",
@@ -135,6 +163,8 @@ def main(argv=None):
     bq.add_argument("case")
     bq.add_argument("--design", type=Path, default=ROOT / "design")
     bq.add_argument("--netlist", default=str(ROOT / "build" / "netlist" / "biquad.spice"))
+    bq.add_argument("--tables", default=str(ROOT / "build" / "tables"))
+    bq.add_argument("--out", default=str(ROOT / "build" / "size"))
     cp = sub.add_parser("copies", help="the conveyor's schematic and netlist from its last "
                         "sizing with the worked case's copy ratios, without the search")
     cp.add_argument("case")

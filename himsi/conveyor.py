@@ -43,6 +43,7 @@ class Case:
     source: str = ""
     # corners that the sizing is checked at but not searched over; see check_crossings
     crossings: list = field(default_factory=list)
+    trim: dict = field(default_factory=dict)
 
     def corner(self, name):
         for corner in self.corners + self.crossings:
@@ -94,7 +95,7 @@ def load_case(path):
     if len(set(names)) != len(names):
         raise SizingError(f"{path}: a corner name is used twice")
     return Case(data["corner"], data["filter"], data["thd"], data["resistor"],
-                data["conveyor"], str(path), crossings)
+                data["conveyor"], str(path), crossings, data.get("trim", {}))
 
 
 # operating point of one transistor, in magnitudes (VSG, VSD, VBS for a pfet)
@@ -521,20 +522,13 @@ def _spice_number(text):
 UNLOADED_X_F = 20e-15
 
 
-def build_network(model, drives=None, sense_ohm=1.0, parasitics=(), loaded=True):
-    """The whole conveyor linearised at the model's operating point.
-
-    Y pins are held at their drive (0 by default), Z pins are returned to ground through a
-    sense resistor so that their current can be read, X pins carry the bench load.
-    """
-    case = model.case
-    fixed = {"VDD": 0.0, "VSS": 0.0, "GND": 0.0}
-    for pin in ("Y1", "Y2", "Y3", "Y4"):
-        fixed[pin] = (drives or {}).get(pin, 0.0)
-    net = Network(fixed)
+def stamp_devices(net, model, rename=None):
+    """Every device of the conveyor's model into net, linearised at its operating point, with
+    each net renamed by rename(net) when given."""
+    name_of = rename or (lambda net_name: net_name)
     temp = model.corner["temp"]
     for name, dev in model.devices.items():
-        p = dev.pins
+        p = {terminal: name_of(node) for terminal, node in dev.pins.items()}
         if dev.is_fet:
             op = model.ops[name]
             vals = {k: v * dev.nf for k, v in op.values.items() if k not in ("vth", "vdsat")}
@@ -547,13 +541,30 @@ def build_network(model, drives=None, sense_ohm=1.0, parasitics=(), loaded=True)
             net.capacitor(g, b, max(vals["cgg"] - vals["cgs"] - vals["cgd"], 0.0))
             density = model.tech.noise(KIND[dev.model], model.corner["tables"], dev.l,
                                        op.vgs, op.vds)
-            net.noise_current(d, s, drain_noise(density[0] * dev.nf, density[1] * dev.nf), name)
+            net.noise_current(d, s, drain_noise(density[0] * dev.nf, density[1] * dev.nf),
+                              name_of(name) if rename else name)
         elif dev.model == RES:
             value = passives.res_value(dev.l, dev.w) * model.res_factor
             net.conductance(p["r0"], p["r1"], 1 / value)
-            net.noise_current(p["r0"], p["r1"], thermal(value, temp), name)
+            net.noise_current(p["r0"], p["r1"], thermal(value, temp),
+                              name_of(name) if rename else name)
         elif dev.model == CAP:
             net.capacitor(p["c0"], p["c1"], passives.mim_value(dev.w, dev.l, model.corner["cap"]))
+
+
+def build_network(model, drives=None, sense_ohm=1.0, parasitics=(), loaded=True):
+    """The whole conveyor linearised at the model's operating point.
+
+    Y pins are held at their drive (0 by default), Z pins are returned to ground through a
+    sense resistor so that their current can be read, X pins carry the bench load.
+    """
+    case = model.case
+    fixed = {"VDD": 0.0, "VSS": 0.0, "GND": 0.0}
+    for pin in ("Y1", "Y2", "Y3", "Y4"):
+        fixed[pin] = (drives or {}).get(pin, 0.0)
+    net = Network(fixed)
+    temp = model.corner["temp"]
+    stamp_devices(net, model)
     load_r, load_c = case.conveyor["load_ohm"], case.conveyor["load_pf"] * 1e-12
     for pin in ("XA", "XB"):
         if not loaded:

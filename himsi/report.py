@@ -29,6 +29,34 @@ def filter_report(filt, case):
     return "\n".join(out) + "\n"
 
 
+def trim_report(trim):
+    """The trim's banks, switches and predicted codes, with the reason for each choice."""
+    bank = trim["banks"]["C1"]
+    unit = bank["unit_f"]
+    low, high = bank["scale"]
+    sw = trim["switch"]
+    out = ["f0 trim",
+           f"  C1 bank: {bank['fixed']} fixed MiM units of {bank['side']} um square "
+           f"({bank['fixed']*unit*1e12:.2f} pF) and {bank['bits']} binary parts of "
+           + ", ".join(str(units) for units in bank["parts"]) + " units; C2's bank is C1's doubled",
+           f"  node capacitance counted: C1 {bank['parasitic']['C1']*1e15:.0f} fF, "
+           f"C2 {bank['parasitic']['C2']*1e15:.0f} fF; C scale {low:.3f} to {high:.3f} of "
+           f"nominal, least step {bank['step_least']:.2%}",
+           f"  switches: NMOS L {trim['switches']['C1_0']['l']} um in deep n-well, body on GND, "
+           f"sized at {sw['corner']} where one finger is {sw['ron_finger']:.0f} Ohm with "
+           f"{sw['overdrive']*1e3:.0f} mV of VGS - VTH"]
+    for name, switch in trim["switches"].items():
+        out.append(f"    {name:<6} {switch['nf']} finger(s) for {switch['part_f']*1e12:6.2f} pF at "
+                   f"cap high: zero at {switch['zero_hz']/1e6:.1f} MHz")
+    out.append(f"  code that puts the low-pass f0 nearest {trim['target_hz']/1e3:g} kHz, "
+               "searched at 27 C:")
+    for corner, found in trim["codes"].items():
+        warning = (f"  THE TRIM RUNS OUT: code {found['code']} is an end of 0 to {trim['top']}"
+                   if found["runs_out"] else "")
+        out.append(f"    {corner:<10} code {found['code']:>2}: {found['f0_hz']/1e3:.2f} kHz{warning}")
+    return "\n".join(out) + "\n"
+
+
 def device_table(devices, model, share):
     lines = [f"{'device':<9} {'role':<19} {'L um':>5} {'nf':>3} {'W um':>6} {'ID uA':>7} "
              f"{'gm/ID':>6} {'VDS-VDSAT mV':>13} {'noise %':>8}"]

@@ -84,13 +84,15 @@ def symbol_text(generator=GENERATOR, pins=None):
             'format="@name @pinlist @symname"',
             'template="name=x1"',
             "}",
-            "V {}", "S {}", "E {}",
-            "L 4 -100 -80 100 -80 {}",
-            "L 4 100 -80 100 80 {}",
-            "L 4 100 80 -100 80 {}",
-            "L 4 -100 80 -100 -80 {}",
+            "V {}", "S {}", "E {}"]
+    # the box reaches 20 past the outermost side pin, and at least to 80
+    half = max([80] + [abs(y) + 20 for _, _, x, y in pins if x != 0])
+    out += [f"L 4 -100 -{half} 100 -{half} {{}}",
+            f"L 4 100 -{half} 100 {half} {{}}",
+            f"L 4 100 {half} -100 {half} {{}}",
+            f"L 4 -100 {half} -100 -{half} {{}}",
             "T {@symname} 0 -10 0 0 0.3 0.3 {hcenter=true}",
-            "T {@name} 105 -95 0 0 0.2 0.2 {}"]
+            f"T {{@name}} 105 -{half + 15} 0 0 0.2 0.2 {{}}"]
     for name, direction, x, y in pins:
         out.append(f"B 5 {x - 2.5} {y - 2.5} {x + 2.5} {y + 2.5} {{name={name} dir={direction}}}")
         if x < 0:
@@ -100,11 +102,11 @@ def symbol_text(generator=GENERATOR, pins=None):
             out.append(f"L 4 100 {y} {x} {y} {{}}")
             out.append(f"T {{{name}}} 95 {y - 4} 0 1 0.2 0.2 {{}}")
         elif y < 0:
-            out.append(f"L 4 0 {y} 0 -80 {{}}")
-            out.append(f"T {{{name}}} 4 -78 0 0 0.2 0.2 {{}}")
+            out.append(f"L 4 0 {y} 0 -{half} {{}}")
+            out.append(f"T {{{name}}} 4 -{half - 2} 0 0 0.2 0.2 {{}}")
         else:
-            out.append(f"L 4 0 80 0 {y} {{}}")
-            out.append(f"T {{{name}}} 4 66 0 0 0.2 0.2 {{}}")
+            out.append(f"L 4 0 {half} 0 {y} {{}}")
+            out.append(f"T {{{name}}} 4 {half - 14} 0 0 0.2 0.2 {{}}")
     return "\n".join(out) + "\n"
 
 

@@ -43,6 +43,9 @@ CORNERS = {
     # the crossings that the project holds as corners of its own: fs, and ss hot
     "fs_hot": Corner("fs_hot", "fs", 85.0),
     "ss_hot": Corner("ss_hot", "ss", 85.0),
+    # the f0 trim's search runs at 27 C with each corner's process
+    "ss_27": Corner("ss_27", "ss", 27.0),
+    "ff_27": Corner("ff_27", "ff", 27.0),
 }
 
 # table quantities and their units, all per finger of FINGER_W

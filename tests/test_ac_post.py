@@ -14,7 +14,12 @@ sys.path.insert(0, str(Path(__file__).resolve().parent / "cases" / "benches"))
 from support import printed, run_post, write_table  # noqa: E402
 
 POST = "ac_post.py"
-IDEAL = Path(__file__).resolve().parent / "cases" / "benches" / "biquad_ideal.spice"
+CASES = Path(__file__).resolve().parent / "cases" / "benches"
+IDEAL = CASES / "biquad_ideal.spice"
+TRIMMED = CASES / "biquad_trim_ideal.spice"
+INSERT = Path(__file__).resolve().parents[1] / "benches" / "trim_insert.py"
+GOOD_TRIM = {"trim_code": "24", "trim_code_max": "63", "trim_temp_search": "27",
+             "trim_temp_measure": "27"}
 
 
 def sweep(low=100.0, high=5e6, per_decade=50):
@@ -29,9 +34,16 @@ def responses(freq, f0, q):
     return {"hp": s * s / den, "bp": -(s / q) / den, "lp": -1 / den}
 
 
+def write_log(folder, trim=None, extra=""):
+    """The lines that the trim search prints into the run's log."""
+    lines = [f"{name} = {value}" for name, value in (GOOD_TRIM if trim is None else trim).items()]
+    (folder / "run.log").write_text("Circuit: * ac testbench\n" + "\n".join(lines) + "\n" + extra)
+
+
 def write_case(folder, freq=None, f0=250e3, q=0.7071, edit=None):
     freq = sweep() if freq is None else freq
     folder.mkdir(parents=True, exist_ok=True)
+    write_log(folder)
     for drive, name in (("hp", "ac_in1.txt"), ("bp", "ac_in2.txt"), ("lp", "ac_in3.txt")):
         h = responses(freq, f0, q)[drive]
         # U2.XB moves with the C2 node: a made-up 1 kOhm times the low-pass, with 1 dB of rise
@@ -43,8 +55,9 @@ def write_case(folder, freq=None, f0=250e3, q=0.7071, edit=None):
     return folder
 
 
-def run(folder):
-    code, out, err = run_post(POST, folder)
+def run(folder, temp="27"):
+    env = {"SIGNOFF_TEMP": temp} if temp is not None else {"SIGNOFF_TEMP": ""}
+    code, out, err = run_post(POST, folder, env)
     return code, printed(out), err
 
 
@@ -160,6 +173,8 @@ def _ideal(tmp_path, r3):
     done = subprocess.run([ngspice, "-b", deck.name], cwd=tmp_path, capture_output=True,
                           text=True, timeout=120)
     assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
+    # the ideal biquad has no trim, so its log gets a search's lines as a trimmed run's would
+    write_log(tmp_path)
     return run(tmp_path)
 
 
@@ -178,3 +193,120 @@ def test_ideal_biquad_with_r3_doubled(tmp_path):
     code, got, err = _ideal(tmp_path, "45k")
     assert code == 0, err
     assert got["bp_q"] == pytest.approx(math.sqrt(0.5) / 2, rel=0.005)
+
+
+# the trim search's lines in the run's log
+
+@pytest.mark.parametrize("name, value, ok", [
+    ("trim_temp_search", "27", True), ("trim_temp_search", "26.9", False),
+    ("trim_temp_search", "27.1", False), ("trim_temp_measure", "-40", False),
+    ("trim_code", "1", True), ("trim_code", "0", False), ("trim_code", "62", True),
+    ("trim_code", "63", False), ("trim_code", "24.5", False), ("trim_code", "x", False)])
+def test_trim_lines_just_either_side_of_their_limits(tmp_path, name, value, ok):
+    folder = write_case(tmp_path)
+    write_log(folder, GOOD_TRIM | {name: value})
+    code, got, err = run(folder)
+    assert (code == 0) == ok, err
+    if not ok:
+        assert got == {}
+
+
+def test_measurement_at_another_temperature_than_the_corners_fails(tmp_path):
+    folder = write_case(tmp_path)
+    assert run(folder, temp="27")[0] == 0
+    code, got, err = run(folder, temp="-40")
+    assert code == 1 and "not at the corner's -40 C" in err
+
+
+def test_a_run_with_an_analysis_off_the_working_state_fails(tmp_path):
+    folder = write_case(tmp_path)
+    write_log(folder, extra="bench_state_retry after ac dec 50 100 5meg (try 0)\n")
+    assert run(folder)[0] == 0
+    write_log(folder, extra="bench_state_failed after ac dec 50 100 5meg\n")
+    code, got, err = run(folder)
+    assert code == 1 and "working state" in err
+
+
+@pytest.mark.parametrize("damage", ["missing_log", "missing_line", "twice", "no_corner"])
+def test_missing_or_repeated_trim_lines_fail(tmp_path, damage):
+    folder = write_case(tmp_path)
+    if damage == "missing_log":
+        (folder / "run.log").unlink()
+    elif damage == "missing_line":
+        write_log(folder, {k: v for k, v in GOOD_TRIM.items() if k != "trim_temp_search"})
+    elif damage == "twice":
+        write_log(folder, extra="trim_code = 25\n")
+    code, got, err = run(folder, temp=None if damage == "no_corner" else "27")
+    assert code == 1 and got == {}, err
+
+
+def _trimmed(tmp_path, temp="85", state=None, **params):
+    """The ideal biquad with switched banks, searched and swept in ngspice at temp."""
+    ngspice = shutil.which("ngspice")
+    assert ngspice, "ngspice is not on PATH"
+    text = re.sub(r"(?m)^\.temp \S+", f".temp {temp}", TRIMMED.read_text())
+    if state is not None:
+        text, count = re.subn(r"(?m)^\*@state .*$", f"*@state {state}", text)
+        assert count == 1
+    for name, value in params.items():
+        text, count = re.subn(rf"\b{name}=\S+", f"{name}={value}", text, count=1)
+        assert count == 1, name
+    deck = tmp_path / TRIMMED.name
+    deck.write_text(text)
+    done = subprocess.run([sys.executable, str(INSERT), str(deck), "6"], capture_output=True,
+                          text=True, timeout=60)
+    assert done.returncode == 0, done.stderr
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    done = subprocess.run([ngspice, "-b", deck.name], cwd=tmp_path, capture_output=True,
+                          text=True, timeout=300)
+    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
+    (tmp_path / "run.log").write_text(done.stdout)
+    steps = {int(m[1]): float(m[2]) for m in
+             re.finditer(r"(?m)^trim_step code (\d+) f0 (\S+)", done.stdout)}
+    return steps, printed(done.stdout)
+
+
+def _rr_for(code):
+    """R of the ideal banks that puts 250 kHz at a (fractional) code: f0 = 1 / (2 pi R sqrt(2)
+    C1), C1 = 14 pF + code 0.25 pF."""
+    return 1 / (2 * math.pi * 250e3 * math.sqrt(2) * (14e-12 + code * 0.25e-12))
+
+
+@pytest.mark.parametrize("between, nearer", [(24.3, 24), (24.7, 25), (40.2, 40), (40.8, 41)])
+def test_search_picks_the_nearer_of_two_unequal_codes(tmp_path, between, nearer):
+    steps, deck = _trimmed(tmp_path, rr=f"{_rr_for(between):.6g}")
+    assert int(deck["trim_code"]) == nearer
+    below, above = steps[int(between)], steps[int(between) + 1]
+    # both neighbours were measured, and they lie unequally either side of the target
+    assert below > 250e3 > above
+    assert (abs(below - 250e3) < abs(above - 250e3)) == (nearer == int(between))
+    code, got, err = run(tmp_path, temp="85")
+    assert code == 0, err
+    assert got["lp_f0_khz"] == pytest.approx(250, rel=0.01)
+    assert got["bp_q"] == pytest.approx(math.sqrt(0.5), rel=0.005)
+
+
+def test_search_runs_at_27_c_and_sweeps_at_the_corners(tmp_path):
+    _, deck = _trimmed(tmp_path, temp="-40", rr=f"{_rr_for(30.4):.6g}")
+    assert (deck["trim_temp_search"], deck["trim_temp_measure"]) == (27, -40)
+    assert run(tmp_path, temp="-40")[0] == 0
+    assert run(tmp_path, temp="27")[0] == 1
+
+
+@pytest.mark.parametrize("fixed, end", [("20p", 0), ("2p", 63)])
+def test_a_trim_that_runs_out_is_refused(tmp_path, fixed, end):
+    _, deck = _trimmed(tmp_path, cfix=fixed)
+    assert int(deck["trim_code"]) == end
+    code, got, err = run(tmp_path, temp="85")
+    assert code == 1 and "the trim has run out" in err
+
+
+def test_state_check_reruns_and_then_refuses_an_analysis_off_the_working_state(tmp_path):
+    # a check that no state passes: every checked analysis is tried three ways, then refused
+    _, deck = _trimmed(tmp_path, state="(abs(v(n)) gt -1)")
+    log = (tmp_path / "run.log").read_text()
+    assert log.count("bench_state_retry after op (try 0)") >= 1
+    assert "bench_state_retry after op (try 2)" in log
+    assert "bench_state_failed after op" in log
+    code, got, err = run(tmp_path, temp="85")
+    assert code == 1 and "working state" in err

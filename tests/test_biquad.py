@@ -18,9 +18,18 @@ def filt():
     return dict(tomllib.loads(CASE.read_text())["filter"])
 
 
-def _devices(filt):
+def small_trim(fixed=57, bits=6):
+    """A trim of the worked case's shape, written out so that these tests need no tables."""
+    parts = [2 ** k for k in range(bits)]
+    switches = {f"{name}_{k}": {"nf": 1 + k // 3, "l": 0.35} for name in ("C1", "C2")
+                for k in range(bits)}
+    return {"banks": {"C1": {"fixed": fixed, "parts": parts, "bits": bits, "side": 11.03}},
+            "switches": switches}
+
+
+def _devices(filt, trim=None):
     return {d.name: d for d in biquad.devices(passives.filter_passives(filt, circuit.RES_W),
-                                               filt["r_ohm"])}
+                                               filt["r_ohm"], trim or small_trim())}
 
 
 def test_connections_are_the_plans(filt):
@@ -43,16 +52,30 @@ def test_connections_are_the_plans(filt):
     assert tops == {"C1N"}
     tops = {d.pins["c0"] for d in devs.values() if d.model == circuit.CAP and d.role == "C2"}
     assert tops == {"IN3"}
+    # each switched part's bottom plates go to GND through an NMOS whose gate is its code pin
+    # and whose body is GND (deep n-well)
+    for name in ("C1", "C2"):
+        for k in range(6):
+            bottoms = {d.pins["c1"] for d in devs.values() if d.group == f"{name}_{k}"}
+            assert bottoms == {f"{name}B{k}"}
+            switch = devs[f"MS{name}_{k}"]
+            assert switch.model == circuit.NFET
+            assert switch.pins == {"d": f"{name}B{k}", "g": f"TRIM{k}", "s": "GND", "b": "GND"}
+            assert switch.well.startswith("dnw")
+        fixed = {d.pins["c1"] for d in devs.values() if d.group == name}
+        assert fixed == {"GND"}
 
 
 def test_capacitors_are_their_units(filt):
-    devs = _devices(filt).values()
+    devs = _devices(filt, small_trim(fixed=57)).values()
     units = {role: [d for d in devs if d.model == circuit.CAP and d.role == role]
              for role in ("C1", "C2")}
-    assert (len(units["C1"]), len(units["C2"])) == (80, 160)
+    # 57 fixed and 1 + 2 + ... + 32 switched units for C1, twice that for C2
+    assert (len(units["C1"]), len(units["C2"])) == (57 + 63, 2 * (57 + 63))
     assert {(d.w, d.l) for d in units["C1"] + units["C2"]} == {(11.03, 11.03)}
-    total = sum(passives.mim_value(d.w, d.l) for d in units["C1"])
-    assert total == pytest.approx(20e-12, rel=0.001)
+    for k in range(6):
+        part = [d for d in devs if d.group == f"C2_{k}"]
+        assert len(part) == 2 * 2 ** k
 
 
 def test_r3_entry_sets_r3_alone(filt):
@@ -66,10 +89,11 @@ def test_netlist_through_xschem(filt, tmp_path):
     design = tmp_path / "design"
     design.mkdir()
     shutil.copy(ROOT / "design" / "fdccii.sym", design)
-    found = biquad.build(passives.filter_passives(filt, circuit.RES_W), filt["r_ohm"], design,
-                         tmp_path / "biquad.spice")
+    found = biquad.build(passives.filter_passives(filt, circuit.RES_W), filt["r_ohm"],
+                         small_trim(), design, tmp_path / "biquad.spice")
     text = (tmp_path / "biquad.spice").read_text()
-    assert re.search(r"(?m)^\.subckt biquad IN1 IN2 IN3 OUT VDD VSS GND IB1 ISB1 IB2 ISB2$", text)
+    assert re.search(r"(?m)^\.subckt biquad IN1 IN2 IN3 OUT TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 "
+                     r"VDD VSS GND IB1 ISB1 IB2 ISB2$", text)
     # the conveyor is netlisted on its own, and no instance carries m= other than 1
     assert not re.search(r"(?im)^\.subckt fdccii", text)
     assert not re.search(r"\bm=(?!1\b)", text)
@@ -78,12 +102,13 @@ def test_netlist_through_xschem(filt, tmp_path):
 
 def test_netlist_without_the_conveyor_symbol_fails(filt, tmp_path):
     with pytest.raises(schematic.NetlistError, match="no conveyor symbol"):
-        biquad.build(passives.filter_passives(filt, circuit.RES_W), filt["r_ohm"], tmp_path,
-                     tmp_path / "biquad.spice")
+        biquad.build(passives.filter_passives(filt, circuit.RES_W), filt["r_ohm"], small_trim(),
+                     tmp_path, tmp_path / "biquad.spice")
 
 
 def test_biquad_rebuild_does_not_size_the_conveyor():
     text = (ROOT / "Makefile").read_text()
-    rule = re.search(r"(?m)^\$\(BIQUAD\):(.*)$", text).group(1)
+    rule = re.search(r"(?m)^\$\(BIQUAD\)[^:]*:(.*)$", text).group(1)
     assert "$(CASE)" in rule
-    assert not re.search(r"\$\((SIZES|TABLES|NETLIST)\)", rule)
+    # the tables are built apart from the conveyor's search; its sizing files are not asked for
+    assert not re.search(r"\$\((SIZES|NETLIST)\)|fdccii\.(json|tcl|spice)", rule)

@@ -119,10 +119,13 @@ def _corners(*files):
 
 def test_every_corner_has_its_tables():
     """Each corner of sign-off (locked and the project's own) and each corner and crossing of
-    the worked case is swept at its process and temperature, and no table set goes unused."""
+    the worked case is swept at its process and temperature, and at 27 C for the trim's search
+    at each corner's process, and no table set goes unused."""
     corners = _corners("signoff/himsi.limits.toml", "signoff/himsi.toml", "design/worked_case.toml")
     swept = {(c.process, c.temp) for c in tables.CORNERS.values()}
     used = {(c["process"], float(c["temp"])) for c in corners}
+    used |= {(c["process"], 27.0) for c in _corners("design/worked_case.toml")
+             if "out_of_reach" not in c}
     assert used <= swept, sorted(used - swept)
     assert swept <= used, sorted(swept - used)
 

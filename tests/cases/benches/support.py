@@ -35,10 +35,11 @@ def write_table(path, columns):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def run_post(script, folder):
+def run_post(script, folder, env=None):
     """(exit code, stdout, stderr) of a post script run as signoff runs it, from the project root."""
     done = subprocess.run([sys.executable, str(BENCHES / script)], cwd=ROOT, capture_output=True, text=True,
-                          env=os.environ | {"SIGNOFF_DIR": str(folder), "OPENBLAS_NUM_THREADS": "1"}, timeout=60)
+                          env=os.environ | {"SIGNOFF_DIR": str(folder), "OPENBLAS_NUM_THREADS": "1"} | (env or {}),
+                          timeout=60)
     return done.returncode, done.stdout, done.stderr
 
 

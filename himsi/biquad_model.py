@@ -1,0 +1,207 @@
+"""Small-signal model of the biquad: two copies of the conveyor's model at one corner with the
+filter's resistors and capacitors, solved by nodal analysis."""
+
+from __future__ import annotations
+
+import math
+
+import numpy as np
+from scipy.optimize import brentq
+
+from . import passives
+from .biquad import RESISTORS, U1, U2
+from .circuit import FINGER_W, NFET, RES_W
+from .conveyor import Model, stamp_devices, table_corner
+from .smallsignal import Network
+from .trim import drain_capacitance, junction_capacitance
+
+# OUT is returned to GND through this, so its voltage reads the output current
+SENSE_OHM = 1.0
+SUPPLIES = ("VDD", "VSS", "GND")
+# the low-pass phase is taken from here, as the ac bench takes it
+PHASE_FROM_HZ = 100.0
+
+
+class ModelError(ValueError):
+    pass
+
+
+def at_temperature(corner, temp):
+    """The corner with another temperature, on the tables swept there."""
+    moved = dict(corner, temp=temp, name=f"{corner['name']} at {temp:g} C")
+    moved["tables"] = table_corner(moved)
+    return moved
+
+
+class Biquad:
+    """The biquad at one corner with C1 and C2 given in farads (see set_capacitors)."""
+
+    def __init__(self, tech, devices, case, corner, resistors):
+        self.model = Model(tech, devices, case, corner)
+        self.model.solve()
+        self.resistors = dict(resistors)
+        self.c1 = self.c2 = None
+        self.bank = None
+
+    def set_capacitors(self, c1, c2):
+        """Plain C1 and C2 (F), without banks."""
+        self.c1, self.c2 = c1, c2
+        self.bank = None
+
+    def set_bank(self, banks, switches, code, ron_finger, wiring=None):
+        """C1 and C2 as the trim's banks at a code: the fixed part on the node, each part from
+        the node to its switch, which is ron_finger / nf when on and its drain's capacitance
+        when off, and the wiring capacitance (F) of each node."""
+        self.c1 = self.c2 = 0.0
+        self.bank = (banks, switches, code, ron_finger, dict(wiring or {}))
+
+    def network(self):
+        if self.c1 is None:
+            raise ModelError("C1 and C2 are not set")
+        net = Network({name: 0.0 for name in SUPPLIES})
+        for prefix, pins in (("U1", U1), ("U2", U2)):
+            def rename(node, prefix=prefix, pins=pins):
+                if node in pins:
+                    return pins[node]
+                return node if node in SUPPLIES else f"{prefix}.{node}"
+
+            stamp_devices(net, self.model, rename)
+            for dev in self.model.devices.values():
+                if not dev.is_fet:
+                    continue
+                body = rename(dev.pins["b"])
+                for terminal in ("d", "s"):
+                    node = rename(dev.pins[terminal])
+                    if node != body:
+                        net.capacitor(node, body, junction_capacitance(dev.model, dev.width,
+                                                                       dev.nf, terminal))
+        factor = self.model.res_factor
+        for name, node in RESISTORS.items():
+            net.conductance(node, "GND", 1 / (self.resistors[name] * factor))
+        if self.bank is None:
+            net.capacitor("C1N", "GND", self.c1)
+            net.capacitor("IN3", "GND", self.c2)
+        else:
+            self._stamp_bank(net)
+        net.conductance("OUT", "GND", 1 / SENSE_OHM)
+        return net
+
+    def _stamp_bank(self, net):
+        banks, switches, code, ron_finger, wiring = self.bank
+        cap = self.model.corner["cap"]
+        unit = passives.mim_value(banks["C1"]["side"], banks["C1"]["side"], cap)
+        for name, node, scale in (("C1", "C1N", 1), ("C2", "IN3", 2)):
+            net.capacitor(node, "GND", scale * banks["C1"]["fixed"] * unit + wiring.get(name, 0.0))
+            for k, units in enumerate(banks["C1"]["parts"]):
+                bottom = f"{name}B{k}"
+                switch = switches[f"{name}_{k}"]
+                net.capacitor(node, bottom, scale * units * unit)
+                if code >> k & 1:
+                    net.conductance(bottom, "GND", switch["nf"] / ron_finger)
+                else:
+                    net.capacitor(bottom, "GND", drain_capacitance(NFET, switch["nf"] * FINGER_W,
+                                                                    switch["nf"]))
+
+    def _solver(self):
+        """A function of frequency giving OUT per A into each drive pin, from the network's
+        conductance and capacitance matrices, stamped once."""
+        net = self.network()
+        y0, k0, _ = net._stamp(0.0)
+        y1, _, _ = net._stamp(1.0 / (2 * math.pi))
+        # y at 1/(2 pi) Hz is G + jC, so C is its imaginary part against G
+        conductance, susceptance = y0, (y1 - y0) / 1j
+        out = net.nodes["OUT"]
+
+        def solve(freq, drive):
+            rhs = np.zeros(len(net.nodes), dtype=complex)
+            rhs[net.nodes[drive]] = 1.0
+            v = np.linalg.solve(conductance + 2j * math.pi * freq * susceptance, rhs)
+            return v[out] / SENSE_OHM
+
+        return solve
+
+    def response(self, freqs, drive="IN3"):
+        """Output current per A into the drive pin at each frequency."""
+        solve = self._solver()
+        return np.array([solve(f, drive) for f in freqs])
+
+    def lp_f0(self, high=5e6):
+        """Where the low-pass phase has turned 90 degrees from its value at 100 Hz."""
+        solve = self._solver()
+
+        def phase(f):
+            return float(np.angle(solve(f, "IN3")))
+
+        freqs = np.logspace(math.log10(PHASE_FROM_HZ), math.log10(high), 121)
+        phases = [phase(f) for f in freqs]
+        turned = np.abs(np.unwrap(phases) - phases[0])
+        above = np.flatnonzero(turned >= math.pi / 2)
+        if above.size == 0 or above[0] == 0:
+            raise ModelError("the low-pass phase does not turn 90 degrees below "
+                             f"{high/1e6:g} MHz")
+        k = int(above[0])
+        base = turned[k - 1]
+
+        def rest(log_f):
+            # unwrapped from the bracket's lower end, where the turn is known
+            step = np.unwrap([phases[k - 1], phase(math.exp(log_f))])
+            return base + abs(step[1] - step[0]) - math.pi / 2
+
+        return math.exp(brentq(rest, math.log(freqs[k - 1]), math.log(freqs[k]), xtol=1e-9))
+
+
+def resistor_values(filt, r_ohm):
+    """The drawn resistors of the filter and U2.XB's load, in Ohm at zero bias."""
+    values = {name: filt["parts"][name]["drawn"] for name in ("R1", "R2", "R3")}
+    values["RXB"] = passives.res_value(passives.res_length(r_ohm, RES_W), RES_W)
+    return values
+
+
+def predict_code(tech, devices, case, corner, resistors, banks, switches, target_hz, wiring=None,
+                 length=None):
+    """The code that the bench's search should find at a corner, searched at 27 C with the
+    corner's process, supply and passives: (code, f0, {code: f0 tried})."""
+    from .trim import bisect, switch_ron
+
+    searched = at_temperature(corner, 27.0)
+    model = Biquad(tech, devices, case, searched, resistors)
+    ron = switch_ron(tech, searched["tables"], length, 1, searched["vdd"] / 2)
+
+    def f0_at(code):
+        model.set_bank(banks, switches, code, ron, wiring)
+        return model.lp_f0()
+
+    return bisect(f0_at, 2 ** banks["C1"]["bits"] - 1, target_hz)
+
+
+def design_trim(case, filt, devices, tech):
+    """The trim of the worked case: C1's bank (C2's is doubled), every part's switch, and the
+    code predicted at each corner of the worked case."""
+    from .trim import TrimError, bank, node_capacitance, size_switches
+
+    trim = case.trim
+    if not trim:
+        raise TrimError("the worked case has no [trim]")
+    for key in ("switch_l", "overdrive_min", "zero_ratio", "wiring_c1_pf", "wiring_c2_pf"):
+        if not isinstance(trim.get(key), (int, float)) or isinstance(trim.get(key), bool):
+            raise TrimError(f"[trim] has no number {key}")
+    wiring = {"C1": trim["wiring_c1_pf"] * 1e-12, "C2": trim["wiring_c2_pf"] * 1e-12}
+    # U1's ZA+ and Y4 sit on C1's node, U2's ZA+ and Y2 on C2's
+    nodes = {"C1": node_capacitance(devices, {"ZAP1": 1, "Y4": 1}, wiring["C1"]),
+             "C2": node_capacitance(devices, {"ZAP1": 1, "Y2": 1}, wiring["C2"])}
+    banks = {"C1": bank(case.filter, trim, nodes)}
+    target = case.filter["f0_hz"]
+    switches = size_switches(tech, banks, trim, target, case.corners)
+    resistors = resistor_values(filt, case.filter["r_ohm"])
+    codes = {}
+    top = 2 ** banks["C1"]["bits"] - 1
+    for corner in case.corners:
+        code, f0, tried = predict_code(tech, devices, case, corner, resistors, banks,
+                                       switches["switches"], target, wiring, trim["switch_l"])
+        # a code at an end is reported, and the bench refuses such a run; the views are still
+        # written, so that a changed filter can be simulated
+        codes[corner["name"]] = {"code": code, "f0_hz": f0, "runs_out": code in (0, top),
+                                 "tried": {str(k): v for k, v in sorted(tried.items())}}
+    return {"banks": banks, "switches": switches["switches"],
+            "switch": {k: v for k, v in switches.items() if k != "switches"},
+            "codes": codes, "target_hz": target, "top": top}

@@ -1,0 +1,87 @@
+"""The shared trim search put into a bench deck: its mark, its code sources and its bits."""
+
+import json
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import trim_insert  # noqa: E402
+
+
+def deck(bits=6, marks=1, sources=None):
+    sources = range(bits) if sources is None else sources
+    lines = ["* bench"] + [f"VTRIM{k} TRIM{k} GND {{-vdd/2}}" for k in sources]
+    lines += [".control", "*@state (abs(v(in1)) gt 0.05)", "op"] + ["*@trim_search"] * marks
+    lines += ["*@checked ac dec 50 100 5meg", ".endc"]
+    return "\n".join(lines) + "\n"
+
+
+def test_search_goes_in_place_of_the_mark():
+    text = trim_insert.insert(deck(), 6)
+    assert "*@trim_search" not in text.splitlines() and "@TRIM_" not in text
+    assert "foreach trim_bit 0 1 2 3 4 5" in text
+    assert "set trim_top = 63" in text and "set trim_high = 64" in text
+    # what came before and after the mark stays in order
+    assert text.index("\nop\n") < text.index("option temp=27") < text.index("ac dec 50 100 5meg")
+
+
+@pytest.mark.parametrize("marks", [0, 2])
+def test_a_deck_without_exactly_one_mark_fails(marks):
+    with pytest.raises(trim_insert.InsertError, match="lines, not one"):
+        trim_insert.insert(deck(marks=marks), 6)
+
+
+@pytest.mark.parametrize("sources", [range(5), range(7), [0, 1, 2, 3, 5, 6]])
+def test_code_sources_that_are_not_the_bits_fail(sources):
+    with pytest.raises(trim_insert.InsertError, match="code sources"):
+        trim_insert.insert(deck(sources=sources), 6)
+
+
+def test_bits_from_the_sizing_or_a_number(tmp_path):
+    sized = tmp_path / "trim.json"
+    sized.write_text(json.dumps({"banks": {"C1": {"bits": 5}}}))
+    assert trim_insert.bits_of(str(sized)) == 5
+    assert trim_insert.bits_of("6") == 6
+    for bad in ("0", "x", "6.5", str(tmp_path / "missing.json")):
+        with pytest.raises(trim_insert.InsertError):
+            trim_insert.bits_of(bad)
+    sized.write_text("{garbled")
+    with pytest.raises(trim_insert.InsertError):
+        trim_insert.bits_of(str(sized))
+
+
+def test_command_line_rewrites_the_deck_or_fails(tmp_path):
+    path = tmp_path / "ac.spice"
+    path.write_text(deck())
+    script = str(ROOT / "benches" / "trim_insert.py")
+    done = subprocess.run([sys.executable, script, str(path), "6"], capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    assert "option temp=27" in path.read_text()
+    # a second pass finds no mark left, and says so
+    done = subprocess.run([sys.executable, script, str(path), "6"], capture_output=True, text=True)
+    assert done.returncode == 1 and "not one" in done.stderr
+
+
+def test_checked_analyses_are_written_out_with_the_state_check():
+    text = trim_insert.insert(deck(), 6)
+    assert "*@checked" not in text
+    # the search's sweeps and ops, and the deck's own sweep
+    assert text.count("let bench_tmp = (abs(v(in1)) gt 0.05)") == 4
+    assert text.count("setplot previous") == 2
+    assert "  ac dec 50 100 2meg" in text and "  ac dec 50 100 5meg" in text
+
+
+@pytest.mark.parametrize("states", [0, 2])
+def test_a_deck_without_exactly_one_state_check_fails(states):
+    text = deck().replace("*@state (abs(v(in1)) gt 0.05)\n", "*@state (abs(v(in1)) gt 0.05)\n" * states)
+    with pytest.raises(trim_insert.InsertError, match="'\\*@state' lines, not one"):
+        trim_insert.insert(text, 6)
+
+
+def test_only_op_and_ac_are_checked():
+    with pytest.raises(trim_insert.InsertError, match="only op and ac"):
+        trim_insert.checked("*@state 0\n*@checked tran 1n 1u\n")

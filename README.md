@@ -7,8 +7,9 @@ pairs in deep n-well, cascoded into a wide-swing PMOS mirror, driving a PMOS com
 in unity feedback. The X stage and every Z copy are identical cascoded stacks on one Miller node.
 The conveyor is the building block of the current-mode universal biquad of Gür and Anday ("A
 Novel Current Mode Universal Active-RC Filter Using FDCCIIs"), which comes next together with its
-bias generator. doc/conveyor.rst describes the circuit, doc/filter.rst the filter's passives, and doc/design_review.rst the review of
-the plan and how each finding is covered.
+bias generator. doc/conveyor.rst describes the circuit, doc/filter.rst the filter's passives, the f0 trim and
+the biquad's ac bench, and doc/design_review.rst the review of the plan and how each finding is
+covered.
 
 The tool builds its own gm/ID tables from ngspice, picks every W, L and finger count of the
 conveyor from targets of X impedance, noise and current, explains each choice, predicts the
@@ -26,10 +27,10 @@ pytest).
 
 | Command | What it does |
 |---|---|
-| `himsi tables` | ngspice sweeps of both transistors at every process and temperature of a corner or crossing (tt, ss and ff at their locked temperatures, fs and ss at 85 C) into build/tables |
-| `himsi size design/worked_case.toml` | prints the filter's passives from equation (5) as drawn, with f0, Q and their sensitivities (see The filter's passives); sizes the conveyor at the worked case's corners, holds it at its crossings (refusing a miss that is not listed out of reach), prints the device table beside the predictions, writes build/size, design/fdccii.sch and .sym, build/netlist/fdccii.spice, and the biquad's design/biquad.sch and .sym and build/netlist/biquad.spice |
+| `himsi tables` | ngspice sweeps of both transistors at every process and temperature of a corner or crossing (tt, ss and ff at their locked temperatures, fs and ss at 85 C, and ss and ff at 27 C for the trim's search) into build/tables |
+| `himsi size design/worked_case.toml` | prints the filter's passives from equation (5) as drawn, with f0, Q and their sensitivities (see The filter's passives); sizes the conveyor at the worked case's corners, holds it at its crossings (refusing a miss that is not listed out of reach), prints the device table beside the predictions, writes build/size, design/fdccii.sch and .sym, build/netlist/fdccii.spice, and then sizes the f0 trim (capacitor banks and switches), predicts its code at each corner, and writes the biquad's design/biquad.sch and .sym and build/netlist/biquad.spice |
 | `himsi size CASE --parasitics FILE` | the same, with the wiring capacitance of an extracted netlist and a junction estimate in the small-signal network (not used by `make`) |
-| `himsi biquad design/worked_case.toml` (`make biquad`) | the filter's passives and the biquad's schematic and netlist alone, without sizing the conveyor |
+| `himsi biquad design/worked_case.toml` (`make biquad`) | the filter's passives, the trim and the biquad's schematic and netlist alone, from the conveyor's last sizing, without sizing the conveyor again |
 | `himsi copies design/worked_case.toml` (`make copies`) | the conveyor's schematic and netlist from its last sizing with the worked case's copy ratios, without the search |
 | `himsi report` | prints the last sizing report |
 
