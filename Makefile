@@ -11,7 +11,8 @@ SIZES = build/size/fdccii.tcl
 NETLIST = build/netlist/fdccii.spice
 BIQUAD = build/netlist/biquad.spice
 GDS = build/layout/fdccii.gds
-BENCHES = build/benches/conveyor.spice build/benches/conveyor_thd.spice build/benches/ac.spice
+BENCHES = build/benches/conveyor.spice build/benches/conveyor_thd.spice build/benches/ac.spice \
+	build/benches/supply.spice build/benches/psrr.spice
 
 .PHONY: all tables size biquad copies layout layout-only benches rules test signoff clean
 
@@ -28,7 +29,7 @@ $(SIZES) $(NETLIST) build/size/fdccii.json &: $(TABLES) $(CASE) $(wildcard himsi
 # the trim and the biquad alone, from the worked case, the tables and the conveyor's last sizing:
 # a change of R1 to R3 does not size the conveyor again
 biquad: $(BIQUAD)
-$(BIQUAD) build/size/trim.json &: $(CASE) $(TABLES) design/fdccii.sym himsi/biquad.py himsi/biquad_model.py himsi/trim.py himsi/passives.py himsi/schematic.py
+$(BIQUAD) build/size/trim.json build/size/biquad.json &: $(CASE) $(TABLES) design/fdccii.sym himsi/biquad.py himsi/biquad_model.py himsi/trim.py himsi/passives.py himsi/schematic.py
 	$(PYTHON) -m himsi.cli biquad $(CASE)
 
 # the conveyor's schematic and netlist from its last sizing, with the worked case's copy ratios
@@ -37,7 +38,7 @@ copies:
 	$(PYTHON) -m himsi.cli copies $(CASE)
 
 benches: $(BENCHES)
-$(BENCHES) &: benches/conveyor.sch benches/conveyor_thd.sch benches/ac.sch design/fdccii.sym design/biquad.sym benches/trim_search.spice benches/trim_insert.py build/size/trim.json
+$(BENCHES) &: benches/conveyor.sch benches/conveyor_thd.sch benches/ac.sch benches/supply.sch benches/psrr.sch benches/checked_analysis.spice design/fdccii.sym design/biquad.sym benches/trim_search.spice benches/trim_insert.py build/size/trim.json
 	sh benches/netlist.sh build/benches
 
 layout: $(GDS)

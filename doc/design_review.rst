@@ -589,6 +589,19 @@ revision and the plan's items it touches. Figures are from ``signoff sim signoff
        change of ln R3; the band-pass centre by +0.013
      - ``test_the_low_pass_90_degree_point_does_not_move_with_r3``, a listed miss (pending
        row plan:test:lp_f0_moves_with_q)
+   * - Plan, supply bench with the bias counted until the generator is inside
+     - The supply bench feeds IB1, ISB1, IB2 and ISB2 from VDD; idd_ua 627.6 to 652.4 uA on
+       the schematic; the tool predicts 626.5 to 649.6 uA
+     - supply row on the schematic in sign-off; ``test_supply_current_against_the_bench``
+       (within 20 %, half and double refused)
+   * - Plan, a PSRR figure for a current-mode output
+     - 20 log10((1 V / 22.5 kOhm) / I(OUT) per V of rail) at 10 kHz, worse rail; 78.8 to
+       82.1 dB on the schematic
+     - ``test_psrr_against_a_hand_case`` (40 dB from 2.25 MOhm into the C2 node, both orders)
+   * - Plan, the input impedance at IN2 (U2's X resistance in parallel with R3)
+     - The tool's model gives 22.3 kOhm at 10 kHz and tt, about R3: below f0 the loop through
+       C2 holds U2's X current near zero, so the plan's figure does not hold
+     - ``test_in2_impedance_against_ngspice`` (22322 Ohm from ngspice, within 20 %)
 
 The low-pass f0 and the Miller current
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

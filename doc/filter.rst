@@ -226,6 +226,58 @@ because each Z copy carries the X node's Miller current (design review, The low-
 Miller current). The samples' mismatch draws follow the netlist's device order, which the banks
 changed, so a sample number names a different draw than before the trim.
 
+Supply and PSRR benches
+-----------------------
+
+Both benches start with the same trim search and check their analyses as the ac bench does,
+and their post script refuses a run whose search or analyses went wrong.
+
+=======  ==================================================================================
+Bench    Figure
+=======  ==================================================================================
+supply   idd_ua, the larger of the VDD and VSS currents at the searched code. Until the bias
+         generator is inside, IB1, ISB1, IB2 and ISB2 are fed from VDD, so both rails carry
+         their 30 uA
+psrr     psrr_db, 20 log10 of (1 V / 22.5 kOhm) over the OUT current that 1 V of AC at 10 kHz
+         on one rail drives, for the worse rail. An input current of 1 V / 22.5 kOhm gives
+         the same current at OUT in the passband, so the figure compares what a rail leaks to
+         OUT with what a 1 V input through 22.5 kOhm gives
+=======  ==================================================================================
+
+The PSRR figure was checked on a hand case: the ideal banked biquad with 2.25 MOhm from one
+rail into the C2 node and 225 MOhm from the other, measured by the bench's own lines, gives
+40.00 and 80.00 dB against 20 log10(R / 22.5 kOhm) less the low-pass gain at 10 kHz, and
+takes the worse rail in either order (test of the psrr bench's figure on a hand case).
+
+The tool predicts the biquad's supply current from both conveyors' models and its output noise
+from its small-signal model of the biquad, each device's noise carried through the whole
+network to OUT, with the filter's resistors (which ngspice leaves out). ``signoff sim ...
+--schematic`` and ``make`` on 25 December 2026:
+
+=========================  ==========  ===========  ==========
+Figure                     tt          slow_cold    fast_hot
+=========================  ==========  ===========  ==========
+idd_ua, bench              641.6       627.6        652.4
+idd_ua, tool               641.4       626.5        649.6
+psrr_db (VDD worse)        80.5        78.8         82.1
+out_noise_na, tool         9.51        8.93         10.03
+IN2 at 10 kHz, tool (Ohm)  22333       25686        18956
+=========================  ==========  ===========  ==========
+
+A test holds the tool's supply current within 20 % of the supply bench at tt, and its impedance
+into IN2 at 10 kHz within 20 % of an ngspice run of the transistor-level biquad at tt with the
+tool's code (22322 Ohm). That impedance is about R3, not U2's X resistance in parallel with R3:
+well below f0 the loop through C2 drives U2's X current toward zero, so a current into IN2
+flows through R3. The noise bench
+is not built yet, so the tool's noise has no bench to be held against (pending rows
+himsi:spec:noise and plan:bench:noise).
+
+A THD bench was drafted (the search, then a power-up from zero with uic and a coherent record
+of the OUT current) and is not committed: at tt and slow_cold it read 0.042 and 0.026 %, but at
+fast_hot the power-up stopped on a time step too small, and three ways round it (gear
+integration, a 20 us ramp, a looser truncation tolerance) read 0.063, 14.5 and 0.40 %, so its
+transient does not settle on one state yet (pending rows himsi:spec:thd and plan:bench:thd).
+
 Faults
 ------
 

@@ -12,7 +12,7 @@ from . import passives
 from .biquad import RESISTORS, U1, U2
 from .circuit import FINGER_W, NFET, RES_W
 from .conveyor import Model, stamp_devices, table_corner
-from .smallsignal import Network
+from .smallsignal import Network, integrate_log, thermal
 from .trim import drain_capacitance, junction_capacitance
 
 # OUT is returned to GND through this, so its voltage reads the output current
@@ -76,8 +76,10 @@ class Biquad:
                         net.capacitor(node, body, junction_capacitance(dev.model, dev.width,
                                                                        dev.nf, terminal))
         factor = self.model.res_factor
+        temp = self.model.corner["temp"]
         for name, node in RESISTORS.items():
             net.conductance(node, "GND", 1 / (self.resistors[name] * factor))
+            net.noise_current(node, "GND", thermal(self.resistors[name] * factor, temp), name)
         if self.bank is None:
             net.capacitor("C1N", "GND", self.c1)
             net.capacitor("IN3", "GND", self.c2)
@@ -124,6 +126,28 @@ class Biquad:
         """Output current per A into the drive pin at each frequency."""
         solve = self._solver()
         return np.array([solve(f, drive) for f in freqs])
+
+    def impedance(self, pin, freq):
+        """The small-signal impedance into a pin of the biquad at freq (Ohm, complex)."""
+        return complex(self.network().solve(freq, [(pin, 1.0)])[pin])
+
+    def supply_ua(self):
+        """The larger supply current of the biquad in uA, with the bias pins fed from VDD: both
+        conveyors' VDD current and the 30 uA of IB and ISB, which VSS returns."""
+        return 2 * self.model.supply_current() * 1e6
+
+    def output_noise(self, low=1e3, high=1e6, points=61):
+        """Integrated noise of the current out of OUT over low to high (nA rms), and each
+        source's share of its power: every device of both conveyors and the filter's
+        resistors, each through the network to OUT."""
+        net = self.network()
+        freqs = np.logspace(math.log10(low), math.log10(high), points)
+        parts = net.noise_parts("OUT", freqs, SENSE_OHM)
+        power = {}
+        for i, (_, _, _, label) in enumerate(net.noise):
+            power[label] = power.get(label, 0.0) + integrate_log(freqs, parts[i])
+        total = sum(power.values())
+        return math.sqrt(total) * 1e9, {label: value / total for label, value in power.items()}
 
     def lp_f0(self, high=5e6):
         """Where the low-pass phase has turned 90 degrees from its value at 100 Hz."""
@@ -204,4 +228,24 @@ def design_trim(case, filt, devices, tech):
                                  "tried": {str(k): v for k, v in sorted(tried.items())}}
     return {"banks": banks, "switches": switches["switches"],
             "switch": {k: v for k, v in switches.items() if k != "switches"},
-            "codes": codes, "target_hz": target, "top": top}
+            "codes": codes, "target_hz": target, "top": top, "wiring": wiring}
+
+
+def predict_biquad(tech, devices, case, trim, resistors):
+    """Supply current and output noise of the biquad at each corner, at the code that the
+    search would set there."""
+    from .trim import switch_ron
+
+    out = {}
+    for corner in case.corners:
+        model = Biquad(tech, devices, case, corner, resistors)
+        # the switches conduct at the corner's own temperature during the measurement
+        ron = switch_ron(tech, corner["tables"], trim["switches"]["C1_0"]["l"], 1,
+                         corner["vdd"] / 2)
+        model.set_bank(trim["banks"], trim["switches"], trim["codes"][corner["name"]]["code"],
+                       ron, trim.get("wiring"))
+        noise, share = model.output_noise()
+        out[corner["name"]] = {"supply_ua": model.supply_ua(), "noise_na": noise,
+                               "noise_share": share,
+                               "in2_10k_ohm": abs(model.impedance("IN2", 1e4))}
+    return out

@@ -81,6 +81,11 @@ def _biquad(case, filt, devices, tech, design, netlist, out, command):
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     (out / "trim.json").write_text(json.dumps(found, indent=1) + "\n")
+    predicted = biquad_model.predict_biquad(tech, devices, case, found,
+                                            biquad_model.resistor_values(filt,
+                                                                         case.filter["r_ohm"]))
+    print(report.biquad_report(predicted), end="")
+    (out / "biquad.json").write_text(json.dumps(predicted, indent=1) + "\n")
     try:
         biquad.build(filt, case.filter["r_ohm"], found, design, netlist)
     except schematic.NetlistError as error:

@@ -639,17 +639,7 @@ def predict(model, sense_ohm=1.0, noise=True, parasitics=()):
                           float("nan"), model.supply_current() * 1e6, {}, peak_bare)
     # ZA+ noise, 1 kHz to 1 MHz
     nfreq = np.logspace(3, 6, 61)
-    out = net.nodes["ZAP1"]
-    parts = np.zeros((len(net.noise), len(nfreq)))
-    for j, f in enumerate(nfreq):
-        zm = net.transfer_matrix(f)
-        for i, (a, b, density, _) in enumerate(net.noise):
-            h = 0.0
-            if b in net.nodes:
-                h += zm[out, net.nodes[b]]
-            if a in net.nodes:
-                h -= zm[out, net.nodes[a]]
-            parts[i, j] = abs(h / sense_ohm) ** 2 * density(f)
+    parts = net.noise_parts("ZAP1", nfreq, sense_ohm)
     power = {label: integrate_log(nfreq, parts[i]) for i, (_, _, _, label) in enumerate(net.noise)}
     total = sum(power.values())
     noise = math.sqrt(total) * 1e9

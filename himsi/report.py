@@ -57,6 +57,19 @@ def trim_report(trim):
     return "\n".join(out) + "\n"
 
 
+def biquad_report(predicted, top=5):
+    """Supply current and output noise of the biquad at each corner, with the noisiest devices."""
+    out = ["biquad predictions at the searched code (bias pins fed from VDD; noise of OUT, "
+           "1 kHz to 1 MHz, the filter's resistors included)"]
+    for corner, found in predicted.items():
+        loudest = sorted(found["noise_share"].items(), key=lambda item: -item[1])[:top]
+        out.append(f"  {corner:<10} supply {found['supply_ua']:6.1f} uA, IN2 "
+                   f"{found['in2_10k_ohm']:5.1f} Ohm at 10 kHz, noise "
+                   f"{found['noise_na']:5.2f} nA rms; most from "
+                   + ", ".join(f"{name} {share:.0%}" for name, share in loudest))
+    return "\n".join(out) + "\n"
+
+
 def device_table(devices, model, share):
     lines = [f"{'device':<9} {'role':<19} {'L um':>5} {'nf':>3} {'W um':>6} {'ID uA':>7} "
              f"{'gm/ID':>6} {'VDS-VDSAT mV':>13} {'noise %':>8}"]

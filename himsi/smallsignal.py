@@ -89,6 +89,22 @@ class Network:
         out.update({name: v[i] for name, i in self.nodes.items()})
         return out
 
+    def noise_parts(self, out, freqs, sense_ohm=1.0):
+        """Each noise source's density at node out over sense_ohm, one row a source and one
+        column a frequency (A^2/Hz)."""
+        index = self.nodes[out]
+        parts = np.zeros((len(self.noise), len(freqs)))
+        for j, f in enumerate(freqs):
+            zm = self.transfer_matrix(f)
+            for i, (a, b, density, _) in enumerate(self.noise):
+                h = 0.0
+                if b in self.nodes:
+                    h += zm[index, self.nodes[b]]
+                if a in self.nodes:
+                    h -= zm[index, self.nodes[a]]
+                parts[i, j] = abs(h / sense_ohm) ** 2 * density(f)
+        return parts
+
     def transfer_matrix(self, freq):
         """Inverse nodal matrix at freq with the fixed nodes held at zero."""
         y, _, _ = self._stamp(freq)

@@ -310,3 +310,15 @@ def test_state_check_reruns_and_then_refuses_an_analysis_off_the_working_state(t
     assert "bench_state_failed after op" in log
     code, got, err = run(tmp_path, temp="85")
     assert code == 1 and "working state" in err
+
+
+def test_trim_post_passes_a_good_run_and_refuses_a_bad_one(tmp_path):
+    # the supply and psrr benches print their own figures; their post script only refuses
+    write_log(tmp_path)
+    code, out, err = run_post("trim_post.py", tmp_path, {"SIGNOFF_TEMP": "27"})
+    assert code == 0 and out == "", err
+    write_log(tmp_path, GOOD_TRIM | {"trim_code": "63"})
+    code, out, err = run_post("trim_post.py", tmp_path, {"SIGNOFF_TEMP": "27"})
+    assert code == 1 and "run out" in err
+    (tmp_path / "run.log").unlink()
+    assert run_post("trim_post.py", tmp_path, {"SIGNOFF_TEMP": "27"})[0] == 1

@@ -140,13 +140,17 @@ def drawn_values(sizes, trims):
     return drawn, code, sized["banks"]["C1"]["bits"]
 
 
-def finite_differences(folder, netlists=BUILD / "netlist", sizes=BUILD / "size" / "filter.json",
-                       trims=BUILD / "size" / "trim.json"):
-    """{(figure, part): d ln figure / d ln part} from ngspice, and the unperturbed run."""
+def lib_path():
     pdk = os.environ.get("PDK_ROOT")
     if not pdk:
         raise RunError("PDK_ROOT is not set")
-    lib = Path(pdk) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    return Path(pdk) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+
+
+def finite_differences(folder, netlists=BUILD / "netlist", sizes=BUILD / "size" / "filter.json",
+                       trims=BUILD / "size" / "trim.json"):
+    """{(figure, part): d ln figure / d ln part} from ngspice, and the unperturbed run."""
+    lib = lib_path()
     for path in (lib, netlists / "fdccii.spice", netlists / "biquad.spice", sizes, trims):
         if not path.is_file():
             raise RunError(f"{path} is missing")
