@@ -12,7 +12,7 @@ NETLIST = build/netlist/fdccii.spice
 BIQUAD = build/netlist/biquad.spice
 GDS = build/layout/fdccii.gds
 BENCHES = build/benches/conveyor.spice build/benches/conveyor_thd.spice build/benches/ac.spice \
-	build/benches/supply.spice build/benches/psrr.spice
+	build/benches/supply.spice build/benches/psrr.spice build/benches/noise.spice
 
 .PHONY: all tables size biquad copies layout layout-only benches rules test signoff clean
 
@@ -38,7 +38,7 @@ copies:
 	$(PYTHON) -m himsi.cli copies $(CASE)
 
 benches: $(BENCHES)
-$(BENCHES) &: benches/conveyor.sch benches/conveyor_thd.sch benches/ac.sch benches/supply.sch benches/psrr.sch benches/checked_analysis.spice design/fdccii.sym design/biquad.sym benches/trim_search.spice benches/trim_insert.py build/size/trim.json
+$(BENCHES) &: benches/conveyor.sch benches/conveyor_thd.sch benches/ac.sch benches/supply.sch benches/psrr.sch benches/noise.sch benches/checked_analysis.spice design/fdccii.sym design/biquad.sym benches/trim_search.spice benches/trim_insert.py build/size/trim.json
 	sh benches/netlist.sh build/benches
 
 layout: $(GDS)

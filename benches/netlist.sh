@@ -5,7 +5,7 @@ cd "$(dirname "$0")/.."
 out=${1:-build/benches}
 mkdir -p "$out" "${HOME:?}/.xschem"
 
-for bench in conveyor conveyor_thd ac supply psrr; do
+for bench in conveyor conveyor_thd ac supply psrr noise; do
     rm -f "$out/$bench.spice"
     # xschem runs from the project root, where it finds design/fdccii.sym and biquad.sym. The
     # cells themselves are left out (xschem_libs) because each deck includes their netlists from

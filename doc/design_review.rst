@@ -602,6 +602,18 @@ revision and the plan's items it touches. Figures are from ``signoff sim signoff
      - The tool's model gives 22.3 kOhm at 10 kHz and tt, about R3: below f0 the loop through
        C2 holds U2's X current near zero, so the plan's figure does not hold
      - ``test_in2_impedance_against_ngspice`` (22322 Ohm from ngspice, within 20 %)
+   * - T4, a linear stand-in declared in a deck is ignored; ngspice gives res_xhigh_po no
+       noise
+     - The noise bench reads out_noise_na without res_xhigh_po noise (9.25 nA at tt); the tool
+       gives the filter's resistors about 1.05 nA; the command bench with linear resistors is
+       not built
+     - ``test_tool_noise_against_the_bench`` (transistors only, within 20 %); pending rows
+       plan:bench:noise and plan:noise:res_xhigh_po
+   * - A noise analysis on its own operating point
+     - Its gain at 10 kHz is held to a checked sweep's within 0.1 %, rerun from a transient op,
+       then refused
+     - ``test_noise_off_the_checked_gain_is_retried_then_refused``,
+       ``test_noise_on_the_checked_state_passes``
 
 The low-pass f0 and the Miller current
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

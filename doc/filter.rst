@@ -226,10 +226,10 @@ because each Z copy carries the X node's Miller current (design review, The low-
 Miller current). The samples' mismatch draws follow the netlist's device order, which the banks
 changed, so a sample number names a different draw than before the trim.
 
-Supply and PSRR benches
------------------------
+Supply, PSRR and noise benches
+------------------------------
 
-Both benches start with the same trim search and check their analyses as the ac bench does,
+These benches start with the same trim search and check their analyses as the ac bench does,
 and their post script refuses a run whose search or analyses went wrong.
 
 =======  ==================================================================================
@@ -242,6 +242,10 @@ psrr     psrr_db, 20 log10 of (1 V / 22.5 kOhm) over the OUT current that 1 V of
          on one rail drives, for the worse rail. An input current of 1 V / 22.5 kOhm gives
          the same current at OUT in the passband, so the figure compares what a rail leaks to
          OUT with what a 1 V input through 22.5 kOhm gives
+noise    out_noise_na, the current noise out of OUT over 1 kHz to 1 MHz, read through VOUT
+         and a 1 Ohm CCVS. ngspice runs noise only under Sparse, and the noise analysis solves
+         its own operating point, so its gain at 10 kHz (onoise over inoise) must agree within
+         0.1 % with a checked sweep's, or it is rerun from a transient op and then refused
 =======  ==================================================================================
 
 The PSRR figure was checked on a hand case: the ideal banked biquad with 2.25 MOhm from one
@@ -260,6 +264,7 @@ Figure                     tt          slow_cold    fast_hot
 idd_ua, bench              641.6       627.6        652.4
 idd_ua, tool               641.4       626.5        649.6
 psrr_db (VDD worse)        80.5        78.8         82.1
+out_noise_na, bench        9.25        8.71         9.71
 out_noise_na, tool         9.51        8.93         10.03
 IN2 at 10 kHz, tool (Ohm)  22333       25686        18956
 =========================  ==========  ===========  ==========
@@ -268,9 +273,14 @@ A test holds the tool's supply current within 20 % of the supply bench at tt, an
 into IN2 at 10 kHz within 20 % of an ngspice run of the transistor-level biquad at tt with the
 tool's code (22322 Ohm). That impedance is about R3, not U2's X resistance in parallel with R3:
 well below f0 the loop through C2 drives U2's X current toward zero, so a current into IN2
-flows through R3. The noise bench
-is not built yet, so the tool's noise has no bench to be held against (pending rows
-himsi:spec:noise and plan:bench:noise).
+flows through R3. ngspice computes no noise for res_xhigh_po, so the bench's noise leaves out
+every such resistor (the filter's and the conveyors' degeneration). A test holds the tool's
+noise without the filter's resistors (9.46 nA at tt, the conveyors' degeneration resistors still
+in it) within 20 % of the bench's. The filter's
+resistors add about 1.05 nA in power terms by the tool. The command bench that reruns the
+netlist with each res_xhigh_po as a linear resistor, and its own row, are not built (pending
+row plan:bench:noise). Tests also plant a noise analysis whose gain is 1 % off the checked
+sweep's on the ideal banked biquad, which is rerun and then refused.
 
 A THD bench was drafted (the search, then a power-up from zero with uic and a coherent record
 of the OUT current) and is not committed: at tt and slow_cold it read 0.042 and 0.026 %, but at

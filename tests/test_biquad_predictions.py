@@ -19,19 +19,23 @@ def within(predicted, measured, tolerance=0.2):
     return abs(predicted / measured - 1) <= tolerance
 
 
-@pytest.fixture(scope="module")
-def supply(tmp_path_factory):
-    bench = BUILD / "benches" / "supply.spice"
+def bench_figure(folder, name, figure):
+    """One figure of a netlisted biquad bench run in ngspice at tt, outside sign-off."""
+    bench = BUILD / "benches" / f"{name}.spice"
     assert bench.is_file(), f"{bench} is missing; run make"
-    folder = tmp_path_factory.mktemp("supply")
-    (folder / "supply.spice").write_text(corner_deck(TT, bench))
+    (folder / f"{name}.spice").write_text(corner_deck(TT, bench))
     (folder / ".spiceinit").write_text("set num_threads=1\n")
-    done = subprocess.run(["ngspice", "-b", "supply.spice"], cwd=folder, capture_output=True,
+    done = subprocess.run(["ngspice", "-b", f"{name}.spice"], cwd=folder, capture_output=True,
                           text=True, timeout=900)
-    found = re.search(r"(?m)^idd_ua = (\S+)", done.stdout)
+    found = re.search(rf"(?m)^{figure} = (\S+)", done.stdout)
     assert done.returncode == 0 and found, done.stdout[-2000:] + done.stderr[-1000:]
     assert not re.search(r"(?m)^bench_state_failed", done.stdout)
     return float(found.group(1))
+
+
+@pytest.fixture(scope="module")
+def supply(tmp_path_factory):
+    return bench_figure(tmp_path_factory.mktemp("supply"), "supply", "idd_ua")
 
 
 def test_supply_current_against_the_bench(supply):
