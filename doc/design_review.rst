@@ -758,6 +758,12 @@ clean clone of commit 1a73a67 with an empty HOME, while two sizing experiments s
 eight cores during ``make``: install 37 s, ``make`` 829 s (sizing alone on the same tree
 took 468 s), ``make test`` 75 s, ``signoff run`` 766 s (spec stage 765 s); 1707 s in all.
 
+CI stage times with the f0 trim and the biquad's benches, ``.ci/run`` on clean clones with an
+empty HOME, 25 December 2026: commit 85c0063, while other runs shared the cores, install 25 s,
+``make`` 480 s, ``make test`` 125 s, ``signoff run`` 852 s, 1482 s in all; commit c8eee2c, with
+runs sharing the cores during ``make`` and ``make test``, 33, 708, 508 and 570 s, 1819 s in all;
+commit ea02d96, with nothing else running, 18, 425, 170 and 590 s, 1203 s in all.
+
 Crossings
 ~~~~~~~~~
 
