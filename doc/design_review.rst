@@ -643,10 +643,11 @@ pair and makes it follow R3. In the pole pair itself the copied capacitance and 
 nearly cancel, and the node capacitance at N, C1N and IN3 puts the centre 2.3 % low.
 
 The tool's own small-signal model of the biquad (both conveyors from the sizing's model, with
-junction capacitances and the filter's passives) carries the same terms. With C1 and C2 fixed
-at 20 and 40 pF it gives 255.11, 196.35 and 340.67 kHz at tt, slow_cold and fast_hot, against
-255.35, 196.54 and 341.41 kHz from the ac bench on the schematic (``signoff sim`` of 25 December
-2026). The trim's code prediction uses that model.
+junction capacitances and the filter's passives) carries the same terms. Run on 25 December
+2026 with C1 and C2 fixed at 20 and 40 pF, before the banks were drawn, it gave 255.11, 196.35
+and 340.67 kHz at tt, slow_cold and fast_hot, against 255.35, 196.54 and 341.41 kHz from the ac
+bench on the schematic (``signoff sim`` of the same day). The trim's code prediction uses that
+model, now with the banks in place.
 
 Runs
 ----

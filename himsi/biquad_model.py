@@ -34,30 +34,23 @@ def at_temperature(corner, temp):
 
 
 class Biquad:
-    """The biquad at one corner with C1 and C2 given in farads (see set_capacitors)."""
+    """The biquad at one corner, with C1 and C2 as the trim's banks at a code (set_bank)."""
 
     def __init__(self, tech, devices, case, corner, resistors):
         self.model = Model(tech, devices, case, corner)
         self.model.solve()
         self.resistors = dict(resistors)
-        self.c1 = self.c2 = None
-        self.bank = None
-
-    def set_capacitors(self, c1, c2):
-        """Plain C1 and C2 (F), without banks."""
-        self.c1, self.c2 = c1, c2
         self.bank = None
 
     def set_bank(self, banks, switches, code, ron_finger, wiring=None):
         """C1 and C2 as the trim's banks at a code: the fixed part on the node, each part from
         the node to its switch, which is ron_finger / nf when on and its drain's capacitance
         when off, and the wiring capacitance (F) of each node."""
-        self.c1 = self.c2 = 0.0
         self.bank = (banks, switches, code, ron_finger, dict(wiring or {}))
 
     def network(self):
-        if self.c1 is None:
-            raise ModelError("C1 and C2 are not set")
+        if self.bank is None:
+            raise ModelError("the banks are not set")
         net = Network({name: 0.0 for name in SUPPLIES})
         for prefix, pins in (("U1", U1), ("U2", U2)):
             def rename(node, prefix=prefix, pins=pins):
@@ -80,11 +73,7 @@ class Biquad:
         for name, node in RESISTORS.items():
             net.conductance(node, "GND", 1 / (self.resistors[name] * factor))
             net.noise_current(node, "GND", thermal(self.resistors[name] * factor, temp), name)
-        if self.bank is None:
-            net.capacitor("C1N", "GND", self.c1)
-            net.capacitor("IN3", "GND", self.c2)
-        else:
-            self._stamp_bank(net)
+        self._stamp_bank(net)
         net.conductance("OUT", "GND", 1 / SENSE_OHM)
         return net
 
@@ -105,27 +94,22 @@ class Biquad:
                                                                     switch["nf"]))
 
     def _solver(self):
-        """A function of frequency giving OUT per A into each drive pin, from the network's
-        conductance and capacitance matrices, stamped once."""
+        """A function of frequency giving OUT per A into IN3, from the network's conductance
+        and capacitance matrices, stamped once."""
         net = self.network()
-        y0, k0, _ = net._stamp(0.0)
+        y0, _, _ = net._stamp(0.0)
         y1, _, _ = net._stamp(1.0 / (2 * math.pi))
         # y at 1/(2 pi) Hz is G + jC, so C is its imaginary part against G
         conductance, susceptance = y0, (y1 - y0) / 1j
         out = net.nodes["OUT"]
 
-        def solve(freq, drive):
+        def solve(freq):
             rhs = np.zeros(len(net.nodes), dtype=complex)
-            rhs[net.nodes[drive]] = 1.0
+            rhs[net.nodes["IN3"]] = 1.0
             v = np.linalg.solve(conductance + 2j * math.pi * freq * susceptance, rhs)
             return v[out] / SENSE_OHM
 
         return solve
-
-    def response(self, freqs, drive="IN3"):
-        """Output current per A into the drive pin at each frequency."""
-        solve = self._solver()
-        return np.array([solve(f, drive) for f in freqs])
 
     def impedance(self, pin, freq):
         """The small-signal impedance into a pin of the biquad at freq (Ohm, complex)."""
@@ -154,7 +138,7 @@ class Biquad:
         solve = self._solver()
 
         def phase(f):
-            return float(np.angle(solve(f, "IN3")))
+            return float(np.angle(solve(f)))
 
         freqs = np.logspace(math.log10(PHASE_FROM_HZ), math.log10(high), 121)
         phases = [phase(f) for f in freqs]

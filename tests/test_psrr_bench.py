@@ -2,7 +2,6 @@
 into the C2 node, so that 1 V on a rail drives 1 V / R into the low-pass input."""
 
 import math
-import re
 import shutil
 import subprocess
 import sys
