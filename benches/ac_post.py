@@ -4,7 +4,8 @@
 The deck first sets the trim code by the shared search, then drives IN1, IN2 and IN3 in turn
 with 1 A of AC current and writes, for each, the current out of OUT (into the 0 V source that
 holds it) and the voltage at U2.XB (as the vector xb). The low-pass is IN3's response, the
-band-pass IN2's and the high-pass IN1's.
+band-pass IN2's and the high-pass IN1's. Beside the figures it prints trim_margin_codes, the
+number of codes between the searched code and the nearer end of the range.
 """
 
 import math
@@ -80,9 +81,10 @@ def band_pass(freq, h, path):
 
 
 def trim_state(folder, corner_temp):
-    """The code that the search set, refused when an analysis found no operating point on the
-    working state, the search ran at another temperature than 27 C, the sweeps at another than
-    the corner's, or the code sits at an end of its range."""
+    """(code, greatest code) that the search set, refused when an analysis found no operating
+    point on the working state, the search ran at another temperature than 27 C, the sweeps at
+    another than the corner's, or the code is not a whole number from 0 to the greatest code.
+    A code at either end is returned like any other, and the margin rows judge it."""
     path = Path(folder) / "run.log"
     try:
         text = path.read_text()
@@ -102,7 +104,8 @@ def trim_state(folder, corner_temp):
         except ValueError:
             raise DataError(f"{path}: {name} reads {lines[0]!r}") from None
     code, top = found["trim_code"], found["trim_code_max"]
-    if code != round(code) or top != round(top) or top < 1:
+    whole = all(math.isfinite(value) and value == round(value) for value in (code, top))
+    if not whole or top < 1 or not 0 <= code <= top:
         raise DataError(f"{path}: code {code:g} of 0 to {top:g} is not a code")
     if abs(found["trim_temp_search"] - SEARCH_TEMP) > 1e-6:
         raise DataError(f"{path}: the trim was searched at {found['trim_temp_search']:g} C, not "
@@ -110,9 +113,7 @@ def trim_state(folder, corner_temp):
     if abs(found["trim_temp_measure"] - corner_temp) > 1e-6:
         raise DataError(f"{path}: the sweeps ran at {found['trim_temp_measure']:g} C, not at "
                         f"the corner's {corner_temp:g} C")
-    if code <= 0 or code >= top:
-        raise DataError(f"{path}: the trim has run out: code {code:g} of 0 to {top:g}")
-    return int(code)
+    return int(code), int(top)
 
 
 def corner_temperature():
@@ -124,8 +125,9 @@ def corner_temperature():
 
 
 def figures(folder):
-    trim_state(folder, corner_temperature())
-    values = {}
+    code, top = trim_state(folder, corner_temperature())
+    values = {"trim_margin_codes": min(code, top - code)}
+
     freq, h, xb, path = sweep("lp", folder)
     values["lp_f0_khz"] = lp_f0_hz(freq, h, path) / 1e3
     values["lp_gain_10k_db"] = 20 * math.log10(abs(at_frequency(freq, h, LP_GAIN_HZ, path)))

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
-"""Post script of the biquad benches whose deck prints its own figures (supply, psrr): it
+"""Post script of the biquad benches whose deck prints its own figures (supply, psrr, noise): it
 refuses a run whose trim search or analyses went wrong, as the ac bench's does, and prints
-nothing more."""
+nothing more. A code at an end of the range is not refused, and the ac bench prints its margin."""
 
 import os
 import sys

@@ -539,11 +539,17 @@ revision and the plan's items it touches. Figures are from ``signoff sim signoff
      - ``test_search_picks_the_nearer_of_two_unequal_codes`` (both orders, in ngspice),
        ``test_nearest_picks_the_nearer_of_two_unequal_candidates``,
        ``test_predicted_code_is_the_benchs_within_one`` (25, 6 and 52 at all three corners)
-   * - Plan, a trim that runs out is refused
-     - The post script refuses a run at code 0 or the greatest code. The tool prints THE TRIM
-       RUNS OUT beside a predicted code at either end and still writes the views, so that a
-       changed filter (R3 doubled runs out at fast_hot) can be simulated and judged
-     - ``test_a_trim_that_runs_out_is_refused`` (the bench),
+   * - Plan, a trim that runs out fails
+     - A run at code 0 or the greatest code is measured like any other, and the ac bench prints
+       trim_margin_codes, the codes between the searched code and the nearer end. The own rows
+       trim_margin and mc_trim_margin hold it at 1 or more. Sign-off counted a refused run as an
+       error rather than a failed row, so the post script no longer refuses an end code. The
+       tool prints THE TRIM RUNS OUT beside a predicted code at either end and still writes the
+       views, so that a changed filter (R3 doubled runs out at fast_hot) can be simulated and
+       judged
+     - ``test_a_trim_at_an_end_prints_its_figures_with_no_margin`` (the ideal banked biquad at
+       codes 0 and 63), ``test_margin_counts_the_codes_to_the_nearer_end``,
+       ``test_a_code_outside_its_range_or_garbled_fails``,
        ``test_a_trim_that_runs_out_is_reported_and_the_views_still_come``,
        ``test_worked_case_codes_lie_inside_the_range``
    * - Plan, Q and the low-pass gain do not move with the code
@@ -563,9 +569,8 @@ revision and the plan's items it touches. Figures are from ``signoff sim signoff
      - Patches in tests/faults/, rebuilt by ``make biquad`` and ``make copies``, neither of
        which sizes the conveyor again
      - Sign-off's fault check: zap2_half caught by lp_gain on the schematic (-5.72 to -5.97 dB).
-       r3_doubled was caught by bp_q before the trim (Q 0.357 to 0.362); with
-       the trim the fast_hot run ends on the greatest code and is refused, which sign-off counts
-       as an error, so the fault is a listed miss (pending row himsi:faults:r3_doubled);
+       r3_doubled caught by bp_q on the schematic at all three corners (Q 0.355 to 0.363), the
+       fast_hot run measured at the greatest code now that an end code is no longer refused;
        ``test_biquad_rebuild_does_not_size_the_conveyor``
    * - A second DC state in the biquad (tt sample 23, U2's KA2 at -24 V, Q 11.2)
      - The ac bench solves under KLU without gmin stepping, and every analysis's own operating

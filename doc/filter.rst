@@ -157,8 +157,18 @@ deck's temperature and undo the code. A bisection of six low-pass sweeps (100 Hz
 points a decade) finds the greatest code whose low-pass f0 is at or above 250 kHz, and the
 search takes the nearer of that code and the next. It then restores the corner's temperature,
 solves the operating point there, and prints trim_code, trim_code_max, trim_temp_search and
-trim_temp_measure. The ac bench's post script refuses a run whose search was not at 27 C, whose
-sweeps were not at the corner's temperature, or whose code sits at either end of its range.
+trim_temp_measure. The ac bench's post script refuses a run whose search was not at 27 C or
+whose sweeps were not at the corner's temperature, and a code that is not a whole number from 0
+to trim_code_max.
+
+A code at either end of the range may mean that the trim could not reach 250 kHz, but the run
+is still measured there like any other. The post script prints the figures at that code and also
+trim_margin_codes, the number of codes between the searched code and the nearer end (0 at either
+end, 5 at code 5 or 58 of 63). The project's own rows trim_margin and mc_trim_margin in
+signoff/himsi.toml hold it at 1 or more at every corner and over the 30 samples at tt, so a
+trim that runs out fails a row, and the rows that its figures feed are judged as well. The
+supply, PSRR and noise benches measure at an end code too, and only the ac bench prints the
+margin.
 
 The tool predicts the code with its small-signal model of the biquad (The low-pass f0 and the
 Miller current, in the design review) at 27 C with each corner's process, supply and passives,
@@ -210,6 +220,7 @@ the trim search and the checked analyses, gave:
 Figure              tt        slow_cold    fast_hot    tt, 30 samples
 ==================  ========  ===========  ==========  ==================
 trim_code           25        6            52          20 to 29
+trim_margin_codes   25        6            11          20 to 29
 lp_f0_khz           249.33    251.01       250.68      248.48 to 251.44
 bp_q                0.7016    0.6969       0.7043      0.640 to 0.741
 lp_gain_10k_db      -0.023    -0.023       -0.029      -0.180 to 0.091
@@ -220,6 +231,8 @@ xb_peak_db          0         0            0           0 to 0.012
 ==================  ========  ===========  ==========  ==================
 
 Every row that the ac bench feeds is met on the schematic at every corner and over the samples.
+The trim_margin_codes row was read later, from the clean run of sign-off's fault check on the
+same day, where every code and figure above came out the same.
 In 5 of the 30 samples one or more analyses left the working state on their first try and
 passed on the second. The low-pass f0 reads 4 to 5 % above the band-pass centre at every corner,
 because each Z copy carries the X node's Miller current (design review, The low-pass f0 and the
@@ -292,23 +305,25 @@ Faults
 ------
 
 Two faults are [[fault]] entries of sign-off, each a patch in tests/faults/ whose first lines
-say that it is a deliberate test bug. ``signoff run signoff/himsi.toml`` on 25 December 2026,
-with the trim:
+say that it is a deliberate test bug. ``signoff run signoff/himsi.toml --only faults`` on
+25 December 2026, with the trim and the trim margin rows:
 
 ==============  =========================================  ===========  ========================  =========================================
 Fault           Patch                                      Build        Must fail                 Result
 ==============  =========================================  ===========  ========================  =========================================
-r3_doubled      R3 at 45 kOhm in the worked case           make biquad  bp_q on the schematic     Q 0.359 (tt) and 0.363 (slow_cold); the
-                                                                                                  fast_hot run ends on code 63 and is
-                                                                                                  refused, so not a catch (listed)
+r3_doubled      R3 at 45 kOhm in the worked case           make biquad  bp_q on the schematic     caught: Q 0.359 (tt, code 36), 0.363
+                                                                                                  (slow_cold, code 16) and 0.355
+                                                                                                  (fast_hot, code 63, margin 0)
 zap2_half       ZAP2 at 0.5 in [conveyor.copies]           make copies  lp_gain on the schematic  caught: -5.72 to -5.97 dB at the corners
 ==============  =========================================  ===========  ========================  =========================================
 
-Before the trim, the same run caught r3_doubled at all three corners (Q 0.357 to 0.362). With
-R3 doubled the low-pass 90 degree point rises (design review, The low-pass f0 and the Miller
-current), and at fast_hot even the greatest code leaves it at 251.6 kHz. The post script
-refuses a run at an end code, and sign-off counts a refused run as an error rather than a
-failed row, so the fault stands as a listed miss (pending row himsi:faults:r3_doubled).
+With R3 doubled the low-pass 90 degree point rises (design review, The low-pass f0 and the
+Miller current), and at fast_hot even the greatest code leaves it at 251.6 kHz in the search
+(251.46 kHz at 85 C). The post script used to refuse a run at an end code, and sign-off counts a
+refused run as an error rather than a failed row, so the fault was not caught at fast_hot.
+Now the run is measured at code 63 and bp_q fails there as at the other corners. That run also
+prints trim_margin_codes 0, which the trim_margin row would fail, but the fault's entry judges
+bp_q alone.
 
 Neither build sizes the conveyor again. ``make copies`` rewrites the conveyor's schematic and
 netlist only, not its layout, so zap2_half is caught on the schematic rows; once the biquad is
@@ -335,10 +350,14 @@ bp_centre_khz        that centre
 bp_peak_db           the greatest band-pass gain in the sweep
 hp_gain_2p5meg_db    high-pass gain at 2.5 MHz
 xb_peak_db           peaking of V(U2.XB) over its value at 100 Hz, with IN3 driven
+trim_margin_codes    codes between the searched trim code and the nearer end of the range
 ===================  ===================================================================
 
 Its tests run it on made-up second-order responses (f0 and Q read back within 0.3 %, gains
 against hand figures), on sweeps and responses just either side of each of its limits, on a
 missing, a garbled and a real-valued table, and on the ideal biquad (ideal conveyors in
 ngspice, 22.5 kOhm, 20 and 40 pF), which gives 250.19 kHz and Q 0.7069 against 250.09 kHz and
-0.7071 by hand, and Q 0.3535 with R3 doubled.
+0.7071 by hand, and Q 0.3535 with R3 doubled. The trim lines are tested at both ends of the code
+range and next to them (margins 0 and 1), at unequal codes in both orders (5 and 58 of 63 both
+give 5), and at -1, 64 and garbled codes, which fail. The ideal banked biquad with 20 pF and 2 pF
+fixed ends its search on code 0 and code 63, and prints its figures there with a margin of 0.

@@ -200,8 +200,8 @@ def test_ideal_biquad_with_r3_doubled(tmp_path):
 @pytest.mark.parametrize("name, value, ok", [
     ("trim_temp_search", "27", True), ("trim_temp_search", "26.9", False),
     ("trim_temp_search", "27.1", False), ("trim_temp_measure", "-40", False),
-    ("trim_code", "1", True), ("trim_code", "0", False), ("trim_code", "62", True),
-    ("trim_code", "63", False), ("trim_code", "24.5", False), ("trim_code", "x", False)])
+    ("trim_code", "1", True), ("trim_code", "62", True), ("trim_code", "24.5", False),
+    ("trim_code", "x", False)])
 def test_trim_lines_just_either_side_of_their_limits(tmp_path, name, value, ok):
     folder = write_case(tmp_path)
     write_log(folder, GOOD_TRIM | {name: value})
@@ -209,6 +209,36 @@ def test_trim_lines_just_either_side_of_their_limits(tmp_path, name, value, ok):
     assert (code == 0) == ok, err
     if not ok:
         assert got == {}
+
+
+@pytest.mark.parametrize("trim_code, top, margin", [
+    (0, 63, 0), (63, 63, 0), (1, 63, 1), (62, 63, 1), (5, 63, 5), (58, 63, 5), (24, 63, 24),
+    (39, 63, 24), (31, 63, 31), (32, 63, 31), (0, 1, 0), (1, 1, 0), (31, 31, 0)])
+def test_margin_counts_the_codes_to_the_nearer_end(tmp_path, trim_code, top, margin):
+    folder = write_case(tmp_path, f0=231e3, q=0.9)
+    write_log(folder, GOOD_TRIM | {"trim_code": str(trim_code), "trim_code_max": str(top)})
+    code, got, err = run(folder)
+    assert code == 0, err
+    assert got["trim_margin_codes"] == margin
+    # an end code prints every figure, as any other code does
+    assert got["lp_f0_khz"] == pytest.approx(231, rel=0.003)
+    assert got["bp_q"] == pytest.approx(0.9, rel=0.003)
+    assert set(got) == {"trim_margin_codes", "lp_f0_khz", "lp_gain_10k_db", "xb_peak_db", "bp_q",
+                        "bp_centre_khz", "bp_peak_db", "hp_gain_2p5meg_db"}
+
+
+@pytest.mark.parametrize("name, value", [
+    ("trim_code", "-1"), ("trim_code", "64"), ("trim_code", "-0.5"), ("trim_code", "63.5"),
+    ("trim_code", "nan"), ("trim_code", "inf"), ("trim_code", "6x3"), ("trim_code", ""),
+    ("trim_code_max", "0"), ("trim_code_max", "23"), ("trim_code_max", "63.5"),
+    ("trim_code_max", "nan")])
+def test_a_code_outside_its_range_or_garbled_fails(tmp_path, name, value):
+    folder = write_case(tmp_path)
+    write_log(folder, GOOD_TRIM | {name: value})
+    code, got, err = run(folder)
+    assert code == 1 and got == {}, err
+    assert "is not a code" in err or f"lines of {name}" in err or f"{name} reads" in err, err
+    assert "Traceback" not in err
 
 
 def test_measurement_at_another_temperature_than_the_corners_fails(tmp_path):
@@ -227,15 +257,20 @@ def test_a_run_with_an_analysis_off_the_working_state_fails(tmp_path):
     assert code == 1 and "working state" in err
 
 
-@pytest.mark.parametrize("damage", ["missing_log", "missing_line", "twice", "no_corner"])
+@pytest.mark.parametrize("damage", ["missing_log", "missing_line", "missing_code", "twice",
+                                    "twice_at_an_end", "no_corner"])
 def test_missing_or_repeated_trim_lines_fail(tmp_path, damage):
     folder = write_case(tmp_path)
     if damage == "missing_log":
         (folder / "run.log").unlink()
     elif damage == "missing_line":
         write_log(folder, {k: v for k, v in GOOD_TRIM.items() if k != "trim_temp_search"})
+    elif damage == "missing_code":
+        write_log(folder, {k: v for k, v in GOOD_TRIM.items() if k != "trim_code"})
     elif damage == "twice":
         write_log(folder, extra="trim_code = 25\n")
+    elif damage == "twice_at_an_end":
+        write_log(folder, GOOD_TRIM | {"trim_code": "63"}, extra="trim_code = 63\n")
     code, got, err = run(folder, temp=None if damage == "no_corner" else "27")
     assert code == 1 and got == {}, err
 
@@ -294,11 +329,17 @@ def test_search_runs_at_27_c_and_sweeps_at_the_corners(tmp_path):
 
 
 @pytest.mark.parametrize("fixed, end", [("20p", 0), ("2p", 63)])
-def test_a_trim_that_runs_out_is_refused(tmp_path, fixed, end):
+def test_a_trim_at_an_end_prints_its_figures_with_no_margin(tmp_path, fixed, end):
     _, deck = _trimmed(tmp_path, cfix=fixed)
-    assert int(deck["trim_code"]) == end
+    assert (int(deck["trim_code"]), int(deck["trim_code_max"])) == (end, 63)
     code, got, err = run(tmp_path, temp="85")
-    assert code == 1 and "the trim has run out" in err
+    assert code == 0, err
+    assert got["trim_margin_codes"] == 0
+    # code 0 with 20 pF fixed lands on 250.09 kHz; code 63 with 2 pF stops short at 281.8 kHz
+    c1 = float(fixed[:-1]) * 1e-12 + end * 0.25e-12
+    f0 = 1 / (2 * math.pi * 22.5e3 * math.sqrt(2) * c1)
+    assert got["lp_f0_khz"] * 1e3 == pytest.approx(f0, rel=0.005)
+    assert got["bp_q"] == pytest.approx(math.sqrt(0.5), rel=0.005)
 
 
 def test_state_check_reruns_and_then_refuses_an_analysis_off_the_working_state(tmp_path):
@@ -313,12 +354,22 @@ def test_state_check_reruns_and_then_refuses_an_analysis_off_the_working_state(t
 
 
 def test_trim_post_passes_a_good_run_and_refuses_a_bad_one(tmp_path):
-    # the supply and psrr benches print their own figures; their post script only refuses
+    # the supply, psrr and noise benches print their own figures; their post script only refuses
     write_log(tmp_path)
     code, out, err = run_post("trim_post.py", tmp_path, {"SIGNOFF_TEMP": "27"})
     assert code == 0 and out == "", err
-    write_log(tmp_path, GOOD_TRIM | {"trim_code": "63"})
-    code, out, err = run_post("trim_post.py", tmp_path, {"SIGNOFF_TEMP": "27"})
-    assert code == 1 and "run out" in err
+    for end in ("0", "63"):
+        write_log(tmp_path, GOOD_TRIM | {"trim_code": end})
+        code, out, err = run_post("trim_post.py", tmp_path, {"SIGNOFF_TEMP": "27"})
+        assert code == 0 and out == "", err
+    for bad in ("-1", "64", "x"):
+        write_log(tmp_path, GOOD_TRIM | {"trim_code": bad})
+        code, out, err = run_post("trim_post.py", tmp_path, {"SIGNOFF_TEMP": "27"})
+        assert code == 1 and out == "", err
+        assert "is not a code" in err or "trim_code reads" in err, err
+    write_log(tmp_path, GOOD_TRIM | {"trim_temp_measure": "85"})
+    assert run_post("trim_post.py", tmp_path, {"SIGNOFF_TEMP": "27"})[0] == 1
+    write_log(tmp_path, extra="bench_state_failed after op\n")
+    assert run_post("trim_post.py", tmp_path, {"SIGNOFF_TEMP": "27"})[0] == 1
     (tmp_path / "run.log").unlink()
     assert run_post("trim_post.py", tmp_path, {"SIGNOFF_TEMP": "27"})[0] == 1
