@@ -38,7 +38,7 @@ copies:
 	$(PYTHON) -m himsi.cli copies $(CASE)
 
 benches: $(BENCHES)
-$(BENCHES) &: benches/conveyor.sch benches/conveyor_thd.sch benches/ac.sch benches/supply.sch benches/psrr.sch benches/noise.sch benches/checked_analysis.spice design/fdccii.sym design/biquad.sym benches/trim_search.spice benches/trim_insert.py build/size/trim.json
+$(BENCHES) &: benches/conveyor.sch benches/conveyor_thd.sch benches/ac.sch benches/supply.sch benches/psrr.sch benches/noise.sch benches/checked_analysis.spice benches/checked.py design/fdccii.sym design/biquad.sym benches/trim_search.spice benches/trim_insert.py build/size/trim.json $(NETLIST) $(BIQUAD)
 	sh benches/netlist.sh build/benches
 
 layout: $(GDS)

@@ -96,12 +96,11 @@ C {code_shown.sym} -640 340 0 0 {name=CONTROL only_toplevel=false value="* Start
 .control
 set wr_singlescale
 set wr_vecnames
-* The working state, which every analysis's own operating point is held to (benches/netlist.sh
-* writes out each checked analysis): filter nodes within 50 mV of GND, every pair source
-* between -0.75 V and GND
-*@state (abs(v(in1)) gt 0.05) + (abs(v(in2)) gt 0.05) + (abs(v(in3)) gt 0.05) + (abs(v(x1.c1n)) gt 0.05) + (abs(v(x1.xa1)) gt 0.05) + (abs(v(x1.xb1)) gt 0.05) + (abs(v(x1.xb2)) gt 0.05) + (v(x1.xu1.sa1p) gt 0) + (v(x1.xu1.sa1p) lt -0.75) + (v(x1.xu1.sa1n) gt 0) + (v(x1.xu1.sa1n) lt -0.75) + (v(x1.xu1.sa2p) gt 0) + (v(x1.xu1.sa2p) lt -0.75) + (v(x1.xu1.sa2n) gt 0) + (v(x1.xu1.sa2n) lt -0.75) + (v(x1.xu1.sb1p) gt 0) + (v(x1.xu1.sb1p) lt -0.75) + (v(x1.xu1.sb1n) gt 0) + (v(x1.xu1.sb1n) lt -0.75) + (v(x1.xu1.sb2p) gt 0) + (v(x1.xu1.sb2p) lt -0.75) + (v(x1.xu1.sb2n) gt 0) + (v(x1.xu1.sb2n) lt -0.75) + (v(x1.xu2.sa1p) gt 0) + (v(x1.xu2.sa1p) lt -0.75) + (v(x1.xu2.sa1n) gt 0) + (v(x1.xu2.sa1n) lt -0.75) + (v(x1.xu2.sa2p) gt 0) + (v(x1.xu2.sa2p) lt -0.75) + (v(x1.xu2.sa2n) gt 0) + (v(x1.xu2.sa2n) lt -0.75) + (v(x1.xu2.sb1p) gt 0) + (v(x1.xu2.sb1p) lt -0.75) + (v(x1.xu2.sb1n) gt 0) + (v(x1.xu2.sb1n) lt -0.75) + (v(x1.xu2.sb2p) gt 0) + (v(x1.xu2.sb2p) lt -0.75) + (v(x1.xu2.sb2n) gt 0) + (v(x1.xu2.sb2n) lt -0.75)
+* The working state, which every analysis's own operating point is held to besides the rails
+* (benches/netlist.sh writes out each checked analysis): the filter nodes within 50 mV of GND, and
+* neither rail carries 2 mA. The kit's res_xhigh_po false states carry mA to hundreds of mA
+*@state (abs(v(in1)) gt 0.05) + (abs(v(in2)) gt 0.05) + (abs(v(in3)) gt 0.05) + (abs(v(x1.c1n)) gt 0.05) + (abs(v(x1.xa1)) gt 0.05) + (abs(v(x1.xb1)) gt 0.05) + (abs(v(x1.xb2)) gt 0.05) + (vecmax(abs(i(vdd))) gt 2e-3) + (vecmax(abs(i(vss))) gt 2e-3)
 option klu
-option gminsteps=0
 *@checked op
 * The code search at 27 C, then back at the corner's temperature with that code (benches/netlist.sh
 * puts the shared search here)

@@ -17,7 +17,8 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from spicedata import DataError, at_frequency, check_reach, column, frequency_scale, read_table  # noqa: E402
+from spicedata import (DataError, at_frequency, check_reach, check_state, column,  # noqa: E402
+                       frequency_scale, read_table)
 
 FILES = {"hp": "ac_in1.txt", "bp": "ac_in2.txt", "lp": "ac_in3.txt"}
 # what the trim search prints into the run's log, and the temperature it must search at
@@ -80,20 +81,15 @@ def band_pass(freq, h, path):
     return peak, low, high
 
 
-def trim_state(folder, corner_temp):
+def trim_state(folder, corner_temp, dc_currents=False):
     """(code, greatest code) that the search set, refused when an analysis found no operating
-    point on the working state, the search ran at another temperature than 27 C, the sweeps at
-    another than the corner's, or the code is not a whole number from 0 to the greatest code.
-    A code at either end is returned like any other, and the margin rows judge it."""
+    point on the working state (or, with dc_currents, rested on a transient one), the search
+    ran at another temperature than 27 C, the sweeps at another than the corner's, or the code
+    is not a whole number from 0 to the greatest code. A code at either end is returned like
+    any other, and the margin rows judge it."""
     path = Path(folder) / "run.log"
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise DataError(f"{path}: {error.strerror.lower()}") from None
-    failed = re.search(r"(?m)^bench_state_failed after (.*)$", text)
-    if failed:
-        raise DataError(f"{path}: {failed.group(1).strip()} found no operating point on the "
-                        f"working state")
+    check_state(folder, dc_currents)
+    text = path.read_text(errors="replace")
     found = {}
     for name in TRIM_NAMES:
         lines = re.findall(rf"(?m)^{name} = (\S+)\s*$", text)

@@ -114,31 +114,34 @@ C {code_shown.sym} -640 340 0 0 {name=CONTROL only_toplevel=false value="* The k
 .control
 set wr_singlescale
 set wr_vecnames
+* The working state, which every analysis's own operating point is held to besides the rails
+* (benches/netlist.sh writes out each checked analysis): X follows the grounded Y inputs, and
+* neither rail carries 1 mA. The kit's res_xhigh_po false states carry mA to hundreds of mA
+*@state (abs(v(xa)) gt 0.05) + (abs(v(xb)) gt 0.05) + (vecmax(abs(i(vdd))) gt 1e-3) + (vecmax(abs(i(vss))) gt 1e-3)
 * KLU solves the extracted netlist with wire resistance several times faster than the default
-* solver, but ngspice 45 has no noise analysis under KLU, so the noise run goes back to SPARSE
+* solver; ngspice 45 has no noise analysis under KLU, so the checked noise runs under Sparse
 option klu
-op
+*@checked op
 wrdata conveyor_op.txt i(vdd) i(vss)
 
 * Y1 drives both sides: gain, peaking and Z copies
-ac dec 25 1k 100meg
+*@checked ac dec 25 1k 100meg
 wrdata conveyor_y.txt v(y1) v(xa) v(xb) i(vxa) i(vxb) i(vzap1) i(vzap2) i(vzan) i(vzbp) i(vzbn)
 
 * test current into each X pin in turn
 alter @vy1[acmag]=0
 alter @ixa[acmag]=1
-ac lin 3 10k 250k
+*@checked ac lin 3 10k 250k
 wrdata conveyor_zxa.txt v(xa) i(vxa)
 alter @ixa[acmag]=0
 alter @ixb[acmag]=1
-ac lin 3 10k 250k
+*@checked ac lin 3 10k 250k
 wrdata conveyor_zxb.txt v(xb) i(vxb)
 alter @ixb[acmag]=0
 alter @vy1[acmag]=1
 
 * ZA+ current noise through HZAP1 at 1 V/A
-option sparse
-noise v(nzap1) vy1 dec 20 1k 1meg
+*@checked noise v(nzap1) vy1 dec 20 1k 1meg
 setplot previous
 wrdata conveyor_noise.txt onoise_spectrum
 .endc"}

@@ -9,8 +9,8 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from spicedata import (DataError, at_frequency, check_reach, column, frequency_scale,  # noqa: E402
-                       integrate_density, read_table)
+from spicedata import (DataError, at_frequency, check_reach, check_state, column,  # noqa: E402
+                       frequency_scale, integrate_density, read_table)
 
 OP_FILE = "conveyor_op.txt"
 Y_FILE = "conveyor_y.txt"
@@ -104,6 +104,7 @@ def output_noise_na(folder):
 def figures(folder):
     """({figure: value}, {figure: the pin or output that gave it})."""
     folder = Path(folder)
+    check_state(folder, dc_currents=True)
     values, sources = {}, {}
 
     impedances = {pin: x_impedances(folder, pin) for pin in ZX_FILES}

@@ -90,8 +90,10 @@ set wr_vecnames
 * slow_cold mismatch sample (14) on such a state, with a centre tap at -31 kV; a chip
 * powering up cannot reach it. Steps of at most 10 ns keep each Newton solve near the last
 * state: with 0.1 us steps, sample 16 jumped onto such a state in the ramp. The record is the
-* two periods from 100 us, on a fixed 0.1 us step
-tran 0.1u 300u 100u 10n uic
+* two periods from 100 us, on a fixed 0.1 us step. Every net stays within the rails over the
+* record and neither rail carries 1 mA, or the run is repeated under another solver, then refused
+*@state (vecmax(abs(i(vdd))) gt 1e-3) + (vecmax(abs(i(vss))) gt 1e-3)
+*@checked tran 0.1u 300u 100u 10n uic
 linearize v(xa) v(y2) v(vdd) v(vss)
 wrdata conveyor_thd.txt v(xa) v(y2) v(vdd) v(vss)
 .endc"}

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from spicedata import DataError, column, read_table  # noqa: E402
+from spicedata import DataError, check_state, column, read_table  # noqa: E402
 
 RECORD_FILE = "conveyor_thd.txt"
 FUNDAMENTAL_HZ = 10e3
@@ -56,6 +56,7 @@ def check_rails(time, volts, vdd, vss, path):
 
 
 def thd_pct(folder):
+    check_state(folder)
     path = Path(folder) / RECORD_FILE
     table = read_table(path)
     time = column(table, "time", path)

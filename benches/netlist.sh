@@ -1,8 +1,10 @@
 #!/bin/sh
-# Netlists the testbenches with xschem into build/benches, or into the folder given.
+# Netlists the testbenches with xschem into build/benches, or into the folder given; the checked
+# analyses cover the nets of the cells in build/netlist, or in the second folder given.
 set -eu
 cd "$(dirname "$0")/.."
 out=${1:-build/benches}
+cells=${2:-build/netlist}
 mkdir -p "$out" "${HOME:?}/.xschem"
 
 for bench in conveyor conveyor_thd ac supply psrr noise; do
@@ -23,4 +25,5 @@ for bench in conveyor conveyor_thd ac supply psrr noise; do
     if grep -q '^\*@trim_search$' "$out/$bench.spice"; then
         python3 benches/trim_insert.py "$out/$bench.spice" "${TRIM_SIZING:-build/size/trim.json}"
     fi
+    python3 benches/checked.py "$out/$bench.spice" "$cells"
 done

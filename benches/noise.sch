@@ -98,49 +98,18 @@ C {code_shown.sym} -640 340 0 0 {name=CONTROL only_toplevel=false value="* Start
 .control
 set wr_singlescale
 set wr_vecnames
-* The working state, which every analysis's own operating point is held to (benches/netlist.sh
-* writes out each checked analysis): filter nodes within 50 mV of GND, every pair source
-* between -0.75 V and GND
-*@state (abs(v(in1)) gt 0.05) + (abs(v(in2)) gt 0.05) + (abs(v(in3)) gt 0.05) + (abs(v(x1.c1n)) gt 0.05) + (abs(v(x1.xa1)) gt 0.05) + (abs(v(x1.xb1)) gt 0.05) + (abs(v(x1.xb2)) gt 0.05) + (v(x1.xu1.sa1p) gt 0) + (v(x1.xu1.sa1p) lt -0.75) + (v(x1.xu1.sa1n) gt 0) + (v(x1.xu1.sa1n) lt -0.75) + (v(x1.xu1.sa2p) gt 0) + (v(x1.xu1.sa2p) lt -0.75) + (v(x1.xu1.sa2n) gt 0) + (v(x1.xu1.sa2n) lt -0.75) + (v(x1.xu1.sb1p) gt 0) + (v(x1.xu1.sb1p) lt -0.75) + (v(x1.xu1.sb1n) gt 0) + (v(x1.xu1.sb1n) lt -0.75) + (v(x1.xu1.sb2p) gt 0) + (v(x1.xu1.sb2p) lt -0.75) + (v(x1.xu1.sb2n) gt 0) + (v(x1.xu1.sb2n) lt -0.75) + (v(x1.xu2.sa1p) gt 0) + (v(x1.xu2.sa1p) lt -0.75) + (v(x1.xu2.sa1n) gt 0) + (v(x1.xu2.sa1n) lt -0.75) + (v(x1.xu2.sa2p) gt 0) + (v(x1.xu2.sa2p) lt -0.75) + (v(x1.xu2.sa2n) gt 0) + (v(x1.xu2.sa2n) lt -0.75) + (v(x1.xu2.sb1p) gt 0) + (v(x1.xu2.sb1p) lt -0.75) + (v(x1.xu2.sb1n) gt 0) + (v(x1.xu2.sb1n) lt -0.75) + (v(x1.xu2.sb2p) gt 0) + (v(x1.xu2.sb2p) lt -0.75) + (v(x1.xu2.sb2n) gt 0) + (v(x1.xu2.sb2n) lt -0.75)
+* The working state, which every analysis's own operating point is held to besides the rails
+* (benches/netlist.sh writes out each checked analysis): the filter nodes within 50 mV of GND, and
+* neither rail carries 2 mA. The kit's res_xhigh_po false states carry mA to hundreds of mA
+*@state (abs(v(in1)) gt 0.05) + (abs(v(in2)) gt 0.05) + (abs(v(in3)) gt 0.05) + (abs(v(x1.c1n)) gt 0.05) + (abs(v(x1.xa1)) gt 0.05) + (abs(v(x1.xb1)) gt 0.05) + (abs(v(x1.xb2)) gt 0.05) + (vecmax(abs(i(vdd))) gt 2e-3) + (vecmax(abs(i(vss))) gt 2e-3)
 option klu
-option gminsteps=0
 *@checked op
 * The code search at 27 C, then back at the corner's temperature with that code (benches/netlist.sh
 * puts the shared search here); the search ends on a checked operating point
 *@trim_search
-* The low-pass gain at 10 kHz on a checked sweep, which the noise analysis must agree with: it
-* solves its own operating point, as every analysis does, and runs only under Sparse
-alter @iin3[acmag]=1
-*@checked ac lin 1 10k 10k
-let noise_tmp = abs(i(vout))
-set noise_gain = "$&noise_tmp"
-option sparse
-set noise_try = 0
-set noise_ok = 0
-while $noise_ok eq 0
-  if $noise_try eq 1
-    optran 0 0 0 10n 10u 0
-  end
-  if $noise_try eq 2
-    echo bench_state_failed after noise
-    break
-  end
-  noise v(nsense) iin3 dec 20 1k 1meg
-  let noise_tmp = onoise_total * 1e9
-  set noise_total = "$&noise_tmp"
-  setplot previous
-  * dec 20 from 1 kHz puts 10 kHz at index 20
-  let noise_tmp = abs(onoise_spectrum[20] / inoise_spectrum[20] / $noise_gain - 1) gt 1e-3
-  set noise_bad = "$&noise_tmp"
-  if $noise_bad eq 0
-    set noise_ok = 1
-  else
-    echo bench_state_retry after noise (try $noise_try)
-    let noise_tmp = $noise_try + 1
-    set noise_try = "$&noise_tmp"
-  end
-end
-optran 1 0 1 100n 10u 0
-option klu
-echo out_noise_na = $noise_total
+* OUT current noise from IN3's noise analysis, whose own operating point is checked by its
+* gain at 10 kHz against a checked sweep
+*@checked noise v(nsense) iin3 dec 20 1k 1meg
+let noise_tmp = onoise_total * 1e9
+echo out_noise_na = $&noise_tmp
 .endc"}

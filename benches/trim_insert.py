@@ -1,8 +1,7 @@
 #!/usr/bin/env python3
 """Puts the shared f0 trim search (benches/trim_search.spice) in place of the "*@trim_search"
-line of a netlisted bench, for the number of code bits that the trim's sizing gives, then writes
-out each "*@checked ANALYSIS" line as the analysis with its operating point held to the deck's
-"*@state EXPRESSION" (benches/checked_analysis.spice).
+line of a netlisted bench, for the number of code bits that the trim's sizing gives. Its
+"*@checked" lines are written out afterwards by benches/checked.py, as the bench's own are.
 
     trim_insert.py DECK BITS     (BITS: a number, or a trim.json written by himsi size)
 """
@@ -13,10 +12,7 @@ import sys
 from pathlib import Path
 
 SEARCH = Path(__file__).resolve().parent / "trim_search.spice"
-CHECKED = Path(__file__).resolve().parent / "checked_analysis.spice"
 MARK = "*@trim_search"
-STATE = "*@state "
-CHECK = "*@checked "
 
 
 class InsertError(Exception):
@@ -53,32 +49,8 @@ def insert(text, bits, search=None):
                 .replace("@TRIM_BITS@", " ".join(str(k) for k in range(bits))))
     if "@TRIM_" in body:
         raise InsertError("the search holds a placeholder that is not filled")
-    text = "\n".join(body.rstrip("\n") if line.strip() == MARK else line
+    return "\n".join(body.rstrip("\n") if line.strip() == MARK else line
                      for line in text.splitlines()) + "\n"
-    return checked(text)
-
-
-def checked(text, template=None):
-    """Each "*@checked ANALYSIS" line written out with the deck's state check."""
-    states = [line.strip()[len(STATE):].strip() for line in text.splitlines()
-              if line.strip().startswith(STATE)]
-    if len(states) != 1 or not states[0]:
-        raise InsertError(f"the deck has {len(states)} '{STATE.strip()}' lines, not one")
-    block = template if template is not None else CHECKED.read_text()
-    out = []
-    for line in text.splitlines():
-        if not line.strip().startswith(CHECK):
-            out.append(line)
-            continue
-        analysis = line.strip()[len(CHECK):].strip()
-        kind = analysis.split()[0].lower() if analysis else ""
-        if kind not in ("op", "ac"):
-            raise InsertError(f"'{line.strip()}': only op and ac are checked")
-        # an ac analysis leaves its operating point in the plot before its own
-        view = "" if kind == "op" else "setplot previous"
-        out.append(block.rstrip("\n").replace("@ANALYSIS@", analysis)
-                   .replace("@OP_PLOT@", view).replace("@STATE@", states[0]))
-    return "\n".join(out) + "\n"
 
 
 def main(argv):

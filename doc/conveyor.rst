@@ -163,4 +163,8 @@ column, so that the wiring from the stack's drains to the pin stays inside the l
 
 Sign-off extracts the layout with wire resistance (parasitics = "rc"), about 33,000 resistors.
 The conveyor bench therefore solves under KLU, which is several times faster on that netlist,
-and returns to SPARSE for the noise run, which ngspice 45 does not support under KLU.
+and returns to SPARSE for the noise run, which ngspice 45 does not support under KLU. Each of its
+analyses is held to the working state (every net within the rails by 0.1 V, neither rail at
+1 mA, X within 50 mV of the grounded Y inputs) and rerun, or the run is refused, because the
+kit's res_xhigh_po gives the conveyor DC states far outside the rails (design review, False DC
+states of the kit's resistor).

@@ -575,7 +575,7 @@ revision and the plan's items it touches. Figures are from ``signoff sim signoff
    * - A second DC state in the biquad (tt sample 23, U2's KA2 at -24 V, Q 11.2)
      - The ac bench solves under KLU without gmin stepping, and every analysis's own operating
        point is held to the working state (next row)
-     - mc_bp_q on the schematic over 30 samples; pending row plan:dc:second_solution stays open
+     - mc_bp_q on the schematic over 30 samples; False DC states of the kit's resistor
    * - An analysis's own operating point on another state while the op before it was right
        (seen on 25 December 2026: tt sample 3 under KLU and sample 25 under Sparse, U2's SB1N
        near +12 V, V(U2.XB) near zero, lp_f0 244.36 kHz and bp_q 0.7376 in sample 3 against
@@ -586,9 +586,9 @@ revision and the plan's items it touches. Figures are from ``signoff sim signoff
        refused (The filter's passives, The ac bench on the schematic)
      - ``test_state_check_reruns_and_then_refuses_an_analysis_off_the_working_state``,
        ``test_a_run_with_an_analysis_off_the_working_state_fails``,
-       ``test_checked_analyses_are_written_out_with_the_state_check``; mc_lp_f0, mc_bp_q and
-       xb_peak_db on the schematic over 30 samples. The conveyor bench (no check) was probed
-       against Sparse over 30 samples (Runs, KLU and Sparse)
+       ``test_each_analysis_is_written_out_with_its_operating_point``; mc_lp_f0, mc_bp_q and
+       xb_peak_db on the schematic over 30 samples. Every other bench is checked the same way
+       now (False DC states of the kit's resistor)
    * - Plan, the low-pass f0 does not move with R3 (equation (5))
      - On the transistor-level biquad the low-pass 90 degree point moves by +0.079 per unit
        change of ln R3; the band-pass centre by +0.013
@@ -653,6 +653,163 @@ junction capacitances and the filter's passives) carries the same terms. Run on 
 and 340.67 kHz at tt, slow_cold and fast_hot, against 255.35, 196.54 and 341.41 kHz from the ac
 bench on the schematic (``signoff sim`` of the same day). The trim's code prediction uses that
 model, now with the banks in place.
+
+False DC states of the kit's resistor
+-------------------------------------
+
+The review of the biquad's schematic landing (F1) found a clean-clone CI red on its host: the
+extracted conveyor's tt mismatch sample 19 settled with the centre tap CB2 at -1.54 MV, 2.8 mA
+from VDD, and a copy error of 5602 %. The kit's combined res_xhigh_po multiplies its body by
+1 - bp2 + bp2 sqrt(1 + (bq2 |V| Efac)^2) with bp2 = -0.1228, which passes zero at 8 to 9 V per
+um of body (about 28 V across a 3.02 um degeneration half, 59 V across a 7.13 um filter
+resistor) and is negative beyond, where the body carries mA whatever the voltage. The MOS
+junctions break down at 12.6 V in the kit's models and can feed such a current. Each ngspice
+analysis solves its own operating point from the start, and which state it finds depends on the
+host. On this machine the schematic netlist's tt mismatch sample 11 lands on one in the first
+operating point under KLU, with CA2 at -1.19 MV, 5.5 mA from VDD and XA dead at -0.43 V, and
+sample 15's gmin stepping overflowed the nulling resistor's expression (``signoff sim
+signoff/himsi.toml conveyor --schematic``, 25 December 2026, before the checks below). In
+silicon, poly does not turn negative, and none of these states exists.
+
+Nets of the conveyor whose DC paths run only through res_xhigh_po bodies, MiM plates, gates and
+junctions that are reverse-biased in one direction:
+
+=====================================  ===========================================  ================
+Net                                    Its DC paths                                 Left open
+=====================================  ===========================================  ================
+CA1 to CB2, the pairs' centre taps     degeneration halves, RK, and the n+ of the   below
+and p-well bodies                      pair, cascode and replica in that p-well
+pair sources SA1P to SB2N              a degeneration half, the tail's drain        above
+replica sources QA1 to QB2             RK, the replica's source in the p-well       above
+J, K, D and G nets of each side        PMOS drains, and n+ in the pair's p-well     below, by C
+ZCA, ZCB, the Miller nulling nets      RZ and the Miller MiM                        both
+VCQ                                    RCQ, RCP and gates                           both
+VRP, VCN, VRM                          a PMOS drain and a resistor                  below
+VCP, VRN, VCM                          an NMOS drain and a resistor                 above
+=====================================  ===========================================  ================
+
+A ZC net carries no DC current but RZ's, so without a shunt it sits at X; the benches carry no
+rshunt but the conveyor THD bench's, which no row uses. The biquad's own resistors (R1 to R3 and
+RXB) run from an X pin to GND.
+
+We proposed junction clamps for these nets: an off nfet_01v8_lvt drain on the substrate below
+each net open downward and an off pfet_01v8_lvt drain in a VDD n-well above each net open
+upward, 22 devices a conveyor, leaving ZC and VCQ bare. One reviewer who had no part in it read
+the proposal against the issue, the plan and the specification, and probed the built netlists
+with the clamps added in ngspice:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - K1
+     - The kit's subcircuit puts a linear head of about 92 Ohm between each terminal and the
+       body, so the body can sit past its zero while its terminals stay near the rails, with
+       V_zero / 184 Ohm in a loop (155 mA for a 3.02 um body). With the clamps, a nodeset on
+       RA1P's internal nodes converged at every corner with the body at 28.6 V, SA1P at
+       -1.56 V, CA1 at +2.62 V and XA dead; a second ran through the clamps at 67 mA.
+     - serious
+     - No clamp is added: a rail clamp cannot bound a body, so the clamps are a convergence
+       aid, not a cure. The cure is the benches' check below, which holds every net to the
+       rails and each rail under 1 or 2 mA.
+     - ``test_a_forced_false_state_comes_back_or_is_refused`` (a degeneration body and a
+       filter resistor's body forced across their zero)
+   * - K2
+     - The VRP and VCP clamps close a loop VSS, RCQ, RCP, VDD through VCQ: 287 mA at tt
+       (269 and 328 mA at slow_cold and fast_hot), bodies at 63.6 and 99.7 V, held through a
+       2 us transient. The argument that VCQ needs no clamp was wrong.
+     - serious
+     - As K1; the table above no longer claims VCQ is held.
+     - As K1
+   * - K3
+     - The biquad's filter resistors have the same states with or without clamps: R1's body
+       forced across its zero put U1's XA1 at +12.0 V with 258 mA from VDD.
+     - serious
+     - As K1. The only circuit cure is a resistor whose model is linear: res_high_po is linear
+       in the combined set, but at 325 against 2000 Ohm/sq it needs about six times the length,
+       and it would change the plan's resistor, its tempco study and its noise. Not taken in
+       this repair; it stays with the plan (pending row plan:dc:second_solution).
+     - ``test_a_forced_false_state_comes_back_or_is_refused`` (R1's body on the ac bench)
+   * - K4
+     - 22 more devices a conveyor renumber the mismatch draws: at one seed, U2.XB's offset in
+       sample 19 moved from 4.8 to 18.4 mV. A green sample after the change proves nothing.
+     - minor
+     - No clamps, so the draws are unchanged; the forced-state tests carry the evidence, not a
+       sample number.
+     - ``test_a_forced_false_state_comes_back_or_is_refused``
+   * - K5
+     - The proposal's margins were optimistic: at slow_cold with +-0.2 V at the inputs the
+       centre tap sits 0.118 V above VSS, not 0.2 V; the PMOS clamps see 1.36 V at fast_hot
+       and leak 0.90 nA.
+     - minor
+     - No clamps; nothing forward-biased in the probe.
+     - Not applicable
+
+The reviewer found the clamps reverse-biased at every locked corner, over DC sweeps of the Y
+inputs to +-0.3 V, with no visible effect on copy error, X impedance or noise; with a CB2 nodeset of
+-1.5 MV at slow_cold the clamped netlist came back to the working state where the unclamped one
+stayed with CB2 at -25.6 V. That probe used ngspice's defaults (Sparse, gmin stepping); on
+the benches' settings below, the same nodeset returns without clamps.
+
+So the benches carry the cure. Every analysis of every bench is written out by
+benches/checked.py from benches/checked_analysis.spice and held to the working state: every net
+of our cells within the rails by 0.1 V (from the cells' netlists, 67 nets of the conveyor and
+150 of the biquad), neither rail over 1 mA (conveyor benches) or 2 mA (biquad benches), and the
+deck's own conditions (X within 50 mV of the grounded Y inputs; the filter nodes within 50 mV of
+GND). A transient is held at its extremes over the record, and a noise analysis, which leaves
+no operating point, by its gain at one point against a checked sweep. An analysis off the state
+is rerun under Sparse, then from a 10 us transient operating point; a run where none holds
+prints bench_state_failed and its post script refuses it. Gmin stepping is left out, because it
+walked the nulling resistor into overflow in sample 15. A transient operating point has the DC
+node voltages but not the DC currents (444 against 309 uA from VDD in sample 15's first
+operating point), so the conveyor and supply benches refuse a run that rested on one. A check of
+each body's own voltage, which would catch K1's states directly, cannot be written for the
+extracted netlists, whose devices sign-off renumbers.
+
+With the checks, ``signoff sim`` of every bench on the schematic at the three corners and over
+30 samples at tt (25 December 2026) met every row the benches feed; the conveyor's samples 7 and
+11 and the ac bench's samples 5, 6, 17, 20 and 26 left the state on the first try of one
+analysis and held on the second.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - F1
+     - Extracted conveyor, tt sample 19, on the review's host: CB2 at -1.54 MV, 5602 % copy
+       error; CI red there and green where it landed.
+     - serious
+     - Every analysis of the conveyor, conveyor THD, ac, supply, PSRR and noise benches held to
+       the working state, rerun or refused (above); no circuit change (K1 to K3).
+     - ``test_a_forced_false_state_comes_back_or_is_refused`` (CB2 at -1.5 MV and a
+       degeneration body on the conveyor bench; U1's KA2 at -26 V and R1's body on the ac
+       bench, each back on the free run's figures within 1e-3 or refused);
+       ``test_a_net_just_past_a_rail_is_rerun_then_refused``,
+       ``test_a_transient_is_held_at_its_extremes``,
+       ``test_a_transient_operating_point_is_refused_only_where_dc_currents_count``,
+       ``test_trim_post_for_the_supply_refuses_a_transient_operating_point``; mc rows over 30
+       samples in sign-off
+   * - F2
+     - R3 doubled was not caught: at fast_hot the search ends on code 63 and the post script
+       refused the run, which sign-off counts as no catch.
+     - serious
+     - An end code is measured; the ac bench prints trim_margin_codes, held at 1 or more at
+       every corner and over 30 samples by the own rows trim_margin and mc_trim_margin (stretch
+       rows with goals on their schematic figures until the biquad has a layout, because the
+       locked pending list has no row for them)
+     - Sign-off's fault check: r3_doubled caught by bp_q on the schematic at all three corners
+       (0.359, 0.363 and 0.355, fast_hot at code 63); ``test_margin_counts_the_codes_to_the_nearer_end``,
+       ``test_a_trim_at_an_end_prints_its_figures_with_no_margin``
 
 Runs
 ----

@@ -207,13 +207,14 @@ under Sparse in sample 25, on a state with U2's SB1N near +12 V. V(U2.XB) then r
 (xb_peak_db 142 dB) and Q moved by up to 0.06. An op by transient (ngspice's optran) settled
 those two but put node N at +0.138 V at fast_hot, where Q read 0.669 against 0.704.
 
-So every analysis of the bench, the search's included, is checked. The deck states its working
-state once (``*@state``: filter nodes within 50 mV of GND, every pair source between -0.75 V and
-GND), and benches/netlist.sh writes out each ``*@checked`` analysis from
-benches/checked_analysis.spice: the analysis runs, its own operating point (kept by ``option
-keepopinfo``) is held to the state, and a failing analysis is rerun under Sparse, then under KLU
-from a 10 us transient op. A run where no try passes prints bench_state_failed, and the post
-script refuses it. ``signoff sim signoff/himsi.toml ac --schematic`` on 25 December 2026, with
+So every analysis of the bench, the search's included, is checked, as in every other bench
+(design review, False DC states of the kit's resistor). The working state is every net of both
+conveyors and of the biquad cell within the rails by 0.1 V, neither rail carrying 2 mA, and the
+deck's own ``*@state`` conditions (the filter nodes within 50 mV of GND). benches/checked.py
+writes out each ``*@checked`` analysis from benches/checked_analysis.spice: the analysis runs,
+its own operating point (kept by ``option keepopinfo``) is held to the state, and a failing
+analysis is rerun under Sparse, then under KLU from a 10 us transient op. A run where no try
+passes prints bench_state_failed, and the post script refuses it. ``signoff sim signoff/himsi.toml ac --schematic`` on 25 December 2026, with
 the trim search and the checked analyses, gave:
 
 ==================  ========  ===========  ==========  ==================

@@ -1,6 +1,7 @@
 """Tests of the biquad ac bench's post script: made-up tables, and the ideal biquad in ngspice."""
 
 import math
+import os
 import re
 import shutil
 import subprocess
@@ -18,6 +19,7 @@ CASES = Path(__file__).resolve().parent / "cases" / "benches"
 IDEAL = CASES / "biquad_ideal.spice"
 TRIMMED = CASES / "biquad_trim_ideal.spice"
 INSERT = Path(__file__).resolve().parents[1] / "benches" / "trim_insert.py"
+CHECKED = Path(__file__).resolve().parents[1] / "benches" / "checked.py"
 GOOD_TRIM = {"trim_code": "24", "trim_code_max": "63", "trim_temp_search": "27",
              "trim_temp_measure": "27"}
 
@@ -291,6 +293,10 @@ def _trimmed(tmp_path, temp="85", state=None, **params):
     done = subprocess.run([sys.executable, str(INSERT), str(deck), "6"], capture_output=True,
                           text=True, timeout=60)
     assert done.returncode == 0, done.stderr
+    # the deck defines its own cells, whose nets the checked analyses hold to the rails
+    done = subprocess.run([sys.executable, str(CHECKED), str(deck), str(tmp_path)],
+                          capture_output=True, text=True, timeout=60)
+    assert done.returncode == 0, done.stderr
     (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
     done = subprocess.run([ngspice, "-b", deck.name], cwd=tmp_path, capture_output=True,
                           text=True, timeout=300)
@@ -373,3 +379,22 @@ def test_trim_post_passes_a_good_run_and_refuses_a_bad_one(tmp_path):
     assert run_post("trim_post.py", tmp_path, {"SIGNOFF_TEMP": "27"})[0] == 1
     (tmp_path / "run.log").unlink()
     assert run_post("trim_post.py", tmp_path, {"SIGNOFF_TEMP": "27"})[0] == 1
+
+
+def test_trim_post_for_the_supply_refuses_a_transient_operating_point(tmp_path):
+    # a transient operating point has the working state's node voltages but not its currents
+    script = str(Path(__file__).resolve().parents[1] / "benches" / "trim_post.py")
+
+    def post(*args):
+        done = subprocess.run([sys.executable, script, *args, str(tmp_path)], capture_output=True,
+                              text=True, timeout=60, env=os.environ | {"SIGNOFF_TEMP": "27"})
+        return done.returncode, done.stderr
+
+    for mark in ("bench_state_transient after op\n", "Note: Transient op started\n"):
+        write_log(tmp_path, extra=mark)
+        assert post() == (0, "")
+        code, err = post("--dc")
+        assert code == 1 and "transient operating point" in err
+    write_log(tmp_path)
+    assert post("--dc") == (0, "")
+    assert post("--ac")[0] == 2

@@ -142,6 +142,8 @@ def _ngspice(deck, folder):
     path.write_text(deck)
     run = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True,
                          text=True, timeout=600)
+    # as sign-off does, for the post scripts' state checks
+    (folder / "run.log").write_text(run.stdout + run.stderr)
     assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
     return run.stdout
 

@@ -11,7 +11,8 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent / "cases" / "benches"))
-from support import BENCHES, KT, netlist_benches, printed, run_on_stand_in, run_post, write_table  # noqa: E402
+from support import (BENCHES, KT, netlist_benches, printed, run_on_stand_in, run_post,  # noqa: E402
+                     stand_in_cells, write_table)
 
 sys.path.insert(0, str(BENCHES))
 import conveyor_post  # noqa: E402
@@ -57,6 +58,7 @@ def write_case(folder, zx=None, q=None, gains=None, supplies=(200e-6, 215e-6), d
 
     write_table(folder / "conveyor_op.txt", {"vdd": 0.9, "i(vdd)": -supplies[0], "i(vss)": supplies[1]})
     write_table(folder / "conveyor_noise.txt", {"frequency": noise_freq, "onoise_spectrum": np.full(len(noise_freq), density)})
+    (folder / "run.log").write_text("Circuit: * conveyor testbench\nNo. of Data Rows : 1\n")
     return folder
 
 
@@ -254,7 +256,7 @@ def test_no_run_folder_fails():
 
 @pytest.fixture(scope="module")
 def decks(tmp_path_factory):
-    return netlist_benches(tmp_path_factory.mktemp("decks"))
+    return netlist_benches(tmp_path_factory.mktemp("decks"), stand_in_cells(tmp_path_factory.mktemp("cells")))
 
 
 def test_deck_connects_every_pin(decks):

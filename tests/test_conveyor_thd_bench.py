@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent / "cases" / "benches"))
-from support import netlist_benches, printed, run_on_stand_in, run_post, write_table  # noqa: E402
+from support import netlist_benches, printed, run_on_stand_in, run_post, stand_in_cells, write_table  # noqa: E402
 
 POST = "conveyor_thd_post.py"
 HZ = 10e3
@@ -27,6 +27,7 @@ def record(folder, periods=2.0, step=STEP, tones=None, hz=HZ, time=None, offset=
     write_table(folder / "conveyor_thd.txt", {"time": time, "v(xa)": volts, "v(y2)": 0.2 * np.sin(phase),
                                               "v(vdd)": np.full_like(time, VDD),
                                               "v(vss)": np.full_like(time, -VDD)})
+    (folder / "run.log").write_text("Circuit: * conveyor_thd testbench\nNo. of Data Rows : 2001\n")
     return folder
 
 
@@ -144,7 +145,8 @@ def test_missing_rail_column_fails(tmp_path):
 
 @pytest.fixture(scope="module")
 def deck(tmp_path_factory):
-    return netlist_benches(tmp_path_factory.mktemp("decks")) / "conveyor_thd.spice"
+    cells = stand_in_cells(tmp_path_factory.mktemp("cells"))
+    return netlist_benches(tmp_path_factory.mktemp("decks"), cells) / "conveyor_thd.spice"
 
 
 def test_stand_in_thd_matches_closed_form(deck, tmp_path):

@@ -15,39 +15,28 @@ CASES = ROOT / "tests" / "cases" / "benches"
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(CASES))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import checked  # noqa: E402
 import trim_insert  # noqa: E402
 from support import printed  # noqa: E402
 from test_biquad_predictions import bench_figure, within  # noqa: E402
 from test_trim import BUILD  # noqa: E402
 
-BENCH = BUILD / "benches" / "noise.spice"
-START = "* The low-pass gain at 10 kHz on a checked sweep"
 RESISTORS = ("R1", "R2", "R3", "RXB")
+NOISE = "*@checked noise v(nsense) iin3 dec 20 1k 1meg\necho out_noise_na = $&onoise_total\n"
 
 
-def noise_lines():
-    """The bench's noise measurement, with its reference sweep run plainly: the ideal biquad's
-    integrator nodes have no DC path, so its operating point is not the transistor biquad's
-    working state and the state check does not apply to it."""
-    assert BENCH.is_file(), f"{BENCH} is missing; run make"
-    text = BENCH.read_text()
-    assert START in text, "the noise deck has no measurement"
-    lines = text[text.index(START):text.index(".endc")]
-    head, rest = lines.split("option keepopinfo\n", 1)
-    block_end = rest.index("optran 1 0 1 100n 10u 0\n") + len("optran 1 0 1 100n 10u 0\n")
-    assert "  ac lin 1 10k 10k\n" in rest[:block_end]
-    return head + "ac lin 1 10k 10k\n" + rest[block_end:]
-
-
-def run_ideal(tmp_path, lines):
-    """The ideal banked biquad, searched, then measured by the given noise lines."""
+def run_ideal(tmp_path, edit=None):
+    """The ideal banked biquad, searched, then its OUT current noise from IN3 by a checked noise
+    analysis, as the noise bench measures it; edit changes the written-out deck."""
     ngspice = shutil.which("ngspice")
     assert ngspice, "ngspice is not on PATH"
     text = (CASES / "biquad_trim_ideal.spice").read_text()
     text = text.replace("VOUT out 0 0\n", "VOUT out 0 0\nHSENSE nsense 0 VOUT 1\n")
     head, tail = text.split("*@trim_search\n")
-    deck = head + "*@trim_search\n" + lines + tail[tail.index(".endc"):]
-    (tmp_path / "noise.spice").write_text(trim_insert.insert(deck, 6))
+    deck = tmp_path / "noise.spice"
+    deck.write_text(head + "*@trim_search\n" + NOISE + tail[tail.index(".endc"):])
+    text = checked.checked(trim_insert.insert(deck.read_text(), 6), [deck])
+    deck.write_text(edit(text) if edit else text)
     (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
     done = subprocess.run([ngspice, "-b", "noise.spice"], cwd=tmp_path, capture_output=True,
                           text=True, timeout=300)
@@ -56,20 +45,23 @@ def run_ideal(tmp_path, lines):
 
 
 def test_noise_on_the_checked_state_passes(tmp_path):
-    log = run_ideal(tmp_path, noise_lines())
+    log = run_ideal(tmp_path)
     assert "after noise" not in log
     # the ideal biquad's own resistors are its only noise: a few nA
-    assert 0.1 < printed(log)["out_noise_na"] < 10
+    assert 0.1 < printed(log)["out_noise_na"] * 1e9 < 10
 
 
 def test_noise_off_the_checked_gain_is_retried_then_refused(tmp_path):
     # a reference gain 1 % off stands for a noise analysis on another operating point
-    marker = "set noise_gain = $&noise_tmp\n"
-    assert marker in noise_lines()
-    lines = noise_lines().replace(marker, "let noise_tmp = noise_tmp * 1.01\n" + marker)
-    log = run_ideal(tmp_path, lines)
-    assert "bench_state_retry after noise (try 0)" in log
-    assert "bench_state_failed after noise" in log
+    marker = 'set bench_gain = "$&bench_gain"\n'
+
+    def off(text):
+        assert text.count(marker) == 1
+        return text.replace(marker, "let bench_gain = bench_gain * 1.01\n" + marker)
+
+    log = run_ideal(tmp_path, off)
+    assert "bench_state_retry after noise v(nsense) iin3 dec 20 1k 1meg (try 0)" in log
+    assert "bench_state_failed after noise v(nsense) iin3 dec 20 1k 1meg" in log
 
 
 @pytest.fixture(scope="module")

@@ -64,24 +64,3 @@ def test_command_line_rewrites_the_deck_or_fails(tmp_path):
     # a second pass finds no mark left, and says so
     done = subprocess.run([sys.executable, script, str(path), "6"], capture_output=True, text=True)
     assert done.returncode == 1 and "not one" in done.stderr
-
-
-def test_checked_analyses_are_written_out_with_the_state_check():
-    text = trim_insert.insert(deck(), 6)
-    assert "*@checked" not in text
-    # the search's sweeps and ops, and the deck's own sweep
-    assert text.count("let bench_tmp = (abs(v(in1)) gt 0.05)") == 4
-    assert text.count("setplot previous") == 2
-    assert "  ac dec 50 100 2meg" in text and "  ac dec 50 100 5meg" in text
-
-
-@pytest.mark.parametrize("states", [0, 2])
-def test_a_deck_without_exactly_one_state_check_fails(states):
-    text = deck().replace("*@state (abs(v(in1)) gt 0.05)\n", "*@state (abs(v(in1)) gt 0.05)\n" * states)
-    with pytest.raises(trim_insert.InsertError, match="'\\*@state' lines, not one"):
-        trim_insert.insert(text, 6)
-
-
-def test_only_op_and_ac_are_checked():
-    with pytest.raises(trim_insert.InsertError, match="only op and ac"):
-        trim_insert.checked("*@state 0\n*@checked tran 1n 1u\n")

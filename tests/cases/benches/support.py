@@ -48,9 +48,21 @@ def printed(stdout):
     return {match[1]: float(match[2]) for match in re.finditer(r"(?m)^(\w+) = (\S+)$", stdout)}
 
 
-def netlist_benches(folder):
-    done = subprocess.run(["sh", str(BENCHES / "netlist.sh"), str(folder)], capture_output=True, text=True, timeout=120)
+def netlist_benches(folder, cells=None):
+    """The bench decks netlisted into folder, their checked analyses over the nets of the cells
+    in build/netlist, or in the folder cells."""
+    command = ["sh", str(BENCHES / "netlist.sh"), str(folder)] + ([str(cells)] if cells else [])
+    done = subprocess.run(command, capture_output=True, text=True, timeout=120)
     assert done.returncode == 0, done.stderr
+    return folder
+
+
+def stand_in_cells(folder):
+    """A netlist folder with the stand-in as fdccii and the built biquad, for decks whose state
+    checks must name the stand-in's nets."""
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(STAND_IN, folder / "fdccii.spice")
+    shutil.copy(ROOT / "build" / "netlist" / "biquad.spice", folder / "biquad.spice")
     return folder
 
 
@@ -69,5 +81,7 @@ def run_on_stand_in(deck, folder, **params):
     assert ngspice, "ngspice is not on PATH"
     done = subprocess.run([ngspice, "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=120)
     log = done.stdout + done.stderr
+    # sign-off leaves ngspice's output in run.log, where the post scripts read the state checks
+    (folder / "run.log").write_text(log)
     assert done.returncode == 0 and not re.search(r"(?im)^\s*error", log), log[-3000:]
     return folder
