@@ -1,5 +1,8 @@
 # Himsi build: gm/ID tables, sizing of the worked case, schematics, netlists, layouts
-PYTHON ?= python3
+# The tool runs in its own environment under build/, made from pyproject.toml on first use
+BASE_PYTHON ?= python3
+VENV = build/venv
+PYTHON = $(VENV)/bin/python
 PYTHON_EXE ?= python3
 export PYTHON_EXE
 MAGIC ?= magic
@@ -14,27 +17,39 @@ GDS = build/layout/fdccii.gds
 BENCHES = build/benches/conveyor.spice build/benches/conveyor_thd.spice build/benches/ac.spice \
 	build/benches/supply.spice build/benches/psrr.spice build/benches/noise.spice
 
-.PHONY: all tables size biquad copies layout layout-only benches rules test signoff clean
+.PHONY: all venv tables size biquad copies layout layout-only benches rules test signoff clean
 
 all: tables size biquad benches layout rules
 
+# Only the environment's presence is a prerequisite: sign-off rebuilds its faults in a copy of
+# the project, where the files' times need not keep their order, and a fresh install there
+# would need the network. After a change of pyproject.toml, run make venv.
+$(VENV)/installed:
+	$(BASE_PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install -q -e '.[test]'
+	touch $@
+
+venv:
+	rm -f $(VENV)/installed
+	$(MAKE) --no-print-directory $(VENV)/installed
+
 tables: $(TABLES)
-$(TABLES): himsi/tables.py
+$(TABLES): himsi/tables.py | $(VENV)/installed
 	$(PYTHON) -m himsi.cli tables --out build/tables
 
 size: $(SIZES)
-$(SIZES) $(NETLIST) build/size/fdccii.json &: $(TABLES) $(CASE) $(wildcard himsi/*.py)
+$(SIZES) $(NETLIST) build/size/fdccii.json &: $(TABLES) $(CASE) $(wildcard himsi/*.py) | $(VENV)/installed
 	$(PYTHON) -m himsi.cli size $(CASE)
 
 # the trim and the biquad alone, from the worked case, the tables and the conveyor's last sizing:
 # a change of R1 to R3 does not size the conveyor again
 biquad: $(BIQUAD)
-$(BIQUAD) build/size/trim.json build/size/biquad.json &: $(CASE) $(TABLES) design/fdccii.sym himsi/biquad.py himsi/biquad_model.py himsi/trim.py himsi/passives.py himsi/schematic.py
+$(BIQUAD) build/size/trim.json build/size/biquad.json &: $(CASE) $(TABLES) design/fdccii.sym himsi/biquad.py himsi/biquad_model.py himsi/trim.py himsi/passives.py himsi/schematic.py | $(VENV)/installed
 	$(PYTHON) -m himsi.cli biquad $(CASE)
 
 # the conveyor's schematic and netlist from its last sizing, with the worked case's copy ratios
 # applied again ([conveyor.copies]), without the search
-copies:
+copies: | $(VENV)/installed
 	$(PYTHON) -m himsi.cli copies $(CASE)
 
 benches: $(BENCHES)
@@ -52,7 +67,7 @@ layout-only:
 rules: $(GDS)
 	$(PYTHON_EXE) layout/rules.py --gds $(GDS) --top fdccii --fingers build/layout/fdccii.fingers --devices build/size/fdccii.json
 
-test:
+test: | $(VENV)/installed
 	$(PYTHON) -m pytest -q -rxX
 
 signoff:

@@ -1,14 +1,11 @@
 #!/usr/bin/env python3
-"""Writes out each "*@checked ANALYSIS" line of a netlisted bench as the analysis with its
-operating point held to the working state (benches/checked_analysis.spice).
-
-The working state is the same for every bench: every net of our own cells in the deck lies
-within the rails by 0.1 V, plus the conditions of the deck's "*@state [EXPRESSION]" line. The
-nets come from the cells' netlists in build/netlist, which the deck includes.
+"""Writes out each "*@checked ANALYSIS" line of a netlisted bench with its operating point held
+to the working state: our cells' nets within the rails, and the deck's "*@state" conditions.
 
     checked.py DECK [NETLIST_FOLDER]
 """
 
+import math
 import re
 import sys
 from pathlib import Path
@@ -168,7 +165,7 @@ def _noise_reference(analysis):
         raise CheckError(f"'{analysis}': the sweep is not numbers") from None
     if per_decade < 1 or not 0 < low < high:
         raise CheckError(f"'{analysis}': not a sweep")
-    index = min(per_decade, int(per_decade * _log10(high / low)))
+    index = min(per_decade, int(per_decade * math.log10(high / low)))
     return words[1], words[2], index, low * 10 ** (index / per_decade)
 
 
@@ -181,17 +178,18 @@ def _number(text):
     return float(match[1]) * scale.get(match[2] or "", 1.0)
 
 
-def _log10(value):
-    import math
-    return math.log10(value)
-
-
 def checked(text, netlists, template=None):
     """The deck with each "*@checked ANALYSIS" line written out with the working-state check."""
     states = [line.strip() for line in text.splitlines() if line.strip().split()[:1] == [STATE]]
     if len(states) != 1:
         raise CheckError(f"the deck has {len(states)} '{STATE}' lines, not one")
     extra = states[0][len(STATE):].strip()
+    first = next((k for k, line in enumerate(text.splitlines()) if line.strip().startswith(CHECK)),
+                 None)
+    head = "\n".join(text.splitlines()[:first]) if first is not None else text
+    if first is not None and not re.search(r"(?m)^\s*set bench_gmin = [01]\s*$", head):
+        raise CheckError("the deck does not set bench_gmin to 0 or 1 before its first checked "
+                         "analysis")
     nets, vdd, vss = dut_nets(text, netlists)
     check = "\n".join(state_lines(nets, vdd, vss, extra))
     block = template if template is not None else TEMPLATE.read_text()

@@ -1,21 +1,22 @@
 * Templates of a checked analysis, filled in by benches/checked.py. Each ngspice analysis
 * solves its own operating point from the start, and the kit's res_xhigh_po gives our cells DC
 * states that no chip reaches, so each analysis is held to the working state and rerun under
-* Sparse, then under KLU from a 10 us transient, until it holds. A run where none holds prints
-* bench_state_failed, which the post scripts refuse. A transient operating point has the node
-* voltages of the DC one but not its supply currents (444 against 309 uA in one conveyor run),
-* so it is named in the log (bench_state_transient, or ngspice's own "Transient op started"),
-* and a post script that reads a DC current refuses it.
+* Sparse without gmin stepping, then under KLU from a 10 us transient, until it holds. A run
+* where none holds prints bench_state_failed, which the post scripts refuse. A transient
+* operating point has the node voltages of the DC one but not its supply currents (444 against
+* 309 uA in one conveyor run), so the log names the analysis being solved, and a post script
+* that reads a DC current refuses an op that rested on one.
 * @@ analysis
 option keepopinfo
 set bench_try = 0
 set bench_ok = 0
-* first Newton from the last solution, then source stepping and a transient operating point;
-* gmin stepping is left out, because it walked the kit's resistors into overflow
-optran 1 0 1 100n 10u 0
+* Newton, gmin stepping where the deck's bench_gmin is 1, source stepping, and a transient
+* operating point last
+optran 1 $bench_gmin 1 100n 10u 0
 while $bench_ok eq 0
   if $bench_try eq 1
     option sparse
+    optran 1 0 1 100n 10u 0
   end
   if $bench_try eq 2
     option klu
@@ -25,6 +26,7 @@ while $bench_ok eq 0
     echo bench_state_failed after @ANALYSIS@
     break
   end
+  echo bench_state_solving @ANALYSIS@ (try $bench_try)
   @ANALYSIS@
   set bench_plot = "$curplot"
   @OP_PLOT@
@@ -43,7 +45,7 @@ while $bench_ok eq 0
   end
 end
 option klu
-optran 1 0 1 100n 10u 0
+optran 1 $bench_gmin 1 100n 10u 0
 * @@ noise_reference
 * The noise analysis leaves no operating point to look at, so its gain at one point of the
 * sweep must agree within 0.1 % with a checked sweep at that point, with 1 A or 1 V of AC on
@@ -66,6 +68,7 @@ while $bench_ok eq 0
     echo bench_state_failed after @ANALYSIS@
     break
   end
+  echo bench_state_solving @ANALYSIS@ (try $bench_try)
   @ANALYSIS@
   setplot previous
   let bench_tmp = abs(onoise_spectrum[@INDEX@] / inoise_spectrum[@INDEX@] / $bench_gain - 1) gt 1e-3
@@ -82,6 +85,6 @@ while $bench_ok eq 0
     set bench_try = "$&bench_tmp"
   end
 end
-optran 1 0 1 100n 10u 0
+optran 1 $bench_gmin 1 100n 10u 0
 option klu
 alter @@SOURCE@[acmag] = $bench_acmag

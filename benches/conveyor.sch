@@ -119,8 +119,10 @@ set wr_vecnames
 * neither rail carries 1 mA. The kit's res_xhigh_po false states carry mA to hundreds of mA
 *@state (abs(v(xa)) gt 0.05) + (abs(v(xb)) gt 0.05) + (vecmax(abs(i(vdd))) gt 1e-3) + (vecmax(abs(i(vss))) gt 1e-3)
 * KLU solves the extracted netlist with wire resistance several times faster than the default
-* solver; ngspice 45 has no noise analysis under KLU, so the checked noise runs under Sparse
+* solver, and gmin stepping twice as fast as source stepping; ngspice 45 has no noise analysis
+* under KLU, so the checked noise runs under Sparse
 option klu
+set bench_gmin = 1
 *@checked op
 wrdata conveyor_op.txt i(vdd) i(vss)
 

@@ -93,6 +93,7 @@ set wr_vecnames
 * two periods from 100 us, on a fixed 0.1 us step. Every net stays within the rails over the
 * record and neither rail carries 1 mA, or the run is repeated under another solver, then refused
 *@state (vecmax(abs(i(vdd))) gt 1e-3) + (vecmax(abs(i(vss))) gt 1e-3)
+set bench_gmin = 1
 *@checked tran 0.1u 300u 100u 10n uic
 linearize v(xa) v(y2) v(vdd) v(vss)
 wrdata conveyor_thd.txt v(xa) v(y2) v(vdd) v(vss)

@@ -100,7 +100,9 @@ set wr_vecnames
 * (benches/netlist.sh writes out each checked analysis): the filter nodes within 50 mV of GND, and
 * neither rail carries 2 mA. The kit's res_xhigh_po false states carry mA to hundreds of mA
 *@state (abs(v(in1)) gt 0.05) + (abs(v(in2)) gt 0.05) + (abs(v(in3)) gt 0.05) + (abs(v(x1.c1n)) gt 0.05) + (abs(v(x1.xa1)) gt 0.05) + (abs(v(x1.xb1)) gt 0.05) + (abs(v(x1.xb2)) gt 0.05) + (vecmax(abs(i(vdd))) gt 2e-3) + (vecmax(abs(i(vss))) gt 2e-3)
+* no gmin stepping: under the default solver it settled tt sample 23 with U2's KA2 at -24 V
 option klu
+set bench_gmin = 0
 *@checked op
 * The code search at 27 C, then back at the corner's temperature with that code (benches/netlist.sh
 * puts the shared search here); the search ends on a checked operating point

@@ -138,19 +138,22 @@ def integrate_density(freq, density, low, high, path):
 
 def check_state(folder, dc_currents=False):
     """Refuses a run whose checked analyses found no operating point on the working state, and,
-    where the figures include a DC current, a run that rested on a transient operating point,
-    whose node voltages are the DC ones but whose supply currents are not."""
+    where the figures include a DC current, a run in which an op rested on a transient operating
+    point, whose node voltages are the DC ones but whose supply currents are not."""
     path = Path(folder) / "run.log"
     try:
         text = path.read_text(errors="replace")
     except OSError as error:
         raise DataError(f"{path}: {(error.strerror or str(error)).lower()}") from None
+    solving = ""
     for line in text.splitlines():
         if line.startswith("bench_state_failed after "):
             raise DataError(f"{path}: {line[len('bench_state_failed after '):].strip()} found no "
                             f"operating point on the working state")
-    if dc_currents:
-        for mark in ("bench_state_transient after ", "Transient op started"):
-            if mark in text:
-                raise DataError(f"{path}: an analysis rested on a transient operating point "
-                                f"('{mark.strip()}'), whose DC currents are not the chip's")
+        if line.startswith("bench_state_solving "):
+            solving = line.split()[1].lower()
+        transient = (line.startswith("bench_state_transient after op")
+                     or ("Transient op started" in line and solving == "op"))
+        if dc_currents and transient:
+            raise DataError(f"{path}: an op rested on a transient operating point, whose DC "
+                            f"currents are not the chip's")

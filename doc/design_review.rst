@@ -763,11 +763,16 @@ of our cells within the rails by 0.1 V (from the cells' netlists, 67 nets of the
 deck's own conditions (X within 50 mV of the grounded Y inputs; the filter nodes within 50 mV of
 GND). A transient is held at its extremes over the record, and a noise analysis, which leaves
 no operating point, by its gain at one point against a checked sweep. An analysis off the state
-is rerun under Sparse, then from a 10 us transient operating point; a run where none holds
-prints bench_state_failed and its post script refuses it. Gmin stepping is left out, because it
-walked the nulling resistor into overflow in sample 15. A transient operating point has the DC
-node voltages but not the DC currents (444 against 309 uA from VDD in sample 15's first
-operating point), so the conveyor and supply benches refuse a run that rested on one. A check of
+is rerun under Sparse without gmin stepping, then from a 10 us transient operating point; a run
+where none holds prints bench_state_failed and its post script refuses it. The conveyor benches
+keep gmin stepping on the first try, because on the extracted netlist it solves an operating
+point in 12 s where source stepping takes 29 s (a whole tt run 1 min 49 s against 4 min 58 s);
+the biquad benches leave it out, as before. A transient operating point has the DC node
+voltages but not the DC currents (444 against 309 uA from VDD in sample 15's first operating
+point), so the conveyor and supply benches refuse a run in which an op rested on one; an ac or
+noise analysis may, since its devices see the same voltages. In the first sign-off with the
+checks, the extracted conveyor's tt samples 8 and 24 passed their noise analysis only from a
+transient operating point. A check of
 each body's own voltage, which would catch K1's states directly, cannot be written for the
 extracted netlists, whose devices sign-off renumbers.
 

@@ -390,7 +390,8 @@ def test_trim_post_for_the_supply_refuses_a_transient_operating_point(tmp_path):
                               text=True, timeout=60, env=os.environ | {"SIGNOFF_TEMP": "27"})
         return done.returncode, done.stderr
 
-    for mark in ("bench_state_transient after op\n", "Note: Transient op started\n"):
+    for mark in ("bench_state_transient after op\n",
+                 "bench_state_solving op (try 0)\nNote: Transient op started\n"):
         write_log(tmp_path, extra=mark)
         assert post() == (0, "")
         code, err = post("--dc")

@@ -32,7 +32,7 @@ XR2 n3 OUT VSS sky130_fd_pr__res_xhigh_po_0p69 L=7.13 mult=1 m=1
 
 def deck(state="*@state", analyses=("op",), rails="VP VN"):
     lines = ["* test deck", f"X1 in out {rails} cell", "VP VP 0 0.9", "VN VN 0 -0.9", ".control",
-             state] + [f"*@checked {a}" for a in analyses] + [".endc"]
+             state, "set bench_gmin = 1"] + [f"*@checked {a}" for a in analyses] + [".endc"]
     return "\n".join(lines) + "\n"
 
 
@@ -161,6 +161,7 @@ def run(tmp_path, analysis, vset, peak=None):
     cell.write_text(RUN_CELL.replace("SOURCE", "{vset}" if peak is None else "sin(0 {peak} 1k)"))
     text = "\n".join(["* rail test", f".param vset={vset} peak={peak or 0}", "X1 VDD VSS probe", "VDD VDD 0 0.9",
                       "VSS VSS 0 -0.9", ".include probe.spice", ".control", "*@state",
+                      "set bench_gmin = 1",
                       f"*@checked {analysis}", "echo done = 1", ".endc", ".end"]) + "\n"
     (tmp_path / "run.sp").write_text(checked.checked(text, [cell]))
     (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
@@ -193,15 +194,29 @@ def test_a_transient_is_held_at_its_extremes(tmp_path, peak, ok):
 
 # the post scripts' side
 
-def test_a_transient_operating_point_is_refused_only_where_dc_currents_count(tmp_path):
-    (tmp_path / "run.log").write_text("bench_state_retry after op (try 1)\n"
-                                      "bench_state_transient after op\n")
+@pytest.mark.parametrize("log, op", [
+    ("bench_state_retry after op (try 1)\nbench_state_transient after op\n", True),
+    ("bench_state_solving op (try 0)\nNote: Transient op started\n", True),
+    ("bench_state_solving noise v(n) v1 dec 20 1k 1meg (try 1)\nNote: Transient op started\n"
+     "bench_state_transient after noise v(n) v1 dec 20 1k 1meg\n", False),
+    ("bench_state_solving op (try 0)\nbench_state_solving ac dec 10 1k 1meg (try 0)\n"
+     "Note: Transient op started\n", False)])
+def test_a_transient_operating_point_is_refused_only_where_dc_currents_count(tmp_path, log, op):
+    # the node voltages of a transient operating point are the DC ones, its currents are not
+    (tmp_path / "run.log").write_text(log)
     check_state(tmp_path)
-    with pytest.raises(DataError, match="transient operating point"):
+    if op:
+        with pytest.raises(DataError, match="transient operating point"):
+            check_state(tmp_path, dc_currents=True)
+    else:
         check_state(tmp_path, dc_currents=True)
-    (tmp_path / "run.log").write_text("Note: Transient op started\n")
-    with pytest.raises(DataError, match="transient operating point"):
-        check_state(tmp_path, dc_currents=True)
+
+
+def test_a_deck_that_does_not_choose_gmin_stepping_fails(cells):
+    with pytest.raises(checked.CheckError, match="bench_gmin"):
+        checked.checked(deck().replace("set bench_gmin = 1\n", ""), cells)
+    with pytest.raises(checked.CheckError, match="bench_gmin"):
+        checked.checked(deck().replace("set bench_gmin = 1\n", "set bench_gmin = 2\n"), cells)
 
 
 def test_a_missing_log_is_refused(tmp_path):

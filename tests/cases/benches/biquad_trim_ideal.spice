@@ -57,6 +57,7 @@ IIN2 0 u2xa dc 0 ac 0
 set wr_singlescale
 set wr_vecnames
 *@state (abs(v(n)) gt 0.05) + (abs(v(c1n)) gt 0.05) + (abs(v(c2n)) gt 0.05)
+set bench_gmin = 0
 op
 *@trim_search
 alter @iin1[acmag]=1

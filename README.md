@@ -21,9 +21,11 @@ the layout from the same device table.
     make        # tables, sizing of design/worked_case.toml, schematics, netlists, benches, layout
     make test   # the tests; a listed miss is an expected failure (xfail) and is printed
 
-`make` needs ngspice, xschem, Magic, KLayout's Python module (in $PYTHON_EXE) and the sky130A kit
-in $PDK_ROOT. The Python package installs with `pip install -e '.[test]'` (numpy, scipy, sympy,
-pytest).
+`make` needs ngspice, xschem, Magic, KLayout's Python module (in $PYTHON_EXE), the sky130A kit
+in $PDK_ROOT and a Python 3.10 or newer as `python3`. On first use it makes its own environment
+in build/venv and installs the tool there with numpy, scipy, sympy and pytest from PyPI; after a
+change of pyproject.toml, `make venv` installs it again. `make test` and sign-off's post scripts
+use that environment too.
 
 | Command | What it does |
 |---|---|
