@@ -1,8 +1,8 @@
 * f0 trim search, shared by every biquad bench: benches/netlist.sh puts it in place of the
 * bench's "*@trim_search" line, after the operating point at the corner, with the code bits
-* filled in from the trim's sizing. It needs VTRIM0 up on the code pins, IIN3 into IN3, VOUT
-* holding OUT at 0 V and BTEMPER putting temper on node temp_sense. It leaves the code
-* applied, the corner's temperature back, and IIN3 at zero AC.
+* and the target f0 filled in from the trim's sizing. It needs VTRIM0 up on the code pins,
+* IIN3 into IN3, VOUT holding OUT at 0 V and BTEMPER putting temper on node temp_sense. It
+* leaves the code applied, the corner's temperature back, and IIN3 at zero AC.
 let trim_tmp = v(temp_sense)
 set trim_corner_temp = "$&trim_tmp"
 let trim_tmp = @vdd[dc]
@@ -10,7 +10,7 @@ set trim_vhi = "$&trim_tmp"
 let trim_tmp = @vss[dc]
 set trim_vlo = "$&trim_tmp"
 set trim_top = @TRIM_TOP@
-set trim_target = 250e3
+set trim_target = @TRIM_TARGET@
 
 * The search runs at 27 C. A change of temperature through alterparam would need reset, which
 * returns the circuit to the deck's temperature, so the code is stepped with alter on the

@@ -810,6 +810,19 @@ analysis and held on the second.
      - Sign-off's fault check: r3_doubled caught by bp_q on the schematic at all three corners
        (0.359, 0.363 and 0.355, fast_hot at code 63); ``test_margin_counts_the_codes_to_the_nearer_end``,
        ``test_a_trim_at_an_end_prints_its_figures_with_no_margin``
+   * - F3
+     - The tool sized the passives for R1 = R2 = R3 only, so a filter at 100 kHz and Q 2 was
+       refused although equation (5) gives it directly.
+     - moderate
+     - R1 and R2 from f0 (with an optional ratio) and R3 from Q by sympy, the r1_ohm to r3_ohm
+       entries optional and checked on the grid, each limit of the drawn parts refused with its
+       own message, and the trim search aimed at the case's own f0 (The filter's passives).
+       The set-up part of the finding is a change of its own.
+     - ``tests/test_passives.py`` (each limit just either side, a hand calculation of the
+       second filter), ``test_another_filter_is_built_into_its_own_folder``,
+       ``test_target_from_the_sizing_or_a_number``; the second filter's ac bench at tt (The
+       filter's passives, A second filter), where Q reads 1.622 against 2.0005 because of the
+       copied Miller current
 
 Runs
 ----

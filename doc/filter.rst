@@ -1,24 +1,55 @@
 The filter's passives
 =====================
 
-``himsi size`` sizes the passives of the biquad from equation (5) of the reference paper (Gür
-and Anday, section III), before it sizes the conveyor:
+``himsi size`` and ``himsi biquad`` size the passives of the biquad from equation (5) of the
+reference paper (Gür and Anday, section III) before anything else:
 
     w0 = 1 / sqrt(R1 C1 R2 C2),    Q = (1 / R3) sqrt(R1 R2 C1 / C2)
 
-The worked case gives the targets (f0 of 250 kHz and Q of 0.7071, in [filter]), C1 of 20 pF
-and C2 of 40 pF, and the rule R1 = R2 = R3. sympy solves equation (5) for R, and the tool
-refuses the worked case if its r_ohm differs from that R on a 100 Ohm grid, or if the
-capacitors cannot give the target Q with equal resistors (more than 0.5 % away). R1, R2 and R3
-each have their own entry (r1_ohm to r3_ohm), which the faults change. Each is drawn as a
-res_xhigh_po of 0.69 um width, and C1 and C2 as whole numbers of one cap_mim_m3_1 unit
-(unit_pf, 0.25 pF), so that the trim can split them later. f0 and Q are then recomputed from
-the drawn values, and the sensitivities d ln F / d ln x come from sympy.
+The [filter] table of a case gives the targets f0_hz and q, the capacitors c1_pf and c2_pf, the
+MiM unit unit_pf and, if R1 and R2 are to differ, their ratio r1_r2 (1 when it is left out).
+sympy solves equation (5) for R1 and R2 from f0 with that ratio, and for R3 from Q, so any f0
+and Q can be asked for with the given capacitors. Each resistor is rounded to a 100 Ohm grid
+and drawn as a res_xhigh_po of 0.69 um width, and C1 and C2 as whole numbers of one
+cap_mim_m3_1 unit (0.25 pF) so that the trim can split them. The entries r1_ohm to r3_ohm are
+optional. Where one is given it must equal its resistor on the grid, or the tool refuses the
+case. The worked case gives all three, so a change of f0, Q or C that moves a resistor has to
+show in the case file. f0 and Q are then recomputed from the drawn values, and the
+sensitivities d ln F / d ln x come from sympy.
 
-``make`` on 24 December 2026 printed:
+A filter that the drawn parts cannot give is refused before any sizing, with a message that
+names the entry:
+
+==============================================  ================================================
+Case                                            Message (examples)
+==============================================  ================================================
+an entry missing, not a number, NaN or          [filter] has no number q
+infinite
+an entry of zero or less                        [filter] c1_pf is 0, but it must be positive
+r1_ohm, r2_ohm or r3_ohm off its resistor       [filter] r3_ohm is 22600 Ohm, but equation (5)
+on the grid                                     gives 22508 Ohm for Q 0.7071, 22500 Ohm on the
+                                                100 Ohm grid
+a resistor under the least res_xhigh_po         R3 for Q 10.3: 1500 Ohm needs 0.48 um of
+length of 0.5 um (1500 Ohm or less on the       res_xhigh_po, under the 0.5 um minimum
+grid)
+C1 or C2 not a whole number of units            C1 of 20.1 pF is not a whole number of 0.25 pF
+                                                units
+a unit under the least MiM side of 2 um         the MiM unit of 0.009 pF: 9.0 fF is under the
+                                                smallest MiM of 2.0 um
+==============================================  ================================================
+
+The tests hold each limit just either side, and a second filter against a hand calculation
+(A second filter, below).
+
+The conveyor's headroom check puts the THD condition's 5 uA peak across the largest of R1 to
+R3. Every X pin of the filter carries that peak current, whatever its resistor, so the largest
+resistor swings its nodes furthest. ``himsi size`` names the resistor in its report. For the
+worked case all three are 22.5 kOhm and the swing is 0.112 V at tt.
+
+``himsi size`` on 25 December 2026 printed:
 
 ======  ===========  ===========  ==========================================
-Part    Entry        Drawn        Geometry
+Part    Value        Drawn        Geometry
 ======  ===========  ===========  ==========================================
 R1      22500 Ohm    22489.5 Ohm  res_xhigh_po, w 0.69 um, l 7.13 um
 R2      22500 Ohm    22489.5 Ohm  res_xhigh_po, w 0.69 um, l 7.13 um
@@ -27,7 +58,8 @@ C1      20.000 pF    19.999 pF    80 MiM units, each 11.03 um square
 C2      40.000 pF    39.998 pF    160 MiM units, each 11.03 um square
 ======  ===========  ===========  ==========================================
 
-Equation (5) gives R = 22507.9 Ohm. The drawn values give f0 = 250.22 kHz and Q = 0.7071.
+Equation (5) gives R1 = R2 = 22507.9 Ohm and R3 = 22508.1 Ohm. The drawn values give
+f0 = 250.22 kHz and Q = 0.7071.
 The drawn resistor is the tool's zero-bias model of the kit's res_xhigh_po, and the drawn MiM
 is the kit's C = ca (w + dw) (l + dw) at the nominal corner.
 
@@ -80,7 +112,10 @@ descend into the conveyor, whose netlist is its own. ``himsi biquad`` (``make bi
 the same from the worked case and the conveyor's symbol without sizing the conveyor, and
 ``himsi copies`` (``make copies``) rewrites the conveyor's schematic and netlist from its last
 sizing with the copy ratios of the worked case, so that a change of R3 or of a Z copy ratio
-rebuilds in seconds.
+rebuilds in seconds. ``himsi biquad CASE --out DIR`` builds another filter on the same
+conveyor into DIR alone: trim.json and biquad.json, DIR/design/biquad.sch and .sym beside a
+copy of the conveyor's symbol, and DIR/netlist/biquad.spice beside a copy of the conveyor's
+netlist, so that a bench netlisted into DIR/benches includes both.
 
 ==================  ===============================================================
 Instance            Connections
@@ -90,7 +125,8 @@ U1 (fdccii)         Y1 = Y2 = GND, Y3 = IN1 (node N), Y4 = C1N, ZA+ into C1N, ZB
 U2 (fdccii)         Y1 = N, Y2 = IN3 (the C2 node), Y3 = Y4 = GND, XA = IN2 on R3, first
                     ZA+ into the C2 node, ZA- from N, second ZA+ into OUT; XB on RXB; ZB+
                     and ZB- on GND
-R1, R2, R3, RXB     res_xhigh_po from the X terminal to GND, body on VSS
+R1, R2, R3, RXB     res_xhigh_po from the X terminal to GND, body on VSS; RXB is drawn as
+                    R3, so that U2's side B sees the load of its side A
 C1, C2              banks of MiM units (The f0 trim), top plates on C1N or the C2 node;
                     the fixed part's bottom plates on GND, each switched part's on its
                     own node C1Bk or C2Bk
@@ -150,18 +186,19 @@ The search
 
 Every biquad bench starts with the same search, benches/trim_search.spice, which
 benches/netlist.sh puts in place of the bench's ``*@trim_search`` line with the number of code
-bits from the last sizing. After the operating point at the corner, it reads the corner's
+bits and the target f0 from the last sizing (build/size/trim.json, or the file that
+TRIM_SIZING names). The target is the case's own f0, 250 kHz for the worked case. After the operating point at the corner, it reads the corner's
 temperature from a ``temper`` source, sets 27 C with ``option temp``, and steps the code with
 ``alter`` on the VTRIM sources. It never uses ``reset``, which would return the circuit to the
 deck's temperature and undo the code. A bisection of six low-pass sweeps (100 Hz to 2 MHz at 50
-points a decade) finds the greatest code whose low-pass f0 is at or above 250 kHz, and the
+points a decade) finds the greatest code whose low-pass f0 is at or above the target, and the
 search takes the nearer of that code and the next. It then restores the corner's temperature,
 solves the operating point there, and prints trim_code, trim_code_max, trim_temp_search and
 trim_temp_measure. The ac bench's post script refuses a run whose search was not at 27 C or
 whose sweeps were not at the corner's temperature, and a code that is not a whole number from 0
 to trim_code_max.
 
-A code at either end of the range may mean that the trim could not reach 250 kHz, but the run
+A code at either end of the range may mean that the trim could not reach its target, but the run
 is still measured there like any other. The post script prints the figures at that code and also
 trim_margin_codes, the number of codes between the searched code and the nearer end (0 at either
 end, 5 at code 5 or 58 of 63). The project's own rows trim_margin and mc_trim_margin in
@@ -312,11 +349,19 @@ say that it is a deliberate test bug. ``signoff run signoff/himsi.toml --only fa
 ==============  =========================================  ===========  ========================  =========================================
 Fault           Patch                                      Build        Must fail                 Result
 ==============  =========================================  ===========  ========================  =========================================
-r3_doubled      R3 at 45 kOhm in the worked case           make biquad  bp_q on the schematic     caught: Q 0.359 (tt, code 36), 0.363
-                                                                                                  (slow_cold, code 16) and 0.355
+r3_doubled      q at 0.35355 and r3_ohm at 45000 in the    make biquad  bp_q on the schematic     caught: Q 0.359 (tt, code 36), 0.363
+                worked case, R3 drawn at 45 kOhm                                                  (slow_cold, code 16) and 0.355
                                                                                                   (fast_hot, code 63, margin 0)
 zap2_half       ZAP2 at 0.5 in [conveyor.copies]           make copies  lp_gain on the schematic  caught: -5.72 to -5.97 dB at the corners
 ==============  =========================================  ===========  ========================  =========================================
+
+The r3_doubled results are those of the earlier patch, which changed r3_ohm alone. Since R3
+comes from Q, that patch would be refused by the tool, which sign-off counts as no catch, so the
+patch now halves q as well, to the 0.35355 that equation (5) gives with R3 doubled, and RXB
+follows R3 to 45 kOhm. Applied to a copy of the worked case and built with ``himsi biquad
+--out``, it was run once through the ac bench at tt in the way of the second filter (below) on
+25 December 2026: code 36 and Q 0.359, as before. Sign-off's fault check has not been run on
+it yet.
 
 With R3 doubled the low-pass 90 degree point rises (design review, The low-pass f0 and the
 Miller current), and at fast_hot even the greatest code leaves it at 251.6 kHz in the search
@@ -362,3 +407,64 @@ ngspice, 22.5 kOhm, 20 and 40 pF), which gives 250.19 kHz and Q 0.7069 against 2
 range and next to them (margins 0 and 1), at unequal codes in both orders (5 and 58 of 63 both
 give 5), and at -1, 64 and garbled codes, which fail. The ideal banked biquad with 20 pF and 2 pF
 fixed ends its search on code 0 and code 63, and prints its figures there with a margin of 0.
+
+A second filter
+---------------
+
+tests/cases/filters/f100k_q2.toml asks for f0 = 100 kHz and Q = 2 with the worked case's C1
+and C2 of 20 and 40 pF. It holds only a [filter] table, and its ``base`` line takes the
+corners, conveyor and trim from the worked case. Equation (5) gives R1 = R2 = 56269.8 Ohm and
+R3 = 19894.4 Ohm, drawn as 56300 Ohm (l 17.85 um) and 19900 Ohm (l 6.31 um), and RXB is drawn
+as R3. With the nominal C1 and C2 the drawn values give f0 = 99.94 kHz and Q = 2.0005. The
+banks are the worked case's, and the tool predicts codes 24, 5 and 52 at tt, slow_cold and
+fast_hot for 100 kHz. The conveyor was sized for the worked case and is not sized again, so
+its headroom was checked for a swing of 0.112 V at tt, while the THD condition would swing this
+filter's C1 node by about 5 uA times 56.3 kOhm, 0.28 V.
+
+The run of 25 December 2026 built the filter and netlisted the benches against it:
+
+    himsi biquad tests/cases/filters/f100k_q2.toml --out build/second
+    TRIM_SIZING=build/second/trim.json sh benches/netlist.sh build/second/benches build/second/netlist
+
+build/second/benches/ac.spice then ran in ngspice in a folder of its own at tt, with
+$PDK_ROOT filled in (the kit's combined sky130.lib.spice tt) and sign-off's start-up lines in
+.spiceinit (one thread), and benches/ac_post.py read it with SIGNOFF_TEMP=27. The search
+stepped codes 31, 15, 23, 27, 25 and 24 against its target of 100 kHz and stopped on code 24
+(100.01 kHz at 27 C).
+
+===================  ==========  =================================================
+Figure               Bench       Equation (5) or the ideal response
+===================  ==========  =================================================
+trim_code            24          24 predicted by the tool
+trim_margin_codes    24
+lp_f0_khz            100.03      99.94 as drawn, 98.42 with the banks at code 24 and
+                                 the node capacitance
+bp_q                 1.622       2.0005
+bp_centre_khz        96.27       98.42 at code 24
+bp_peak_db           -2.04       0
+lp_gain_10k_db       +0.056      +0.076 for Q 2, +0.070 for Q 1.62
+hp_gain_2p5meg_db    -0.29       +0.012
+xb_peak_db           4.64        4.6, the peaking of a low-pass of Q 1.62
+===================  ==========  =================================================
+
+The trim finds this filter's own f0. Q misses by 19 %, and the reason is the Miller current
+that each Z copy carries (design review, The low-pass f0 and the Miller current). Every copy
+delivers V(X) (1/R + j w Cx) with Cx near 1.9 pF, and its cost in Q grows with Q. The ideal
+biquad of the post script's tests, with only 1.9 pF added at each X pin inside the current
+sense so that the copies carry it, gives Q 1.619, a centre of 97.26 kHz and a peak of -2.03 dB
+for this filter (1.989 without it), and 0.674 for the worked case (0.707 without it). The
+bench's 1.622 matches this term alone. In the worked case the conveyors' other departures
+lift Q back to 0.70, and here they do not. The case was not tuned to pass: a smaller R3 would
+bring the reading to 2, but the tool does not model this loss when it finds R3 from Q. The
+low-pass 90 degree point sits 3.9 % above the band-pass centre, close to the 4 to 5 % of the
+worked case, for the same reason.
+
+The figures at fixed frequencies were chosen for 250 kHz. At 10 kHz this filter's low-pass is
+at f0 / 10, not f0 / 25, and lifts by +0.07 dB even when ideal, so lp_gain_10k_db reads the
+copy ratio plus that lift (the bench is 0.014 dB under the ideal figure at Q 1.62, against
+0.023 dB in the worked case). 2.5 MHz is 25 f0 here, where the ideal high-pass reads +0.012
+dB. There the figure reads the conveyors' own high-frequency departures rather than the filter
+(the copied X capacitance alone gives -0.58 dB on the ideal circuit, and -0.83 dB for the
+worked case, whose bench reads +0.16 dB). xb_peak_db reads the filter's own peaking, because
+V(U2.XB) is -V(U2.XA), which is R3 times U2's X current, which with IN3 driven is the low-pass
+response. A filter of Q 1.62 peaks by 4.6 dB, and the worked case's Q of 0.70 does not peak.

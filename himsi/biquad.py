@@ -54,13 +54,12 @@ RESISTORS = {"R1": "XA1", "R2": "XB1", "R3": "IN2", "RXB": "XB2"}
 CAPACITORS = {"C1": "C1N", "C2": "IN3"}
 
 
-def devices(filt, r_ohm, trim):
+def devices(filt, trim):
     """The biquad's instances from the filter's drawn passives (passives.filter_passives) and
-    the trim's banks and switches (biquad_model.design_trim). U2.XB's load is a res_xhigh_po
-    of the worked case's R. Each bank is its MiM units, one instance each, since no m= is put
-    on a subcircuit: the fixed part's bottom plates on GND, each switched part's on its own
-    node, switched to GND by an NMOS in deep n-well whose body is GND."""
-    from .passives import res_length
+    the trim's banks and switches (biquad_model.design_trim). Each bank is its MiM units, one
+    instance each, since no m= is put on a subcircuit: the fixed part's bottom plates on GND,
+    each switched part's on its own node, switched to GND by an NMOS in deep n-well whose body
+    is GND."""
     out = []
     for name, pins_of in (("U1", U1), ("U2", U2)):
         if sorted(pins_of) != sorted(FDCCII_PORTS):
@@ -68,7 +67,8 @@ def devices(filt, r_ohm, trim):
         out.append(Device(name, schematic.FDCCII, dict(pins_of), "conveyor", name))
     parts = filt["parts"]
     for name, node in RESISTORS.items():
-        length = parts[name]["l"] if name in parts else res_length(r_ohm, RES_W)
+        # U2.XB's load is drawn as R3, XA's load, so that side B works as in the conveyor bench
+        length = parts["R3" if name == "RXB" else name]["l"]
         out.append(Device(name, RES, {"r0": "GND", "r1": node, "b": "VSS"}, name, "resistors",
                           l=length, w=RES_W))
     bank = trim["banks"]["C1"]
@@ -91,14 +91,14 @@ def devices(filt, r_ohm, trim):
     return out
 
 
-def build(filt, r_ohm, trim, design, netlist_path):
+def build(filt, trim, design, netlist_path, generator=GENERATOR):
     """Write design/biquad.sch and .sym and netlist them; returns the device list."""
     design = Path(design)
     if not (design / "fdccii.sym").is_file():
         raise schematic.NetlistError(f"no conveyor symbol {design / 'fdccii.sym'}: run himsi size")
-    found = devices(filt, r_ohm, trim)
+    found = devices(filt, trim)
     parsed = schematic.build(found, design / "biquad.sch", design / "biquad.sym", netlist_path,
-                             pins=pins(trim["banks"]["C1"]["bits"]), generator=GENERATOR)
+                             pins=pins(trim["banks"]["C1"]["bits"]), generator=generator)
     problems = schematic.mismatches(found, parsed)
     if problems:
         raise schematic.NetlistError("xschem netlist of the biquad differs from its device list:\n"

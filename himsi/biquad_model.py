@@ -10,7 +10,7 @@ from scipy.optimize import brentq
 
 from . import passives
 from .biquad import RESISTORS, U1, U2
-from .circuit import FINGER_W, NFET, RES_W
+from .circuit import FINGER_W, NFET
 from .conveyor import Model, stamp_devices, table_corner
 from .smallsignal import Network, integrate_log, thermal
 from .trim import drain_capacitance, junction_capacitance
@@ -158,10 +158,10 @@ class Biquad:
         return math.exp(brentq(rest, math.log(freqs[k - 1]), math.log(freqs[k]), xtol=1e-9))
 
 
-def resistor_values(filt, r_ohm):
-    """The drawn resistors of the filter and U2.XB's load, in Ohm at zero bias."""
+def resistor_values(filt):
+    """The drawn resistors of the filter and U2.XB's load, drawn as R3, in Ohm at zero bias."""
     values = {name: filt["parts"][name]["drawn"] for name in ("R1", "R2", "R3")}
-    values["RXB"] = passives.res_value(passives.res_length(r_ohm, RES_W), RES_W)
+    values["RXB"] = values["R3"]
     return values
 
 
@@ -200,7 +200,7 @@ def design_trim(case, filt, devices, tech):
     banks = {"C1": bank(case.filter, trim, nodes)}
     target = case.filter["f0_hz"]
     switches = size_switches(tech, banks, trim, target, case.corners)
-    resistors = resistor_values(filt, case.filter["r_ohm"])
+    resistors = resistor_values(filt)
     codes = {}
     top = 2 ** banks["C1"]["bits"] - 1
     for corner in case.corners:

@@ -5,6 +5,7 @@ from __future__ import annotations
 import argparse
 import json
 import os
+import shutil
 import sys
 import time
 from pathlib import Path
@@ -68,7 +69,7 @@ def cmd_size(args, rest):
     return 0
 
 
-def _biquad(case, filt, devices, tech, design, netlist, out, command):
+def _biquad(case, filt, devices, tech, design, netlist, out, command, generator=None):
     """The trim and the biquad's schematic and netlist, with the trim written to out."""
     from himsi import biquad, biquad_model, report, schematic, trim
 
@@ -82,12 +83,11 @@ def _biquad(case, filt, devices, tech, design, netlist, out, command):
     out.mkdir(parents=True, exist_ok=True)
     (out / "trim.json").write_text(json.dumps(found, indent=1) + "\n")
     predicted = biquad_model.predict_biquad(tech, devices, case, found,
-                                            biquad_model.resistor_values(filt,
-                                                                         case.filter["r_ohm"]))
+                                            biquad_model.resistor_values(filt))
     print(report.biquad_report(predicted), end="")
     (out / "biquad.json").write_text(json.dumps(predicted, indent=1) + "\n")
     try:
-        biquad.build(filt, case.filter["r_ohm"], found, design, netlist)
+        biquad.build(filt, found, design, netlist, generator or biquad.GENERATOR)
     except schematic.NetlistError as error:
         print(f"{command}: {error}", file=sys.stderr)
         return 1
@@ -95,8 +95,8 @@ def _biquad(case, filt, devices, tech, design, netlist, out, command):
 
 
 def cmd_biquad(args, rest):
-    """The filter's passives, the trim, and the biquad's schematic and netlist, from the worked
-    case and the conveyor's last sizing, without sizing the conveyor again."""
+    """The filter's passives, the trim, and the biquad's schematic and netlist, from a case and
+    the conveyor's last sizing, without sizing the conveyor again."""
     from himsi import circuit, conveyor, passives, report
 
     case = conveyor.load_case(args.case)
@@ -106,13 +106,30 @@ def cmd_biquad(args, rest):
         print(f"himsi biquad: refused: {error}", file=sys.stderr)
         return 1
     print(report.filter_report(filt, case), end="")
-    sized = Path(args.out) / "fdccii.json"
+    sized = Path(args.sizing) / "fdccii.json"
     if not sized.is_file():
         print(f"himsi biquad: {sized} is missing; run himsi size first", file=sys.stderr)
         return 1
     devices = circuit.load_json(sized.read_text())
-    return _biquad(case, filt, devices, conveyor.Tech(args.tables), args.design,
-                   Path(args.netlist), args.out, "himsi biquad")
+    generator = None
+    if args.out is None:
+        out, design, netlist = Path(args.sizing), ROOT / "design", ROOT / "build" / "netlist"
+    else:
+        # another filter's views go beside copies of the conveyor's symbol and netlist, where
+        # xschem and a bench netlisted into OUT/benches look for them
+        out = Path(args.out)
+        design, netlist = out / "design", out / "netlist"
+        for source, folder in ((ROOT / "design" / "fdccii.sym", design),
+                               (ROOT / "build" / "netlist" / "fdccii.spice", netlist)):
+            if not source.is_file():
+                print(f"himsi biquad: {source} is missing; run himsi size first",
+                      file=sys.stderr)
+                return 1
+            folder.mkdir(parents=True, exist_ok=True)
+            shutil.copyfile(source, folder / source.name)
+        generator = f"himsi.biquad (himsi biquad --out) from the filter of {args.case}"
+    return _biquad(case, filt, devices, conveyor.Tech(args.tables), design,
+                   netlist / "biquad.spice", out, "himsi biquad", generator)
 
 
 def cmd_copies(args, rest):
@@ -166,10 +183,11 @@ def main(argv=None):
     bq = sub.add_parser("biquad", help="the filter's passives and the biquad's schematic and "
                         "netlist, without sizing the conveyor")
     bq.add_argument("case")
-    bq.add_argument("--design", type=Path, default=ROOT / "design")
-    bq.add_argument("--netlist", default=str(ROOT / "build" / "netlist" / "biquad.spice"))
     bq.add_argument("--tables", default=str(ROOT / "build" / "tables"))
-    bq.add_argument("--out", default=str(ROOT / "build" / "size"))
+    bq.add_argument("--sizing", default=str(ROOT / "build" / "size"),
+                    help="the conveyor's last sizing (fdccii.json)")
+    bq.add_argument("--out", help="write trim.json, biquad.json, design/ and netlist/ here "
+                    "rather than into the sizing folder, design/ and build/netlist/")
     cp = sub.add_parser("copies", help="the conveyor's schematic and netlist from its last "
                         "sizing with the worked case's copy ratios, without the search")
     cp.add_argument("case")

@@ -8,6 +8,7 @@ both swing extremes of the THD condition at every corner.
 
 from __future__ import annotations
 
+import functools
 import math
 import multiprocessing
 import re
@@ -15,6 +16,7 @@ import os
 import sys
 import tomllib
 from dataclasses import dataclass, field
+from pathlib import Path
 
 import numpy as np
 from scipy.optimize import brentq
@@ -51,10 +53,19 @@ class Case:
                 return corner
         raise KeyError(f"no corner {name}")
 
+    @functools.cached_property
+    def swing_resistor(self):
+        """(name, ohm) of the filter resistor that the THD condition swings furthest."""
+        try:
+            found = passives.filter_passives(self.filter, circuit.RES_W)
+        except passives.FilterError as error:
+            raise SizingError(f"{self.source}: {error}") from None
+        return passives.swing_resistor(found)
+
     def swing(self, corner):
         """Peak swing of the C1, C2 and U2.XA nodes under the THD condition, on silicon."""
         factor = passives.silicon_factor(corner, self.resistor)
-        return self.thd["peak_ua"] * 1e-6 * self.filter["r_ohm"] * factor
+        return self.thd["peak_ua"] * 1e-6 * self.swing_resistor[1] * factor
 
 
 def table_corner(corner, path="the worked case"):
@@ -69,9 +80,25 @@ def table_corner(corner, path="the worked case"):
                       + ", ".join(f"{c.process} {c.temp:g} C" for c in CORNERS.values()))
 
 
-def load_case(path):
+def _read_case(path, seen=()):
+    """A case file's tables over those of the case that its base names, if any."""
+    path = Path(path)
+    if path.resolve() in seen:
+        raise SizingError(f"{path}: its base leads back to itself")
     with open(path, "rb") as handle:
         data = tomllib.load(handle)
+    base = data.pop("base", None)
+    if base is None:
+        return data
+    if not isinstance(base, str):
+        raise SizingError(f"{path}: base is not the path of a case")
+    merged = _read_case(path.parent / base, seen + (path.resolve(),))
+    merged.update(data)
+    return merged
+
+
+def load_case(path):
+    data = _read_case(path)
     for key in ("corner", "filter", "thd", "resistor", "conveyor"):
         if key not in data:
             raise SizingError(f"{path}: no [{key}] in the worked case")
@@ -1022,7 +1049,9 @@ class Sizer:
         model = Model(self.tech, devices, self.case, corner)
         model.lean = lean
         level = level_sign * self.case.swing(corner)
-        load = level / (self.c["load_ohm"] * passives.silicon_factor(corner, self.case.resistor))
+        # the X pin at that swing carries the peak current through its own resistor
+        load = level / (self.case.swing_resistor[1]
+                        * passives.silicon_factor(corner, self.case.resistor))
         model.solve(level, load, prev, differential)
         return model
 

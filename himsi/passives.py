@@ -85,21 +85,26 @@ def mim_side(capacitance, grid=0.01):
 R1, R2, R3, C1, C2 = ELEMENTS = sp.symbols("R1 R2 R3 C1 C2", positive=True)
 W0 = 1 / sp.sqrt(R1 * C1 * R2 * C2)
 Q = sp.sqrt(R1 * R2 * C1 / C2) / R3
-# R grid of the worked case's entries
+# grid of the drawn resistors and of their [filter] entries
 R_GRID = 100.0
 
 
 class FilterError(ValueError):
-    """A filter target or entry of the worked case that equation (5) cannot meet."""
+    """A filter target or entry of the worked case that equation (5) or the drawn parts cannot
+    meet."""
 
 
-def equal_r(f0_hz, c1, c2):
-    """The R of R1 = R2 = R3 = R that puts w0 at 2 pi f0 with C1 and C2."""
-    r = sp.symbols("R", positive=True)
-    roots = sp.solve(sp.Eq(W0.subs({R1: r, R2: r, C1: c1, C2: c2}), 2 * sp.pi * f0_hz), r)
+def found_resistors(f0_hz, q, c1, c2, ratio=1.0):
+    """R1, R2 and R3 of equation (5) for f0 and Q with C1 and C2 and R1 = ratio R2:
+    {"R1": ohm, "R2": ohm, "R3": ohm}."""
+    caps = {C1: c1, C2: c2}
+    equations = [sp.Eq(W0.subs(caps), 2 * sp.pi * f0_hz), sp.Eq(R1, ratio * R2),
+                 sp.Eq(Q.subs(caps), q)]
+    roots = sp.solve(equations, [R1, R2, R3], dict=True)
     if len(roots) != 1:
-        raise FilterError(f"equation (5) gives {len(roots)} values of R for f0 {f0_hz:g} Hz")
-    return float(roots[0])
+        raise FilterError(f"equation (5) gives {len(roots)} sets of R1 to R3 for f0 "
+                          f"{f0_hz:g} Hz and Q {q:g}")
+    return {str(sym): float(roots[0][sym]) for sym in (R1, R2, R3)}
 
 
 def _subs(values):
@@ -123,31 +128,46 @@ def sensitivities(values):
     return out
 
 
+def _positive(filt, key):
+    value = filt.get(key)
+    if (not isinstance(value, (int, float)) or isinstance(value, bool)
+            or not math.isfinite(value)):
+        raise FilterError(f"[filter] has no number {key}")
+    if value <= 0:
+        raise FilterError(f"[filter] {key} is {value:g}, but it must be positive")
+    return value
+
+
 def filter_passives(filt, res_w):
-    """R1 to R3, C1 and C2 of the worked case: R from equation (5), the entries, the drawn
-    res_xhigh_po lengths and MiM units, and f0 and Q from the drawn values."""
-    for key in ("f0_hz", "q", "c1_pf", "c2_pf", "unit_pf", "r_ohm", "r1_ohm", "r2_ohm", "r3_ohm"):
-        if not isinstance(filt.get(key), (int, float)) or isinstance(filt.get(key), bool):
-            raise FilterError(f"[filter] has no number {key}")
+    """R1 to R3, C1 and C2 of the [filter] table: R1 and R2 from f0 with R1 = r1_r2 R2 (1 if
+    not given) and R3 from Q, by equation (5), on the R grid; the drawn res_xhigh_po lengths
+    and MiM units; and f0 and Q from the drawn values. An r1_ohm to r3_ohm entry must equal
+    its resistor on the grid. Each part's entry is the value it is drawn for."""
+    for key in ("f0_hz", "q", "c1_pf", "c2_pf", "unit_pf"):
+        _positive(filt, key)
+    ratio = _positive(filt, "r1_r2") if "r1_r2" in filt else 1.0
     c1, c2 = filt["c1_pf"] * 1e-12, filt["c2_pf"] * 1e-12
-    found = equal_r(filt["f0_hz"], c1, c2)
-    rounded = round(found / R_GRID) * R_GRID
-    if filt["r_ohm"] != rounded:
-        raise FilterError(f"[filter] r_ohm is {filt['r_ohm']:g} Ohm, but equation (5) gives "
-                          f"{found:.0f} Ohm for f0 {filt['f0_hz']:g} Hz, {rounded:.0f} Ohm on "
-                          f"the {R_GRID:g} Ohm grid")
-    q_equal = response({"R1": rounded, "R2": rounded, "R3": rounded, "C1": c1, "C2": c2})[1]
-    if abs(q_equal / filt["q"] - 1) > 0.005:
-        raise FilterError(f"with R1 = R2 = R3, C1 {filt['c1_pf']:g} pF and C2 "
-                          f"{filt['c2_pf']:g} pF give Q {q_equal:.4f}, not the {filt['q']:g} "
-                          f"asked for")
-    side = mim_side(filt["unit_pf"] * 1e-12)
-    unit = mim_value(side, side)
+    found = found_resistors(filt["f0_hz"], filt["q"], c1, c2, ratio)
     parts = {}
-    for name in ("R1", "R2", "R3"):
-        value = filt[f"{name.lower()}_ohm"]
-        length = res_length(value, res_w)
-        parts[name] = {"entry": value, "l": length, "w": res_w, "drawn": res_value(length, res_w)}
+    for name, value in found.items():
+        rounded = round(value / R_GRID) * R_GRID
+        key = f"{name.lower()}_ohm"
+        target = f"Q {filt['q']:g}" if name == "R3" else f"f0 {filt['f0_hz']/1e3:g} kHz"
+        if key in filt and _positive(filt, key) != rounded:
+            raise FilterError(f"[filter] {key} is {filt[key]:g} Ohm, but equation (5) gives "
+                              f"{value:.0f} Ohm for {target}, {rounded:.0f} Ohm on the "
+                              f"{R_GRID:g} Ohm grid")
+        try:
+            length = res_length(rounded, res_w)
+        except ValueError as error:
+            raise FilterError(f"{name} for {target}: {error}") from None
+        parts[name] = {"entry": int(rounded), "l": length, "w": res_w,
+                       "drawn": res_value(length, res_w)}
+    try:
+        side = mim_side(filt["unit_pf"] * 1e-12)
+    except ValueError as error:
+        raise FilterError(f"the MiM unit of {filt['unit_pf']:g} pF: {error}") from None
+    unit = mim_value(side, side)
     for name, value in (("C1", c1), ("C2", c2)):
         count = filt[f"{name.lower()}_pf"] / filt["unit_pf"]
         units = round(count)
@@ -159,3 +179,11 @@ def filter_passives(filt, res_w):
     f0, q = response(drawn)
     return {"found_ohm": found, "parts": parts, "f0_hz": f0, "q": q,
             "sensitivities": sensitivities(drawn)}
+
+
+def swing_resistor(filt):
+    """The resistor of the filter's passives (filter_passives) across which the THD
+    condition's peak current swings a conveyor's nodes furthest: (name, ohm on the grid), the
+    largest of R1 to R3. Each X pin carries that peak current whatever its resistor."""
+    name = max(("R1", "R2", "R3"), key=lambda part: filt["parts"][part]["entry"])
+    return name, filt["parts"][name]["entry"]

@@ -4,16 +4,19 @@ from __future__ import annotations
 
 from himsi import conveyor
 from himsi.circuit import CAP, RES
+from himsi.passives import R_GRID
 
 
 def filter_report(filt, case):
     """The filter's passives from equation (5), as drawn, with f0, Q and their sensitivities."""
     f = case.filter
+    found = filt["found_ohm"]
+    ratio = f", R1/R2 {f['r1_r2']:g}" if "r1_r2" in f else ""
     out = ["Filter passives from equation (5)",
-           f"  R1 = R2 = R3 = {filt['found_ohm']:.1f} Ohm for f0 {f['f0_hz']/1e3:g} kHz with "
-           f"C1 {f['c1_pf']:g} pF and C2 {f['c2_pf']:g} pF; the worked case takes "
-           f"{f['r_ohm']:g} Ohm",
-           f"  {'part':<5} {'entry':>13} {'drawn':>13}  geometry"]
+           f"  R1 {found['R1']:.1f} Ohm and R2 {found['R2']:.1f} Ohm for f0 "
+           f"{f['f0_hz']/1e3:g} kHz with C1 {f['c1_pf']:g} pF and C2 {f['c2_pf']:g} pF{ratio}",
+           f"  R3 {found['R3']:.1f} Ohm for Q {f['q']:g}; each on the {R_GRID:g} Ohm grid:",
+           f"  {'part':<5} {'value':>13} {'drawn':>13}  geometry"]
     for name, part in filt["parts"].items():
         if name.startswith("R"):
             out.append(f"  {name:<5} {part['entry']:>9.0f} Ohm {part['drawn']:>9.1f} Ohm  "
@@ -92,7 +95,11 @@ def sizing_report(case, sizer, devices, filt=None):
     model = conveyor.Model(sizer.tech, devices, case, case.corner("tt"))
     model.solve()
     tt = sizer.predictions[0]
-    out = ([filter_report(filt, case)] if filt else []) + ["Conveyor fdccii, sized by himsi size", ""]
+    out = ([filter_report(filt, case)] if filt else []) + ["Conveyor fdccii, sized by himsi size"]
+    name, ohm = case.swing_resistor
+    out += [f"  sized for the THD condition's {case.thd['peak_ua']:g} uA peak across {name} "
+            f"({ohm:g} Ohm), the largest of R1 to R3, which swings X and Z by "
+            f"{case.swing(case.corner('tt')):.3f} V at tt", ""]
     # the search lines are kept in order; every other role shows its final choice
     search = ("miller", "cascodes", "bias", "headroom", "parasitics", "crossings")
     final = {}

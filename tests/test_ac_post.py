@@ -290,7 +290,7 @@ def _trimmed(tmp_path, temp="85", state=None, **params):
         assert count == 1, name
     deck = tmp_path / TRIMMED.name
     deck.write_text(text)
-    done = subprocess.run([sys.executable, str(INSERT), str(deck), "6"], capture_output=True,
+    done = subprocess.run([sys.executable, str(INSERT), str(deck), "6", "250e3"], capture_output=True,
                           text=True, timeout=60)
     assert done.returncode == 0, done.stderr
     # the deck defines its own cells, whose nets the checked analyses hold to the rails

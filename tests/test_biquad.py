@@ -1,7 +1,10 @@
 """The biquad cell: its connections against the plan, its drawn passives and its netlist."""
 
+import json
 import re
 import shutil
+import subprocess
+import sys
 import tomllib
 from pathlib import Path
 
@@ -11,6 +14,7 @@ from himsi import biquad, circuit, passives, schematic
 
 ROOT = Path(__file__).resolve().parents[1]
 CASE = ROOT / "design" / "worked_case.toml"
+BUILD = ROOT / "build"
 
 
 @pytest.fixture()
@@ -29,7 +33,7 @@ def small_trim(fixed=57, bits=6):
 
 def _devices(filt, trim=None):
     return {d.name: d for d in biquad.devices(passives.filter_passives(filt, circuit.RES_W),
-                                               filt["r_ohm"], trim or small_trim())}
+                                               trim or small_trim())}
 
 
 def test_connections_are_the_plans(filt):
@@ -78,19 +82,21 @@ def test_capacitors_are_their_units(filt):
         assert len(part) == 2 * 2 ** k
 
 
-def test_r3_entry_sets_r3_alone(filt):
+def test_q_sets_r3_and_u2_xb_load_alone(filt):
+    # Q halved doubles R3; U2.XB's load is drawn as R3, XA's load
+    filt["q"] = 0.35355
     filt["r3_ohm"] = 45000
     devs = _devices(filt)
-    assert devs["R3"].l == passives.res_length(45000, circuit.RES_W)
-    assert devs["R1"].l == devs["R2"].l == devs["RXB"].l == passives.res_length(22500, circuit.RES_W)
+    assert devs["R3"].l == devs["RXB"].l == passives.res_length(45000, circuit.RES_W)
+    assert devs["R1"].l == devs["R2"].l == passives.res_length(22500, circuit.RES_W)
 
 
 def test_netlist_through_xschem(filt, tmp_path):
     design = tmp_path / "design"
     design.mkdir()
     shutil.copy(ROOT / "design" / "fdccii.sym", design)
-    found = biquad.build(passives.filter_passives(filt, circuit.RES_W), filt["r_ohm"],
-                         small_trim(), design, tmp_path / "biquad.spice")
+    found = biquad.build(passives.filter_passives(filt, circuit.RES_W), small_trim(), design,
+                         tmp_path / "biquad.spice")
     text = (tmp_path / "biquad.spice").read_text()
     assert re.search(r"(?m)^\.subckt biquad IN1 IN2 IN3 OUT TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 "
                      r"VDD VSS GND IB1 ISB1 IB2 ISB2$", text)
@@ -102,8 +108,8 @@ def test_netlist_through_xschem(filt, tmp_path):
 
 def test_netlist_without_the_conveyor_symbol_fails(filt, tmp_path):
     with pytest.raises(schematic.NetlistError, match="no conveyor symbol"):
-        biquad.build(passives.filter_passives(filt, circuit.RES_W), filt["r_ohm"], small_trim(),
-                     tmp_path, tmp_path / "biquad.spice")
+        biquad.build(passives.filter_passives(filt, circuit.RES_W), small_trim(), tmp_path,
+                     tmp_path / "biquad.spice")
 
 
 def test_biquad_rebuild_does_not_size_the_conveyor():
@@ -112,3 +118,28 @@ def test_biquad_rebuild_does_not_size_the_conveyor():
     assert "$(CASE)" in rule
     # the tables are built apart from the conveyor's search; its sizing files are not asked for
     assert not re.search(r"\$\((SIZES|NETLIST)\)|fdccii\.(json|tcl|spice)", rule)
+
+
+def test_another_filter_is_built_into_its_own_folder(tmp_path):
+    # f0 100 kHz and Q 2 on the worked case's conveyor, written beside copies of the conveyor's
+    # symbol and netlist, while the worked case's views stay as they were
+    needed = [BUILD / "size" / "fdccii.json", BUILD / "tables" / "manifest.json",
+              BUILD / "netlist" / "fdccii.spice", ROOT / "design" / "fdccii.sym"]
+    for path in needed:
+        assert path.is_file(), f"{path} is missing; run make"
+    kept = [ROOT / "design" / "biquad.sch", ROOT / "design" / "biquad.sym",
+            BUILD / "netlist" / "biquad.spice", BUILD / "size" / "trim.json"]
+    before = {path: path.read_bytes() for path in kept if path.is_file()}
+    out = tmp_path / "second"
+    done = subprocess.run([sys.executable, "-m", "himsi.cli", "biquad",
+                           str(ROOT / "tests" / "cases" / "filters" / "f100k_q2.toml"), "--out",
+                           str(out)], cwd=ROOT, capture_output=True, text=True, timeout=300)
+    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
+    assert {path: path.read_bytes() for path in kept if path.is_file()} == before
+    text = (out / "netlist" / "biquad.spice").read_text()
+    lengths = dict(re.findall(r"(?m)^X(R\w+) .*sky130_fd_pr__res_xhigh_po_0p69 L=(\S+)", text))
+    assert lengths == {"R1": "17.85", "R2": "17.85", "R3": "6.31", "RXB": "6.31"}
+    assert json.loads((out / "trim.json").read_text())["target_hz"] == 100000
+    assert (out / "netlist" / "fdccii.spice").read_bytes() == needed[2].read_bytes()
+    assert (out / "design" / "fdccii.sym").read_bytes() == needed[3].read_bytes()
+    assert "from the filter of" in (out / "design" / "biquad.sch").read_text()

@@ -35,7 +35,7 @@ def run_ideal(tmp_path, edit=None):
     head, tail = text.split("*@trim_search\n")
     deck = tmp_path / "noise.spice"
     deck.write_text(head + "*@trim_search\n" + NOISE + tail[tail.index(".endc"):])
-    text = checked.checked(trim_insert.insert(deck.read_text(), 6), [deck])
+    text = checked.checked(trim_insert.insert(deck.read_text(), 6, 250e3), [deck])
     deck.write_text(edit(text) if edit else text)
     (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
     done = subprocess.run([ngspice, "-b", "noise.spice"], cwd=tmp_path, capture_output=True,

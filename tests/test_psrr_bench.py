@@ -38,7 +38,7 @@ def run_case(tmp_path, vdd_ohm, vss_ohm):
     head, tail = text.split("*@trim_search\n")
     deck = head + "*@trim_search\n" + psrr_lines() + tail[tail.index(".endc"):]
     # the leaks shift the DC state of the C2 node by microvolts only
-    (tmp_path / "psrr.spice").write_text(trim_insert.insert(deck, 6))
+    (tmp_path / "psrr.spice").write_text(trim_insert.insert(deck, 6, 250e3))
     (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
     done = subprocess.run([ngspice, "-b", "psrr.spice"], cwd=tmp_path, capture_output=True,
                           text=True, timeout=300)

@@ -277,6 +277,7 @@ def test_worked_case_codes_lie_inside_the_range():
 def test_a_trim_that_runs_out_is_reported_and_the_views_still_come(data):
     from himsi import biquad_model, report
     case = conveyor.load_case(CASE)
+    case.filter["q"] = 0.35355
     case.filter["r3_ohm"] = 45000
     filt = passives.filter_passives(case.filter, circuit.RES_W)
     devices = circuit.load_json((BUILD / "size" / "fdccii.json").read_text())

@@ -31,6 +31,7 @@ pytest).
 | `himsi size design/worked_case.toml` | prints the filter's passives from equation (5) as drawn, with f0, Q and their sensitivities (see The filter's passives); sizes the conveyor at the worked case's corners, holds it at its crossings (refusing a miss that is not listed out of reach), prints the device table beside the predictions, writes build/size, design/fdccii.sch and .sym, build/netlist/fdccii.spice, and then sizes the f0 trim (capacitor banks and switches), predicts its code at each corner, and writes the biquad's design/biquad.sch and .sym and build/netlist/biquad.spice |
 | `himsi size CASE --parasitics FILE` | the same, with the wiring capacitance of an extracted netlist and a junction estimate in the small-signal network (not used by `make`) |
 | `himsi biquad design/worked_case.toml` (`make biquad`) | the filter's passives, the trim and the biquad's schematic and netlist alone, from the conveyor's last sizing, without sizing the conveyor again |
+| `himsi biquad CASE --out DIR` | the same for another filter on the same conveyor (tests/cases/filters/), with everything written into DIR, so that the worked case's views stay as they are |
 | `himsi copies design/worked_case.toml` (`make copies`) | the conveyor's schematic and netlist from its last sizing with the worked case's copy ratios, without the search |
 | `himsi report` | prints the last sizing report |
 
