@@ -23,10 +23,13 @@ all: tables size biquad benches layout rules
 
 # Only the environment's presence is a prerequisite: sign-off rebuilds its faults in a copy of
 # the project, where the files' times need not keep their order, and a fresh install there
-# would need the network. After a change of pyproject.toml, run make venv.
+# would need the network. After a change of pyproject.toml, run make venv. The install is not
+# editable, because an editable one points at the tree it was made in, and a copy of the
+# project would run the original's code; the tool runs as python -m from the project's root,
+# where its own himsi comes first.
 $(VENV)/installed:
 	$(BASE_PYTHON) -m venv $(VENV)
-	$(VENV)/bin/pip install -q -e '.[test]'
+	$(VENV)/bin/pip install -q '.[test]'
 	touch $@
 
 venv:

@@ -288,3 +288,12 @@ def test_case_base_that_leads_back_or_is_not_a_path_is_refused(tmp_path):
     first.write_text("base = 3\n")
     with pytest.raises(conveyor.SizingError, match="base is not the path of a case"):
         conveyor.load_case(first)
+
+
+@pytest.mark.parametrize("largest", ["R1", "R2", "R3"])
+def test_the_swing_is_taken_across_the_largest_resistor(largest):
+    # unequal values in every order: the largest of the three sets the THD swing
+    values = {"R1": 20000, "R2": 30000, "R3": 25000}
+    values[largest], values["R2"] = values["R2"], values[largest]
+    filt = {"parts": {name: {"entry": ohm} for name, ohm in values.items()}}
+    assert passives.swing_resistor(filt) == (largest, 30000)
