@@ -5,6 +5,9 @@ VENV = build/venv
 PYTHON = $(VENV)/bin/python
 PYTHON_EXE ?= python3
 export PYTHON_EXE
+# one thread a process: the sizing and the tests run their own pools of workers
+export OPENBLAS_NUM_THREADS = 1
+export OMP_NUM_THREADS = 1
 MAGIC ?= magic
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 

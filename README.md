@@ -25,7 +25,8 @@ the layout from the same device table.
 in $PDK_ROOT and a Python 3.10 or newer as `python3`. On first use it makes its own environment
 in build/venv and installs the tool there with numpy, scipy, sympy and pytest from PyPI; after a
 change of pyproject.toml, `make venv` installs it again. `make test` and sign-off's post scripts
-use that environment too.
+use that environment too. The commands below run from the project's root as
+`build/venv/bin/python -m himsi.cli COMMAND ...`, which takes the tree's own code, as make does.
 
 | Command | What it does |
 |---|---|
