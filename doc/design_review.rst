@@ -169,8 +169,10 @@ hand calculation. The table gives the reviewer's case and what the design does n
      - ngspice sees no thermal noise from res_xhigh_po, whose kit model is a voltage-dependent
        expression; about 1.7 nA of ZA+ noise is missing from the simulation.
      - minor
-     - The tool's prediction includes it; the sign-off figure does not.
-     - Pending row plan:noise:res_xhigh_po.
+     - The tool's prediction includes it. For the biquad, the noise_resistors bench reruns the
+       noise bench with each res_xhigh_po as a linear resistor (1.96 nA added at tt); the
+       conveyor's bench and the binding noise row still leave it out.
+     - Row noise_resistors; pending row plan:noise:res_xhigh_po.
    * - R9
      - With 2 pF and no resistor on X, peaking rises to 2 to 4 dB; U2.XB is unloaded in the
        biquad.
@@ -475,9 +477,11 @@ each stands in signoff/pending under plan: until its part exists.
      - A linear stand-in declared in a deck is ignored by ngspice, so a second noise figure
        would equal the first.
      - minor
-     - Not built yet: the noise bench rewrites the extracted netlist and holds the resistors'
-       share against a hand figure.
-     - The biquad benches' issue; pending rows plan:bench:noise and plan:noise:res_xhigh_po.
+     - The command bench noise_resistors rewrites the netlist that sign-off hands it, each
+       res_xhigh_po as a linear resistor of its own value at the corner and sample, and the
+       resistors' share is held against a hand figure.
+     - Row noise_resistors; the tests of the noise benches and of the rewriting; pending row
+       plan:noise:res_xhigh_po.
    * - T5
      - The older set's body tc1 is -1.47e-3; the combined set declares -2.47e-3 at
        2000 Ohm/sq.
@@ -609,11 +613,14 @@ revision and the plan's items it touches. Figures are from ``signoff sim signoff
      - ``test_in2_impedance_against_ngspice`` (22322 Ohm from ngspice, within 20 %)
    * - T4, a linear stand-in declared in a deck is ignored; ngspice gives res_xhigh_po no
        noise
-     - The noise bench reads out_noise_na without res_xhigh_po noise (9.25 nA at tt); the tool
-       gives the filter's resistors about 1.05 nA; the command bench with linear resistors is
-       not built
-     - ``test_tool_noise_against_the_bench`` (transistors only, within 20 %); pending rows
-       plan:bench:noise and plan:noise:res_xhigh_po
+     - The noise_resistors bench reads 9.46, 8.86 and 9.99 nA against out_noise_na's 9.25,
+       8.71 and 9.71 nA; the resistors add 1.96 nA at tt, 1.05 nA from the filter's and
+       1.66 nA from the conveyors' degeneration (The filter's passives, Noise with the
+       resistors)
+     - ``test_resistor_share_against_a_hand_calculation`` (within 4 %),
+       ``test_resistor_share_against_the_tool`` (within 2.5 %),
+       ``test_tool_noise_with_resistors_against_the_bench``, tests/test_noise_resistors.py; row
+       noise_resistors; pending row plan:noise:res_xhigh_po
    * - A noise analysis on its own operating point
      - Its gain at 10 kHz is held to a checked sweep's within 0.1 %, rerun from a transient op,
        then refused

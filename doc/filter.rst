@@ -269,8 +269,8 @@ takes the worse rail in either order (test of the psrr bench's figure on a hand 
 
 The tool predicts the biquad's supply current from both conveyors' models and its output noise
 from its small-signal model of the biquad, each device's noise carried through the whole
-network to OUT, with the filter's resistors (which ngspice leaves out). ``signoff sim ...
---schematic`` and ``make`` on 25 December 2026:
+network to OUT, with every resistor (ngspice leaves out the res_xhigh_po bodies, see Noise
+with the resistors). ``signoff sim ... --schematic`` and ``make`` on 25 December 2026:
 
 =========================  ==========  ===========  ==========
 Figure                     tt          slow_cold    fast_hot
@@ -280,6 +280,7 @@ idd_ua, tool               641.4       626.5        649.6
 psrr_db (VDD worse)        80.5        78.8         82.1
 out_noise_na, bench        9.25        8.71         9.71
 out_noise_na, tool         9.51        8.93         10.03
+with resistors, bench      9.46        8.86         9.99
 IN2 at 10 kHz, tool (Ohm)  22333       25686        18956
 =========================  ==========  ===========  ==========
 
@@ -287,20 +288,159 @@ A test holds the tool's supply current within 20 % of the supply bench at tt, an
 into IN2 at 10 kHz within 20 % of an ngspice run of the transistor-level biquad at tt with the
 tool's code (22322 Ohm). That impedance is about R3, not U2's X resistance in parallel with R3:
 well below f0 the loop through C2 drives U2's X current toward zero, so a current into IN2
-flows through R3. ngspice computes no noise for res_xhigh_po, so the bench's noise leaves out
-every such resistor (the filter's and the conveyors' degeneration). A test holds the tool's
-noise without the filter's resistors (9.46 nA at tt, the conveyors' degeneration resistors still
-in it) within 20 % of the bench's. The filter's
-resistors add about 1.05 nA in power terms by the tool. The command bench that reruns the
-netlist with each res_xhigh_po as a linear resistor, and its own row, are not built (pending
-row plan:bench:noise). Tests also plant a noise analysis whose gain is 1 % off the checked
-sweep's on the ideal banked biquad, which is rerun and then refused.
+flows through R3. The noise bench leaves out the resistors' bodies, so a test holds the tool's
+noise without them (9.31 nA at tt) within 20 % of out_noise_na, and the tool's full figure
+within 20 % of the noise_resistors bench's. Tests also plant a noise analysis whose gain is 1 %
+off the checked sweep's on the ideal banked biquad, which is rerun and then refused.
 
 A THD bench was drafted (the search, then a power-up from zero with uic and a coherent record
 of the OUT current) and is not committed: at tt and slow_cold it read 0.042 and 0.026 %, but at
 fast_hot the power-up stopped on a time step too small, and three ways round it (gear
 integration, a 20 us ramp, a looser truncation tolerance) read 0.063, 14.5 and 0.40 %, so its
 transient does not settle on one state yet (pending rows himsi:spec:thd and plan:bench:thd).
+
+Noise with the resistors
+------------------------
+
+The kit's res_xhigh_po is two linear heads (about 92 Ohm each at 0.69 um) around a body whose
+value is an expression of its own voltage. ngspice turns that body into a behavioural source,
+which has no noise, so out_noise_na counts only the heads and leaves out nearly all of the
+filter's resistors and of the conveyors' degeneration, replica, nulling and bias resistors. A
+stand-in subcircuit of the same name declared in the deck does not help, because ngspice keeps
+the kit's definition and ignores the second one (design review, T4).
+
+The command bench noise_resistors (benches/noise_resistors.py) therefore works on the netlist
+that sign-off hands it, the schematic's now and the extracted one once the biquad has a layout.
+Every X instance of a res_xhigh_po, at any level of the hierarchy, becomes a plain resistor on
+the same nodes. The kit's instance stays in the netlist at its place, on a probe of its own with
+10 mV from r0 to ground and its substrate at -vdd/2. It has to stay because ngspice draws the
+kit's mismatch parameters in the order of the instances, and without it every later transistor
+of a sample would take another device's draw. On tt sample 2 the search stepped through the
+same codes as the noise bench's, each f0 within 4 Hz.
+
+The bench runs ngspice twice in its run folder, both times with sign-off's header:
+
+1. The rewritten cells with every pin of the biquad on ground, which leaves only the probes
+   conducting. Each probe's current gives the value of its instance, at the corner's
+   temperature and again at 27 C.
+2. The noise bench's deck (build/benches/noise.spice, with the same trim search and checked
+   noise analysis) on the rewritten cells. Before the first analysis, ``alter`` sets each
+   linear resistor by its flattened name (x1.xu1.rlin_xra1p) to its instance's value. The
+   search gets the 27 C values and the measurement the corner's again, and every value is
+   printed back and compared.
+
+It prints out_noise_with_resistors_na. It exits non-zero when ngspice fails or prints an error,
+when a probe's value is missing, zero or negative, when a resistor was not set to its value,
+when the search or an analysis went wrong (the checks of trim_post.py), and when a line that
+names res_xhigh_po is not an X instance on three nodes or the netlist loads another file.
+
+Temperature enters in two places. ngspice gives a linear resistor the thermal noise 4kT/R at the
+circuit's temperature, which is the corner's during the noise analysis, so the added noise
+follows the corner. The values come from simulation at the corner as well. In the combined set
+the body shows no tempco in simulation (ngspice does not apply the declared tc1 to a value that
+depends on voltage), and only the heads' own tc moves a value, by less than 0.1 % between
+-40 and 85 C. That was still enough to tip the search at fast_hot, where codes 52 and 53 lie
+almost equally far from 250 kHz (251.06 and 248.80 kHz at 27 C). With the 85 C values
+throughout, the search chose 53 against the noise bench's 52, so the search now takes the 27 C
+values, as the kit's own resistors would have. The values read:
+
+=====================================  ==========  ==========  ==========
+Resistor                               tt          slow_cold   fast_hot
+=====================================  ==========  ==========  ==========
+R1 to R3 and RXB, l 7.13 um            22478.7     25841.8     19099.1
+degeneration halves, l 3.02 um         9519.6      10938.1     8084.3
+=====================================  ==========  ==========  ==========
+
+``signoff sim signoff/himsi.toml noise_resistors --schematic`` on 25 December 2026, one corner
+at a time, beside the noise bench's figures from the same day. The resistors' share is the
+difference of the two figures in power, sqrt(with^2 - without^2), and the tool's share is that
+of the resistor bodies only, since ngspice counts the heads in both figures:
+
+=================================  ========  ===========  ==========
+Figure (nA rms)                    tt        slow_cold    fast_hot
+=================================  ========  ===========  ==========
+out_noise_na                       9.25      8.71         9.71
+out_noise_with_resistors_na        9.46      8.86         9.99
+resistors' share, bench            1.96      1.59         2.35
+resistors' share, tool             1.96      1.59         2.35
+tool, with the resistors           9.51      8.93         10.03
+trim code                          25        6            52
+run time of the bench (s)          27        26           17
+=================================  ========  ===========  ==========
+
+The own row noise_resistors in signoff/himsi.toml holds out_noise_with_resistors_na to the
+noise row's 40 nA. Like the trim margin rows it is a stretch row with a goal on its schematic
+figure until the biquad has a layout, because the locked pending list cannot take a new row.
+
+The resistors add almost twice the 1.05 nA that the filter's resistors alone give by the tool.
+The twelve degeneration halves on paths to OUT add 1.66 nA of the 1.96 nA at tt. A half Rs puts
+4kT Rs in series with its transistor's source, and because the pair's body is tied to the centre
+tap, that voltage reaches X multiplied by n = 1 + gmb/gm (1.19 at tt). At X it drives R and
+about 2 pF, the Miller capacitor and the pins, and the copies carry that current on like the
+filter resistor's own. U2's B side copies only to GND, so RXB and that side's halves add
+nothing.
+
+The tests run both benches at tt outside sign-off. The difference, 3.83 nA^2, is held within
+4 % of a hand calculation written out in tests/test_noise_bench.py (3.76 nA^2) and within 2.5 %
+of the tool's share of the bodies (3.84 nA^2). The hand calculation follows the paragraph above
+resistor by resistor, and takes each X pin's path to OUT from the tool's small-signal biquad,
+because the conveyors' copies and Miller current move the ideal paths of equation (4) by 2 to
+12 %. Over 1 kHz to 1 MHz, R2's high-pass path has a noise bandwidth of 706 kHz against 724 kHz,
+R1's band-pass path 412 kHz against 431 kHz and R3's 379 kHz against 431 kHz. At 4 % the hand
+calculation catches any resistor counted twice, and any filter resistor or degeneration half of
+U1's B side left out. A single half of an A side left out (4.4 to 4.9 % of the power) lies
+inside it, and two cases marked as expected failures record that. The tool's check at 2.5 %
+catches each resistor above 2.5 % of the power both ways. A test also holds the tool's noise
+with the resistors within 20 % of out_noise_with_resistors_na at tt, and half and double fail.
+
+The rewriting has its own tests on made-up netlists (tests/test_noise_resistors.py): every
+res_xhigh_po instance replaced in cells nested two deep, an instance written over continuation
+lines, a line that cannot be read failing (two or four nodes, a parameter before the model, an
+R element with the kit's model, an include, a definition of the kit's subcircuit), a probe
+whose value ngspice does not print failing, and a failed ngspice run failing the bench. A
+divider of two unequal kit resistors, instantiated twice, gives the same mid-point voltage
+within 2e-5 from the kit's resistors and from the linear ones at their read values, with and
+without mismatch, so no two values are swapped and each instance keeps its own draw.
+
+Noise by device at tt
+~~~~~~~~~~~~~~~~~~~~~
+
+With ``--breakdown`` the bench adds one summary point to its noise analysis, so that ngspice
+keeps each device's integrated noise, and writes noise_by_device.csv in its run folder with the
+devices named as the tool names them. Run outside CI on 25 December 2026 with the header and
+netlist of the tt run above:
+
+.. code-block:: sh
+
+    run=build/signoff/himsi.sim.noise_resistors
+    mkdir -p /tmp/breakdown
+    SPICE_USERINIT_DIR=$PWD/$run/spice SIGNOFF_HEADER=$PWD/$run/spec/noise_resistors/tt/header.spice \
+    SIGNOFF_NETLIST=$PWD/$run/spec/noise_resistors/tt/cells.spice SIGNOFF_DIR=/tmp/breakdown \
+    SIGNOFF_TEMP=27 SIGNOFF_VDD=1.8 build/venv/bin/python benches/noise_resistors.py --breakdown
+
+The devices are summed by the groups of the tool's device table, both sides of a conveyor
+together (nA rms, and the share of the output noise power of both conveyors):
+
+=============================================  =======  =======  =======  =======  ========  ========
+Group                                          U1       U1       U2       U2       share     share
+                                               ngspice  tool     ngspice  tool     ngspice   tool
+=============================================  =======  =======  =======  =======  ========  ========
+X stage and Z sinks, NMOS, with Z- mirrors     4.09     4.13     4.24     4.33     38.8 %    39.6 %
+bias network                                   3.17     3.19     3.17     3.18     22.5 %    22.4 %
+X stage and Z copies, PMOS, with Z- bias       2.79     2.78     2.93     2.89     18.3 %    17.7 %
+tails                                          2.65     2.67     1.53     1.54     10.5 %    10.5 %
+PMOS mirrors and bleeds                        1.75     1.75     1.01     1.00     4.6 %     4.5 %
+degeneration resistors                         1.44     1.44     0.83     0.83     3.1 %     3.1 %
+input pairs and their cascodes                 0.82     0.83     0.47     0.47     1.0 %     1.0 %
+nulling and replica resistors                  0.04     0.04     0.02     0.02     0.0 %     0.0 %
+=============================================  =======  =======  =======  =======  ========  ========
+
+The filter's resistors give 1.05 nA in both (1.2 % of the power), and the trim switches 0.03 nA
+in ngspice, which the tool leaves out. In all, ngspice gives 9.46 nA and the tool 9.51 nA. The
+loudest single devices are the same in both: each conveyor's MBPN (2.67 nA in ngspice, 2.69 nA
+by the tool), U2's MNZAP2 on the unshaped path to OUT (2.44 and 2.50 nA) and the Z- mirrors
+(2.01 and 2.03 nA each). No device above 0.3 nA differs by more than 6.3 % (U2's MNZAP1, 1.35
+against 1.43 nA), and no resistor by more than 0.2 %.
 
 Faults
 ------
