@@ -15,7 +15,8 @@ NETLIST = build/netlist/fdccii.spice
 BIQUAD = build/netlist/biquad.spice
 GDS = build/layout/fdccii.gds
 BENCHES = build/benches/conveyor.spice build/benches/conveyor_thd.spice build/benches/ac.spice \
-	build/benches/supply.spice build/benches/psrr.spice build/benches/noise.spice
+	build/benches/supply.spice build/benches/psrr.spice build/benches/noise.spice \
+	build/benches/thd.spice
 
 .PHONY: all venv tables size biquad copies layout layout-only benches rules test signoff clean
 
@@ -53,7 +54,7 @@ copies: | $(VENV)/installed
 	$(PYTHON) -m himsi.cli copies $(CASE)
 
 benches: $(BENCHES)
-$(BENCHES) &: benches/conveyor.sch benches/conveyor_thd.sch benches/ac.sch benches/supply.sch benches/psrr.sch benches/noise.sch benches/checked_analysis.spice benches/checked.py design/fdccii.sym design/biquad.sym benches/trim_search.spice benches/trim_insert.py build/size/trim.json $(NETLIST) $(BIQUAD)
+$(BENCHES) &: benches/conveyor.sch benches/conveyor_thd.sch benches/ac.sch benches/supply.sch benches/psrr.sch benches/noise.sch benches/thd.sch benches/checked_analysis.spice benches/checked.py design/fdccii.sym design/biquad.sym benches/trim_search.spice benches/trim_insert.py build/size/trim.json $(NETLIST) $(BIQUAD)
 	sh benches/netlist.sh build/benches
 
 layout: $(GDS)

@@ -7,7 +7,7 @@ out=${1:-build/benches}
 cells=${2:-build/netlist}
 mkdir -p "$out" "${HOME:?}/.xschem"
 
-for bench in conveyor conveyor_thd ac supply psrr noise; do
+for bench in conveyor conveyor_thd ac supply psrr noise thd; do
     rm -f "$out/$bench.spice"
     # xschem runs from the project root, where it finds design/fdccii.sym and biquad.sym. The
     # cells themselves are left out (xschem_libs) because each deck includes their netlists from

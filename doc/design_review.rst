@@ -270,7 +270,8 @@ ngspice. The design has since moved as the fix column says.
        turns negative at tens of volts, and ngspice can settle on a state no chip reaches. The
        THD bench now powers up from zero and its figure script refuses V(XA) outside the
        rails; the conveyor bench gives ngspice starting guesses on the working state. The
-       reviewer's XB-near-VDD state is not reproduced yet.
+       reviewer's XB-near-VDD state was met later in the biquad at slow_cold (The biquad at
+       schematic level).
      - Pending row plan:dc:second_solution.
    * - S10
      - The report's text and model disagreed with the netlist in places.
@@ -619,6 +620,36 @@ revision and the plan's items it touches. Figures are from ``signoff sim signoff
        then refused
      - ``test_noise_off_the_checked_gain_is_retried_then_refused``,
        ``test_noise_on_the_checked_state_passes``
+   * - Finding 3 of the plan's review, U2's pairs near their tail current: the biquad's THD at
+       5 uA peak and 10 kHz into IN3
+     - The THD bench runs the trim search, then a checked transient from the DC operating point,
+       and takes the THD of the OUT current from two coherent periods (2048 samples) after one
+       of settling: 0.042 % at tt and 0.026 % at slow_cold on the schematic, the second
+       harmonic the largest. fast_hot is refused (next row)
+     - Row thd on the schematic in sign-off;
+       ``test_one_percent_of_third_harmonic_reads_one_percent``,
+       ``test_ideal_biquad_with_a_cubic_copy_reads_the_hand_thd`` (0.971 % against 0.01 / 1.03
+       by hand), the record and fundamental limits of the post script either side
+   * - The biquad at fast_hot has a pole pair in the right half-plane at 13.2 MHz (found by the
+       THD bench, 25 December 2026)
+     - Not fixed. The mode lives at N, the simulated inductor's node: 0.5 pF from N to GND made
+       it stable in a scratch copy, and it is damped at tt (Q 4) and slow_cold (Q 1.3). Undriven
+       from its operating point the biquad oscillates at 13.0 MHz, so no THD is measured at
+       fast_hot. The ac bench sweeps to 5 MHz and an ac analysis cannot show the half-plane
+     - The THD bench's refusal at fast_hot (The filter's passives, The THD bench); pending row
+       himsi:spec:thd
+   * - Study, THD at slow_cold over 30 mismatch samples
+     - 0.0048 to 0.0880 %, worst sample 30, all 30 measured (``signoff sim signoff/himsi.toml thd
+       --schematic --corner slow_cold --samples 30``, 25 December 2026). Mismatch moves the C1
+       node's DC by up to 95 mV, so the bench holds the middle of each filter node's swing
+       within 0.2 V of GND rather than 50 mV
+     - Run once outside CI (The filter's passives, The THD bench)
+   * - S9 of the review of our change, a second DC state with XB near VDD
+     - Seen in the biquad: U2's XB at 0.73 to 0.76 V with about 1 mA from VDD, where the
+       transient's own operating point landed under KLU in slow_cold samples 2, 16 and 29. The
+       THD bench's state refuses it and the retry under Sparse or from a transient op found the
+       working state
+     - ``test_a_swing_off_ground_is_refused_and_one_near_it_passes``; the slow_cold study
 
 The low-pass f0 and the Miller current
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -296,11 +296,108 @@ netlist with each res_xhigh_po as a linear resistor, and its own row, are not bu
 row plan:bench:noise). Tests also plant a noise analysis whose gain is 1 % off the checked
 sweep's on the ideal banked biquad, which is rerun and then refused.
 
-A THD bench was drafted (the search, then a power-up from zero with uic and a coherent record
-of the OUT current) and is not committed: at tt and slow_cold it read 0.042 and 0.026 %, but at
-fast_hot the power-up stopped on a time step too small, and three ways round it (gear
-integration, a 20 us ramp, a looser truncation tolerance) read 0.063, 14.5 and 0.40 %, so its
-transient does not settle on one state yet (pending rows himsi:spec:thd and plan:bench:thd).
+The THD bench
+-------------
+
+benches/thd.sch drives IN3, the low-pass input, with 5 uA peak at 10 kHz and holds OUT at 0 V
+through VOUT, whose current is the signal we measure. It starts with the same trim search, and
+the transient then runs at the corner's temperature from the checked DC operating point. An
+earlier draft powered up from zero with uic instead, and at fast_hot it stopped on a time step
+too small. ``*@checked tran 97.65625n 300u`` keeps the run from 0, so the check sees the
+transient's own operating point as well as every later sample. ``linearize`` puts the run on a
+fixed step of 97.65625 ns, and the deck writes I(VOUT) and V(IN3).
+
+The deck's working state differs from the ac bench's because the filter nodes swing with the
+signal. Each of IN1, IN2, IN3, C1N, U1's XA and XB and U2's XB must stay inside the rails over
+the run, with the middle of its swing within 0.2 V of GND, and neither rail may carry 2 mA. For
+an op the middle of the swing is simply the node voltage. The C2 node swings by 112 mV at tt and
+129 mV at slow_cold. A first run of the slow_cold study below held the middle within 50 mV, as the
+ac bench does, and refused 6 of 30 samples whose C1 node sat 52 to 95 mV below GND on the working
+state. The 0.2 V band passes those and still refuses the second DC state with U2's XB near VDD
+(0.73 to 0.76 V, about 1 mA from VDD), on which the transient's own operating point landed under
+KLU in three samples of the study. Sparse or a transient op found the working state in each.
+
+benches/thd_post.py drops the first period as settling, takes the two periods after it (2048
+samples) and reads their FFT. It prints:
+
+=====================  ================================================================
+Figure                 Meaning
+=====================  ================================================================
+thd_pct                rms of the 2nd to 9th harmonics of I(VOUT) over its fundamental
+fundamental_ua         peak of the fundamental
+largest_harmonic       order of the largest of the 2nd to 9th harmonics, and its level
+                       (largest_harmonic_pct)
+leakage_pct            largest bin between the harmonics, over the fundamental
+c2_swing_mv            half the peak-to-peak of V(IN3) over the record
+=====================  ================================================================
+
+It refuses a run in any of these cases:
+
+* The log shows bench_state_failed, or the search or the transient ran at the wrong
+  temperature (as for the ac bench).
+* The table is missing, garbled or complex.
+* Time is off a fixed step by more than 1e-3 of a step.
+* The record after the first period is not a whole number of periods within 1e-3 of a step,
+  is shorter than two periods, has fewer than 256 samples a period, or has a number of samples
+  that is not a power of two.
+* The largest tone is not at 10 kHz, the fundamental is more than 10 % from 5 uA, or the
+  leakage is over 0.01 %. A drive off 10 kHz, or a transient that has not died away, shows up
+  as leakage, and the bench's own records hold it under 3e-6 %.
+
+The tests hold the script to hand values on made-up records (1 % of third harmonic reads
+1.00 %, the tenth harmonic is left out, the larger harmonic is named in either order) and just
+either side of each limit above. On the ideal banked biquad in ngspice, with the bench's own
+drive, state and transient, linear conveyors read no distortion and 112.5 mV at the C2 node,
+and an output copy of i + k i^3 with k A^2 / 4 = 0.01 reads 0.971 %, as 0.01 / 1.03 gives by
+hand. The state there passes a swing whose middle is 191 mV off GND and refuses one at 214 mV,
+and it refuses a swing past a rail.
+
+``signoff sim signoff/himsi.toml thd --schematic`` on 25 December 2026:
+
+==================  ========  ===========  ==========
+Figure              tt        slow_cold    fast_hot
+==================  ========  ===========  ==========
+trim_code           25        6            52
+thd_pct             0.0423    0.0264       refused
+fundamental_ua      4.986     4.987
+largest harmonic    2nd       2nd
+c2_swing_mv         112.2     129.0
+Run time            34 s      35 s         67 s
+==================  ========  ===========  ==========
+
+Each corner ran on one core while other runs shared the machine. At tt, records of one
+period, of 256 samples a period, after two periods of settling and with half the time step
+all gave the same THD within 0.0001 %.
+
+At fast_hot no try of the transient stays on the working state, so the run is refused and the
+row is not measured there. The cause is the biquad, not the bench. At fast_hot, with the
+searched code 52, the low-pass response from 5 to 40 MHz at the checked operating point peaks at
+2.6 A/A at 13.25 MHz, and its phase rises by about 160 degrees through the peak, so the
+operating point has a pole pair in the right half-plane. Undriven, from the same operating point
+with steps of at most 5 ns, the swing at N grows from 0.11 mV in the first 5 us to 62 mV at 35 to
+40 us, at 13.0 MHz. With the drive, the Sparse try left the working state at 127.6 us, with U1's
+XA at -11.7 V and a centre tap of U1 near -1.7 kV. The try from a transient op started with N at
++0.138 V, the state that the ac bench once met, and left it at 7.7 us. Under KLU the transient's
+own operating point was not found.
+
+The same mode is damped at the other corners: Q about 4 at 15.8 MHz at tt and 1.3 at 20.8 MHz at
+slow_cold, with falling phase. At fast_hot code 0 leaves it in the left half-plane (Q about 60 at
+13.1 MHz), and codes 52 and 63 do not. In a scratch copy, 0.5 pF from N to GND moved the peak to
+11.4 MHz with falling phase, while 0.5 pF at C1N or at the C2 node changed nothing, so the mode
+lives at N, the simulated inductor's node, which carries only the conveyors' Y and Z
+capacitance. The ac bench sweeps only to 5 MHz, and an ac analysis cannot tell in which
+half-plane a pole lies, so no other bench showed it. These runs used sign-off's start-up file
+(ngbehavior=hsa). Without it the same deck searched code 53 and peaked at 14.2 MHz with falling
+phase, so this mode sits close to the edge and depends on how ngspice reads the kit's models.
+The THD row stays pending until the biquad is stable at fast_hot (pending row himsi:spec:thd).
+
+THD at slow_cold over 30 mismatch samples, ``signoff sim signoff/himsi.toml thd --schematic
+--corner slow_cold --samples 30`` on 25 December 2026 (8 min 45 s on eight shared cores): every
+sample was measured, from 0.0048 to 0.0880 % (sigma 0.026 %), the second harmonic the largest in
+each. The worst is sample 30 at 0.0880 %, then samples 18 (0.0860 %) and 21 (0.0812 %). The codes
+ran from 2 to 10, the fundamental from 4.86 to 5.08 uA and the C2 node's swing from 120 to
+142 mV. In six samples an analysis needed a second or third try, and every sample ended on the
+working state.
 
 Faults
 ------

@@ -30,6 +30,8 @@ CASES = {
     "ac": ("ac_post.py", {
         "cascode_gate": {"x1.xU1.KA2": -26.0},
         "filter_body": {"x1.xa1": 2.2, "x1.xr1.x0.t1": -28.9, "x1.xr1.x0.t2": 31.1}}),
+    "thd": ("thd_post.py", {
+        "filter_body": {"x1.xa1": 2.2, "x1.xr1.x0.t1": -28.9, "x1.xr1.x0.t2": 31.1}}),
 }
 
 

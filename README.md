@@ -44,7 +44,7 @@ The project is judged by the `signoff` command, which must be installed on the m
 
 It runs DRC, LVS and extraction on the conveyor's layout and its bench on the extracted netlist, with
 wire resistance and capacitance, at every locked corner and over mismatch, and the biquad's ac,
-supply, PSRR and noise benches, each after the f0 trim's search, on its schematic netlist until
+supply, PSRR, noise and THD benches, each after the f0 trim's search, on its schematic netlist until
 its layout exists. Only a run whose
 last line is SIGNOFF PASS is signed off.
 Every figure not yet met, and every row, cell and fault of the specification not built yet,
