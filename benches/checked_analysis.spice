@@ -28,6 +28,8 @@ while $bench_ok eq 0
   end
   echo bench_state_solving @ANALYSIS@ (try $bench_try)
   @ANALYSIS@
+  * an analysis that leaves no vectors counts as off the state
+  set bench_bad = 1
   set bench_plot = "$curplot"
   @OP_PLOT@
 @STATE@
@@ -70,6 +72,7 @@ while $bench_ok eq 0
   end
   echo bench_state_solving @ANALYSIS@ (try $bench_try)
   @ANALYSIS@
+  set bench_bad = 1
   setplot previous
   let bench_tmp = abs(onoise_spectrum[@INDEX@] / inoise_spectrum[@INDEX@] / $bench_gain - 1) gt 1e-3
   set bench_bad = "$&bench_tmp"
