@@ -117,7 +117,7 @@ def tool_biquad():
     devices = circuit.load_json((BUILD / "size" / "fdccii.json").read_text())
     trim = json.loads((BUILD / "size" / "trim.json").read_text())
     corner = next(c for c in case.corners if c["name"] == "tt")
-    resistors = biquad_model.resistor_values(filt, case.filter["r_ohm"])
+    resistors = biquad_model.resistor_values(filt)
     model = biquad_model.Biquad(conveyor.Tech(BUILD / "tables"), devices, case, corner, resistors)
     ron = switch_ron(model.model.tech, corner["tables"], trim["switches"]["C1_0"]["l"], 1,
                      corner["vdd"] / 2)
@@ -226,7 +226,7 @@ def tool_resistor_share():
              if dev["model"].startswith("sky130_fd_pr__res_xhigh_po")}
     filt = json.loads((BUILD / "size" / "filter.json").read_text())
     case = conveyor.load_case(ROOT / "design" / "worked_case.toml")
-    drawn |= biquad_model.resistor_values(filt, case.filter["r_ohm"])
+    drawn |= biquad_model.resistor_values(filt)
     heads = passives.res_value(passives.RES_DL, RES_W)
     shares = {}
     for label, share in predicted["noise_share"].items():
