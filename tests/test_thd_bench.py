@@ -275,7 +275,7 @@ def simulate_ideal(folder, cubic=0.0, drive=None):
     head = text[:text.index("*@trim_search\n") + len("*@trim_search\n")]
     deck = folder / "thd.spice"
     deck.write_text(head + control + ".endc\n.end\n")
-    deck.write_text(checked.checked(trim_insert.insert(deck.read_text(), 6), [deck]))
+    deck.write_text(checked.checked(trim_insert.insert(deck.read_text(), 6, 250e3), [deck]))
     (folder / ".spiceinit").write_text("set num_threads=1\n")
     done = subprocess.run([ngspice, "-b", deck.name], cwd=folder, capture_output=True, text=True,
                           timeout=300)
