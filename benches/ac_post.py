@@ -18,7 +18,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from spicedata import (DataError, at_frequency, check_reach, check_state, column,  # noqa: E402
-                       frequency_scale, read_table)
+                       frequency_scale, post_main, read_table)
 
 FILES = {"hp": "ac_in1.txt", "bp": "ac_in2.txt", "lp": "ac_in3.txt"}
 # what the trim search prints into the run's log, and the temperature it must search at
@@ -145,18 +145,7 @@ def figures(folder):
 
 
 def main(argv):
-    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("ac_post: give the run folder as an argument or in SIGNOFF_DIR", file=sys.stderr)
-        return 2
-    try:
-        values = figures(folder)
-    except DataError as error:
-        print(f"ac_post: {error}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return post_main("ac_post", figures, argv)
 
 
 if __name__ == "__main__":

@@ -1,6 +1,8 @@
 """Tables written by ngspice's wrdata, and the sweep arithmetic the bench scripts share."""
 
 import math
+import os
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -157,3 +159,20 @@ def check_state(folder, dc_currents=False):
         if dc_currents and transient:
             raise DataError(f"{path}: an op rested on a transient operating point, whose DC "
                             f"currents are not the chip's")
+
+
+def post_main(name, figures, argv):
+    """Exit code of a post script: figures(folder) printed as "name = value" lines, the folder
+    from argv or SIGNOFF_DIR, a refused run said on stderr."""
+    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print(f"{name}: give the run folder as an argument or in SIGNOFF_DIR", file=sys.stderr)
+        return 2
+    try:
+        values = figures(folder)
+    except DataError as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
+    for figure, value in values.items():
+        print(f"{figure} = {value:.6g}")
+    return 0

@@ -2,7 +2,6 @@
 """THD of the OUT current in the biquad's THD bench, from the coherent record that its deck writes."""
 
 import math
-import os
 import sys
 from pathlib import Path
 
@@ -10,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from ac_post import corner_temperature, trim_state  # noqa: E402
-from spicedata import DataError, column, read_table  # noqa: E402
+from spicedata import DataError, column, post_main, read_table  # noqa: E402
 
 RECORD_FILE = "thd.txt"
 FUNDAMENTAL_HZ = 10e3
@@ -100,18 +99,7 @@ def figures(folder):
 
 
 def main(argv):
-    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("thd_post: give the run folder as an argument or in SIGNOFF_DIR", file=sys.stderr)
-        return 2
-    try:
-        values = figures(folder)
-    except DataError as error:
-        print(f"thd_post: {error}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return post_main("thd_post", figures, argv)
 
 
 if __name__ == "__main__":
