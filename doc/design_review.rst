@@ -643,8 +643,8 @@ revision and the plan's items it touches. Figures are from ``signoff sim signoff
        it stable in a scratch copy, and it is damped at tt (Q 4) and slow_cold (Q 1.3). Undriven
        from its operating point the biquad oscillates at 13.0 MHz, so no THD is measured at
        fast_hot. The ac bench sweeps to 5 MHz and an ac analysis cannot show the half-plane
-     - The THD bench's refusal at fast_hot (The filter's passives, The THD bench); pending row
-       himsi:spec:thd
+     - The THD bench's refusal at fast_hot (The filter's passives, The THD bench); pending rows
+       himsi:spec:thd/schematic and plan:stability:fast_hot
    * - Study, THD at slow_cold over 30 mismatch samples
      - 0.0048 to 0.0880 %, worst sample 30, all 30 measured (``signoff sim signoff/himsi.toml thd
        --schematic --corner slow_cold --samples 30``, 25 December 2026). Mismatch moves the C1
@@ -860,12 +860,18 @@ analysis and held on the second.
      - R1 and R2 from f0 (with an optional ratio) and R3 from Q by sympy, the r1_ohm to r3_ohm
        entries optional and checked on the grid, each limit of the drawn parts refused with its
        own message, and the trim search aimed at the case's own f0 (The filter's passives).
-       The set-up part of the finding is a change of its own.
+       The conveyor's headroom takes the THD swing across the largest of R1 to R3, not the
+       smallest that the repair issue named: the THD condition is a current, so the largest
+       resistor swings its node furthest (0.28 V at the second filter's C1 node against 0.10 V
+       across its R3). For set-up, make builds build/venv from pyproject.toml on first use and
+       runs the tool, the tests and the post scripts there, so a clean clone needs only make
+       and make test.
      - ``tests/test_passives.py`` (each limit just either side, a hand calculation of the
        second filter), ``test_another_filter_is_built_into_its_own_folder``,
        ``test_target_from_the_sizing_or_a_number``; the second filter's ac bench at tt (The
        filter's passives, A second filter), where Q reads 1.622 against 2.0005 because of the
-       copied Miller current
+       copied Miller current (pending row plan:filter:second_q); ``.ci/run`` on a clean clone
+       with an empty HOME
 
 Runs
 ----
