@@ -75,10 +75,23 @@ def band_pass(freq, h, path):
     if top in (0, len(gain) - 1):
         raise DataError(f"{path}: the band-pass peak lies at the end of the sweep")
     half = peak / math.sqrt(2)
-    # below the peak the gain rises through half; above it, the reversed sweep does
-    low = crossing(freq[:top + 1], gain[:top + 1], half, path, "the lower -3 dB point")
-    high = crossing(freq[top:][::-1], gain[top:][::-1], half, path, "the upper -3 dB point")
-    return peak, low, high
+    # the -3 dB points nearest the peak on either side: above a notch the response can rise
+    # again (a capacitance at N makes one with the simulated inductor)
+    return (peak, edge(freq, gain, half, top, -1, path, "the lower -3 dB point"),
+            edge(freq, gain, half, top, 1, path, "the upper -3 dB point"))
+
+
+def edge(freq, gain, level, start, step, path, what):
+    """The frequency, interpolated in log frequency, where gain first falls under level going
+    from index start by step."""
+    k = start
+    while 0 <= k + step < len(gain):
+        if gain[k + step] < level:
+            f1, f2 = math.log(freq[k]), math.log(freq[k + step])
+            g1, g2 = gain[k], gain[k + step]
+            return math.exp(f1 + (level - g1) * (f2 - f1) / (g2 - g1))
+        k += step
+    raise DataError(f"{path}: {what} is never crossed inside the sweep")
 
 
 def trim_state(folder, corner_temp, dc_currents=False):

@@ -639,10 +639,11 @@ revision and the plan's items it touches. Figures are from ``signoff sim signoff
        by hand), the record and fundamental limits of the post script either side
    * - The biquad at fast_hot has a pole pair in the right half-plane at 13.2 MHz (found by the
        THD bench, 25 December 2026)
-     - Not fixed. The mode lives at N, the simulated inductor's node: 0.5 pF from N to GND made
-       it stable in a scratch copy, and it is damped at tt (Q 4) and slow_cold (Q 1.3). Undriven
-       from its operating point the biquad oscillates at 13.0 MHz, so no THD is measured at
-       fast_hot. The ac bench sweeps to 5 MHz and an ac analysis cannot show the half-plane
+     - Not fixed. The mode lives at N, the simulated inductor's node, and is damped at tt (Q 4)
+       and slow_cold (Q 1.6). Undriven from its operating point the biquad oscillates at
+       13.0 MHz, so no THD is measured at fast_hot. The ac bench sweeps to 5 MHz and an ac
+       analysis cannot show the half-plane. A capacitor at N was studied and reviewed, and is
+       not taken (The mode at N, below)
      - The THD bench's refusal at fast_hot (The filter's passives, The THD bench); pending rows
        himsi:spec:thd/schematic and plan:stability:fast_hot
    * - Study, THD at slow_cold over 30 mismatch samples
@@ -691,6 +692,100 @@ junction capacitances and the filter's passives) carries the same terms. Run on 
 and 340.67 kHz at tt, slow_cold and fast_hot, against 255.35, 196.54 and 341.41 kHz from the ac
 bench on the schematic (``signoff sim`` of the same day). The trim's code prediction uses that
 model, now with the banks in place.
+
+The mode at N
+~~~~~~~~~~~~~
+
+A study on 25 December 2026 kicked N with a 1 ns current pulse from the DC operating point of
+the schematic biquad and fitted 600 ns of V(N) with a matrix pencil at several model orders (the
+fit did not move with the kick's size, the window or the step). The least-damped pole, at trim
+codes 0, the searched code and 63:
+
+=========================  ======================  ======================  =======================
+Capacitance from N to GND  tt (25)                 slow_cold (6)           fast_hot (52)
+=========================  ======================  ======================  =======================
+none                       Q 3.75, 3.98, 4.16      Q 1.56, 1.57, 1.59      Q 59, -210, -157
+                           at 15.8 MHz             at 22.8 MHz             at 13.25 MHz
+0.25 pF                    1.78, 1.85, 1.91        1.31 to 1.33            4.9, 5.7, 5.8
+0.5 pF                     1.20, 1.24, 1.27        1.34 to 1.35            2.7, 3.0, 3.0
+1 pF                       0.73 to 0.78            1.38                    1.5, 1.6, 1.6
+=========================  ======================  ======================  =======================
+
+A negative Q is a pole in the right half-plane. N carries about 0.74 pF of its own (U2's two Y1
+gates 0.38 pF, U1's Y3 gate 0.21 pF, U1's ZB- drain 0.15 pF). Against it, the current that U2's
+ZA- draws from N, which should be the 1/R3 of the R3 and C2 branch, is at 13.2 MHz and fast_hot
+62 uS at -83 degrees: U2's Y-to-X loop lags (0.51 at -97 degrees), the Z copies carry the X
+node's Miller current (2.86 at +37 degrees of X's), and the ZA- mirror lags (0.82 at -23
+degrees). Only +7 uS of conductance is left, and U1's Y3 pair, a source follower at that
+frequency, takes 5.3 uS of it away. U2's X loop lags most at fast_hot, about half from 85 C and
+half from the ff models. The tool's small-signal model of the biquad shows the same mode but is
+optimistic: Q 3.0, 1.5 and 8.5 at tt, slow_cold and fast_hot at the searched codes, and 2.1 at
+fast_hot with 0.5 pF.
+
+A capacitor of two MiM units (0.5 pF) from N to GND was proposed, and one reviewer who had no
+part in it probed it against the specification and the plan:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - N1
+     - With the capacitor the band-pass response rises again above its notch with the simulated
+       inductor (1/(2 pi sqrt(L CN)), about 1.5 MHz): at 5 MHz it stands 3.6 dB under the peak at
+       slow_cold, 2.8 dB with 150 fF more at N, and 2.9 to 3.0 dB in slow_cold mismatch samples
+       5 and 7, so the ac post script, which looked for the upper -3 dB point from the end of
+       the sweep, refused the run. 0.5 pF is needed at fast_hot and about 0.6 pF is the most
+       slow_cold bears, before wiring and the IN1 source add theirs.
+     - serious
+     - The capacitor is not taken. The post script now takes the -3 dB points nearest the peak
+       on either side.
+     - ``test_band_pass_edges_are_the_crossings_nearest_the_peak``
+   * - N2
+     - Above 5 MHz the band-pass output has gain over its passband at every corner (+15.4 dB at
+       tt and +43.7 dB at fast_hot without the capacitor, +8.1 and +12.4 dB with it); the high-pass
+       output peaks 9.2 dB at 11.5 MHz at fast_hot with it.
+     - minor (no row covers it)
+     - Not fixed; the datasheet must state it once the mode is cured.
+     - Pending row plan:stability:fast_hot
+   * - N3
+     - The damping falls with signal current in U2's copies: at fast_hot with the capacitor, Q
+       2.97 at rest, 4.5 with +5 uA into IN3, 22 with +10 uA, right half-plane at +12.5 uA; a
+       15 uA sine bursts at N every cycle (0.80 % THD). Four units do not cure it and make N1
+       worse.
+     - serious
+     - Not taken. The cause lies in U2, whose Z copies carry the X node's Miller current; a cure
+       there is a change of the conveyor, which needs its own plan change and review.
+     - Pending row plan:stability:fast_hot
+   * - N4
+     - Capacitance on IN2 brings the mode back: with the capacitor, 200 fF on IN2 gives Q 4.75
+       at fast_hot and 1 pF oscillates (a bonded pad with ESD is about 1 pF).
+     - serious
+     - As N3.
+     - Pending row plan:stability:fast_hot
+   * - N5
+     - No margin to the proposal's Q of 3: 2.68 to 3.37 over 30 fast_hot mismatch samples, 3.45
+       at fs, 85 C; with and without ngspice's hsa mode the result moves (2.97 and 2.48 with
+       the capacitor; without it, stable at +31 to +130 without hsa, unstable with it). No
+       sign-off bench sees the mode: ac, noise and PSRR read met at fast_hot.
+     - minor
+     - No stability bench yet; the THD bench at fast_hot is the only one that sees it, and its
+       row stays open.
+     - Pending rows himsi:spec:thd/schematic and plan:stability:fast_hot
+   * - N6
+     - With the capacitor, R3 doubled reads no bp_q at slow_cold: the run was refused as in N1.
+     - minor
+     - As N1; the fault is caught today without the capacitor.
+     - Sign-off's fault check
+
+The reviewer found the capacitor stable at every crossing tried and in the mismatch samples, the
+THD at 5 uA met at fast_hot (0.063 %), the noise moved by under 1 %, and the trim's range still
+covering slow_cold. The mode therefore stays open, with the thd row at fast_hot on the pending
+list.
 
 False DC states of the kit's resistor
 -------------------------------------

@@ -146,6 +146,20 @@ def test_band_pass_peak_is_the_greatest_either_side_of_a_spur(tmp_path, spur_hz)
     assert got["bp_peak_db"] == pytest.approx(0, abs=0.01)
 
 
+@pytest.mark.parametrize("rise_hz", [2e6, 3e6])
+def test_band_pass_edges_are_the_crossings_nearest_the_peak(tmp_path, rise_hz):
+    # above a notch the response rises back past -3 dB before the end of the sweep; the upper
+    # edge is still the first crossing above the peak
+    def rise(drive, columns):
+        if drive == "bp":
+            freq = columns["frequency"]
+            columns["i(vout)"] = np.where(freq > rise_hz, -0.9, columns["i(vout)"])
+    code, got, err = run(write_case(tmp_path, edit=rise))
+    assert code == 0, err
+    assert got["bp_q"] == pytest.approx(0.7071, rel=0.01)
+    assert got["bp_centre_khz"] == pytest.approx(250, rel=0.01)
+
+
 @pytest.mark.parametrize("damage", ["missing", "garbled", "real"])
 def test_missing_or_garbled_table_fails(tmp_path, damage):
     folder = write_case(tmp_path)
