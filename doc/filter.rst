@@ -592,13 +592,12 @@ r3_doubled      q at 0.35355 and r3_ohm at 45000 in the    make biquad  bp_q on 
 zap2_half       ZAP2 at 0.5 in [conveyor.copies]           make copies  lp_gain on the schematic  caught: -5.72 to -5.97 dB at the corners
 ==============  =========================================  ===========  ========================  =========================================
 
-The r3_doubled results are those of the earlier patch, which changed r3_ohm alone. Since R3
-comes from Q, that patch would be refused by the tool, which sign-off counts as no catch, so the
-patch now halves q as well, to the 0.35355 that equation (5) gives with R3 doubled, and RXB
-follows R3 to 45 kOhm. Applied to a copy of the worked case and built with ``himsi biquad
---out``, it was run once through the ac bench at tt in the way of the second filter (below) on
-25 December 2026: code 36 and Q 0.359, as before. Sign-off's fault check has not been run on
-it yet.
+The r3_doubled results in the table are those of the earlier patch, which changed r3_ohm
+alone. Since R3 comes from Q, that patch would be refused by the tool, which sign-off counts as
+no catch, so the patch now halves q as well, to the 0.35355 that equation (5) gives with R3
+doubled, and RXB follows R3 to 45 kOhm. Sign-off's fault check in the clean-clone CI run of
+commit a47ae73 (25 December 2026) caught it by bp_q on the schematic at all three corners (0.355
+to 0.363, the least at fast_hot) and zap2_half by lp_gain (-5.72 to -5.97 dB).
 
 With R3 doubled the low-pass 90 degree point rises (design review, The low-pass f0 and the
 Miller current), and at fast_hot even the greatest code leaves it at 251.6 kHz in the search
