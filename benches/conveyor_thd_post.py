@@ -2,14 +2,13 @@
 """THD of V(XA) in the conveyor THD bench, from the coherent record that its deck writes."""
 
 import math
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from spicedata import DataError, check_state, column, read_table  # noqa: E402
+from spicedata import DataError, check_state, column, post_main, read_table  # noqa: E402
 
 RECORD_FILE = "conveyor_thd.txt"
 FUNDAMENTAL_HZ = 10e3
@@ -76,17 +75,7 @@ def thd_pct(folder):
 
 
 def main(argv):
-    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("conveyor_thd_post: give the run folder as an argument or in SIGNOFF_DIR", file=sys.stderr)
-        return 2
-    try:
-        value = thd_pct(folder)
-    except DataError as error:
-        print(f"conveyor_thd_post: {error}", file=sys.stderr)
-        return 1
-    print(f"thd_xa_pct = {value:.6g}")
-    return 0
+    return post_main("conveyor_thd_post", lambda folder: {"thd_xa_pct": thd_pct(folder)}, argv)
 
 
 if __name__ == "__main__":
