@@ -121,7 +121,7 @@ counts as a device without margin.
 Stability is checked twice at every corner: with X loaded by 22.5 kOhm and 2 pF as in the
 conveyor bench, and with X bare but for 20 fF, as U2.XB sits in the biquad. Only the loaded
 case sets the Miller capacitor; the bare case is predicted and reported (4 to 6 dB), and the
-biquad must load U2.XB (pending row plan:biquad:u2_xb_load).
+biquad loads U2.XB with RXB (The filter's passives).
 
 ``himsi size --parasitics FILE`` puts the wiring capacitance of an extracted netlist, and a
 junction estimate for every drain and source, into the small-signal network. ``make`` does not

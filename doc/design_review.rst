@@ -63,13 +63,14 @@ The plan's review
      - Halving a shared entry or the Z- mirror leaves the gain row unchanged.
      - serious
      - The driven PMOS of every Z output has its own entry ([conveyor.copies] in the worked
-       case), ready for the fault.
-     - Pending row plan:fault:zap2_half (needs the biquad).
+       case), and the fault zap2_half halves ZAP2's.
+     - Sign-off's fault check: zap2_half caught by lp_gain on the schematic.
    * - 8
      - R3 doubled in the schematic alone is not seen by the layout.
      - minor
-     - The fault will patch the worked case with build = "make".
-     - Pending row plan:fault:r3_doubled.
+     - The fault patches the worked case and rebuilds with ``make biquad``, which remakes the
+       schematic and netlist; the layout will read the same sizes once it exists.
+     - Sign-off's fault check: r3_doubled caught by bp_q on the schematic.
    * - 9
      - A strong-inversion sink at gm/ID 7 gave p2/wu of 0.70 and 2 dB of peaking.
      - serious
@@ -247,7 +248,8 @@ ngspice. The design has since moved as the fix column says.
        A sizing pass on the extracted parasitics (``himsi size --parasitics``) changed the
        layout it was fed from and did not settle, so ``make`` does not use it. The bare-X
        peaking is predicted and reported but is not met, so U2.XB will carry a load in the biquad.
-     - conveyor_peaking at every corner; pending row plan:biquad:u2_xb_load.
+     - conveyor_peaking at every corner; in the biquad RXB loads U2.XB and the ac bench's
+       xb_peak_db reads 0 dB at the three corners.
    * - S6
      - Z- sank up to 1.84 uA of DC offset because its bias source did not track the sink.
      - serious
@@ -297,10 +299,11 @@ Second review of the plan
      - The fixed filter misses 200 to 300 kHz at slow_cold and fast_hot, and the trim that
        must fix it has no pins, array or codes until after layout and hand-over.
      - serious
-     - Not built yet. The trim is designed with the biquad: code pins and polarity, switched
-       units in a 1:2 ratio covering a C scale of 0.77 to 1.34, both capacitors switched
-       together, and a code for each corner, laid out with the array.
-     - Pending row plan:trim:f0.
+     - Built with the biquad's schematic: code pins and polarity, switched units in a 1:2 ratio
+       covering a C scale of 0.72 to 1.40, both capacitors switched together, and a code for
+       each corner; the array's layout comes with the biquad's.
+     - Rows lp_f0 and mc_lp_f0 on the schematic (The biquad at schematic level, T1 and T3);
+       pending row plan:cell:biquad for the layout.
    * - P2
      - A bias generator that never starts passes settle_us when final is read at the end of
        the run.
@@ -456,9 +459,8 @@ each stands in signoff/pending under plan: until its part exists.
      - A trim switch with its body on VSS is nearly off at slow_cold (25.8 kOhm at ss and
        -40 C); the filter then gave Q of 0.35 to 0.47.
      - serious
-     - Not built yet: switches in deep n-well with the body on GND, sized at slow_cold and
-       -40 C, come with the f0 trim.
-     - The f0 trim's issue; pending row plan:trim:f0.
+     - Built: switches in deep n-well with the body on GND, sized at slow_cold and -40 C.
+     - The biquad at schematic level, row T1.
    * - T2
      - The kit's older model set reads res_xhigh_po 6 % low and drifts with temperature; the
        combined set, which sign-off includes, reads 22.49 kOhm at every temperature.
@@ -471,18 +473,19 @@ each stands in signoff/pending under plan: until its part exists.
      - ``reset`` after ``alterparam`` returns the analyses to the deck's temperature, so the
        trim search would run at the corner's temperature unseen.
      - minor
-     - Not built yet: the code steps by ``alter`` on the TRIM sources and the bench prints
-       both temperatures, which its post script checks.
-     - The f0 trim's issue; pending rows plan:trim:f0 and plan:bench:ac.
+     - Built: the code steps by ``alter`` on the TRIM sources and the bench prints both
+       temperatures, which its post script checks.
+     - The biquad at schematic level, row T3.
    * - T4
      - A linear stand-in declared in a deck is ignored by ngspice, so a second noise figure
        would equal the first.
      - minor
      - The command bench noise_resistors rewrites the netlist that sign-off hands it, each
        res_xhigh_po as a linear resistor of its own value at the corner and sample, and the
-       resistors' share is held against a hand figure.
-     - Row noise_resistors; the tests of the noise benches and of the rewriting; pending row
-       plan:noise:res_xhigh_po.
+       resistors' share is held against a calculation resistor by resistor through the tool's
+       paths to OUT.
+     - Row noise_resistors; the tests of the noise benches and of the rewriting; pending rows
+       plan:noise:res_xhigh_po and plan:test:noise_share_by_hand.
    * - T5
      - The older set's body tc1 is -1.47e-3; the combined set declares -2.47e-3 at
        2000 Ohm/sq.
@@ -618,7 +621,8 @@ revision and the plan's items it touches. Figures are from ``signoff sim signoff
        8.71 and 9.71 nA; the resistors add 1.96 nA at tt, 1.05 nA from the filter's and
        1.66 nA from the conveyors' degeneration (The filter's passives, Noise with the
        resistors)
-     - ``test_resistor_share_against_a_hand_calculation`` (within 4 %),
+     - ``test_resistor_share_against_its_calculation`` (within 4 %; the paths to OUT are the
+       tool's),
        ``test_resistor_share_against_the_tool`` (within 2.5 %),
        ``test_tool_noise_with_resistors_against_the_bench``, tests/test_noise_resistors.py; row
        noise_resistors; pending row plan:noise:res_xhigh_po
@@ -642,8 +646,8 @@ revision and the plan's items it touches. Figures are from ``signoff sim signoff
      - Not fixed. The mode lives at N, the simulated inductor's node, and is damped at tt (Q 4)
        and slow_cold (Q 1.6). Undriven from its operating point the biquad oscillates at
        13.0 MHz, so no THD is measured at fast_hot. The ac bench sweeps to 5 MHz and an ac
-       analysis cannot show the half-plane. A capacitor at N was studied and reviewed, and is
-       not taken (The mode at N, below)
+       analysis cannot show the half-plane. A capacitor at N was proposed, probed and put to
+       one reviewer, whose cases it fails, so it is not taken (The mode at N, below)
      - The THD bench's refusal at fast_hot (The filter's passives, The THD bench); pending rows
        himsi:spec:thd/schematic and plan:stability:fast_hot
    * - Study, THD at slow_cold over 30 mismatch samples

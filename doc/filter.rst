@@ -515,13 +515,14 @@ filter resistor's own. U2's B side copies only to GND, so RXB and that side's ha
 nothing.
 
 The tests run both benches at tt outside sign-off. The difference, 3.83 nA^2, is held within
-4 % of a hand calculation written out in tests/test_noise_bench.py (3.76 nA^2) and within 2.5 %
-of the tool's share of the bodies (3.84 nA^2). The hand calculation follows the paragraph above
+4 % of a calculation written out in tests/test_noise_bench.py (3.76 nA^2) and within 2.5 %
+of the tool's share of the bodies (3.84 nA^2). The calculation follows the paragraph above
 resistor by resistor, and takes each X pin's path to OUT from the tool's small-signal biquad,
 because the conveyors' copies and Miller current move the ideal paths of equation (4) by 2 to
 12 %. Over 1 kHz to 1 MHz, R2's high-pass path has a noise bandwidth of 706 kHz against 724 kHz,
-R1's band-pass path 412 kHz against 431 kHz and R3's 379 kHz against 431 kHz. At 4 % the hand
-calculation catches any resistor counted twice, and any filter resistor or degeneration half of
+R1's band-pass path 412 kHz against 431 kHz and R3's 379 kHz against 431 kHz. So it is not a
+calculation by hand throughout, as the issue asked (pending row plan:test:noise_share_by_hand).
+At 4 % the calculation catches any resistor counted twice, and any filter resistor or degeneration half of
 U1's B side left out. A single half of an A side left out (4.4 to 4.9 % of the power) lies
 inside it, and two cases marked as expected failures record that. The tool's check at 2.5 %
 catches each resistor above 2.5 % of the power both ways. A test also holds the tool's noise
@@ -547,9 +548,9 @@ netlist of the tt run above:
 .. code-block:: sh
 
     run=build/signoff/himsi.sim.noise_resistors
-    mkdir -p /tmp/breakdown
+    mkdir -p build/breakdown
     SPICE_USERINIT_DIR=$PWD/$run/spice SIGNOFF_HEADER=$PWD/$run/spec/noise_resistors/tt/header.spice \
-    SIGNOFF_NETLIST=$PWD/$run/spec/noise_resistors/tt/cells.spice SIGNOFF_DIR=/tmp/breakdown \
+    SIGNOFF_NETLIST=$PWD/$run/spec/noise_resistors/tt/cells.spice SIGNOFF_DIR=$PWD/build/breakdown \
     SIGNOFF_TEMP=27 SIGNOFF_VDD=1.8 build/venv/bin/python benches/noise_resistors.py --breakdown
 
 The devices are summed by the groups of the tool's device table, both sides of a conveyor

@@ -41,7 +41,8 @@ def deck_text(bench, force=None):
     path = BUILD / "benches" / f"{bench}.spice"
     assert path.is_file(), f"{path} is missing; run make"
     text = path.read_text()
-    text = text.replace("$PDK_ROOT", os.environ.get("PDK_ROOT", "/opt/pdk"))
+    assert os.environ.get("PDK_ROOT"), "PDK_ROOT must name the folder that holds sky130A"
+    text = text.replace("$PDK_ROOT", os.environ["PDK_ROOT"])
     text = re.sub(r"(?m)^\.include \.\./netlist/", f".include {BUILD / 'netlist'}/", text)
     if force:
         added = []

@@ -1,5 +1,5 @@
 """The biquad's noise benches: the noise analysis held to the checked state, and at tt the tool
-against both figures and the resistors' share against a hand calculation."""
+against both figures and the resistors' share against a calculation resistor by resistor."""
 
 import json
 import math
@@ -131,12 +131,13 @@ KELVIN_TT = 27 + 273.15
 # the X node's capacitance that a voltage at X drives besides R: the Miller capacitor (about
 # 1.9 pF, design review) and the pins
 X_NODE_F = 2.0e-12
-HAND_TOLERANCE = 0.04
+SHARE_TOLERANCE = 0.04
 
 
 @pytest.fixture(scope="module")
-def hand():
-    """Each resistor's noise power at OUT at tt (A^2 over 1 kHz to 1 MHz), by hand.
+def calculated():
+    """Each resistor's noise power at OUT at tt (A^2 over 1 kHz to 1 MHz), worked out resistor
+    by resistor; the paths to OUT are the tool's.
 
     A resistor R on an X pin puts 4kT/R into that pin; the X stage takes it and every Z copy of
     that side carries it on, so it reaches OUT by the path of its pin: U1.XA through ZA+ into the
@@ -191,28 +192,28 @@ def hand():
     return parts
 
 
-def test_resistor_share_against_a_hand_calculation(bench_noise, with_resistors, hand):
+def test_resistor_share_against_its_calculation(bench_noise, with_resistors, calculated):
     # both figures are rms, so the resistors' share is their difference in power
     measured = with_resistors ** 2 - bench_noise ** 2
-    expected = sum(hand.values()) * 1e18
-    assert abs(measured / expected - 1) <= HAND_TOLERANCE, (measured, expected)
+    expected = sum(calculated.values()) * 1e18
+    assert abs(measured / expected - 1) <= SHARE_TOLERANCE, (measured, expected)
 
 
 CAUGHT = [("R1", 2), ("R1", 0), ("R2", 2), ("R2", 0), ("R3", 2), ("R3", 0), ("U1.RB1P", 2),
           ("U1.RB1P", 0), ("U1.RA1P", 2), ("U2.RA1P", 2)]
 # a single degeneration half on an A side carries 4.4 to 4.9 % of the resistors' power, inside
-# the hand calculation's own error (the tool's check below catches it)
+# the calculation's own error (the tool's check below catches it)
 MISSED = [("U1.RA1P", 0), ("U2.RA1P", 0)]
 
 
 @pytest.mark.parametrize("name, count", CAUGHT + [
     pytest.param(*case, marks=pytest.mark.xfail(strict=True, reason="a single A-side "
-                 "degeneration half is inside the hand calculation's 4 %")) for case in MISSED])
-def test_hand_calculation_catches_a_resistor_counted_twice_or_not_at_all(
-        bench_noise, with_resistors, hand, name, count):
-    measured = with_resistors ** 2 - bench_noise ** 2 + (count - 1) * hand[name] * 1e18
-    expected = sum(hand.values()) * 1e18
-    assert abs(measured / expected - 1) > HAND_TOLERANCE
+                 "degeneration half is inside the calculation's 4 %")) for case in MISSED])
+def test_share_calculation_catches_a_resistor_counted_twice_or_not_at_all(
+        bench_noise, with_resistors, calculated, name, count):
+    measured = with_resistors ** 2 - bench_noise ** 2 + (count - 1) * calculated[name] * 1e18
+    expected = sum(calculated.values()) * 1e18
+    assert abs(measured / expected - 1) > SHARE_TOLERANCE
 
 
 def tool_resistor_share():
@@ -252,9 +253,9 @@ def test_resistor_share_against_the_tool(bench_noise, with_resistors):
                 assert abs((measured + (count - 1) * share) / expected - 1) > TOOL_TOLERANCE, label
 
 
-def test_hand_calculation_against_the_tool_by_resistor(hand):
+def test_share_calculation_against_the_tool_by_resistor(calculated):
     shares = tool_resistor_share()
-    for label, power in hand.items():
+    for label, power in calculated.items():
         assert power * 1e18 == pytest.approx(shares[label], rel=0.05), label
 
 
