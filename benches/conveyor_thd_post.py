@@ -8,7 +8,8 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from spicedata import DataError, check_state, column, post_main, read_table  # noqa: E402
+from spicedata import (DataError, check_state, coherent_record, column, post_main,  # noqa: E402
+                       read_table)
 
 RECORD_FILE = "conveyor_thd.txt"
 FUNDAMENTAL_HZ = 10e3
@@ -17,27 +18,6 @@ MIN_PERIODS = 2
 MIN_SAMPLES_PER_PERIOD = 64
 # a junction forward-biased by this much would carry far more than the chip can supply
 RAIL_SLACK_V = 0.3
-
-
-def coherent_record(time, values, path):
-    """The samples of a whole number of periods on a fixed step, the closing sample left out."""
-    if len(time) < 2:
-        raise DataError(f"{path}: {len(time)} sample")
-    steps = np.diff(time)
-    step = (time[-1] - time[0]) / (len(time) - 1)
-    if step <= 0 or np.max(np.abs(steps - step)) > 1e-3 * step:
-        raise DataError(f"{path}: time is not on a fixed rising step")
-
-    periods = (time[-1] - time[0]) * FUNDAMENTAL_HZ
-    whole = round(periods)
-    if abs(periods - whole) > 1e-3 * step * FUNDAMENTAL_HZ:
-        raise DataError(f"{path}: the record holds {periods:.6g} periods of {FUNDAMENTAL_HZ:g} Hz, not a whole number")
-    if whole < MIN_PERIODS:
-        raise DataError(f"{path}: the record holds {periods:.3g} periods, fewer than {MIN_PERIODS}")
-    samples = len(time) - 1
-    if samples < MIN_SAMPLES_PER_PERIOD * whole:
-        raise DataError(f"{path}: {samples / whole:.3g} samples a period, fewer than {MIN_SAMPLES_PER_PERIOD}")
-    return values[:-1], whole
 
 
 def check_rails(time, volts, vdd, vss, path):
@@ -64,7 +44,8 @@ def thd_pct(folder):
     if any(np.iscomplexobj(c) for c in (time, volts) + rails):
         raise DataError(f"{path}: time, v(xa), v(vdd) and v(vss) must be real")
     check_rails(time, volts, *rails, path)
-    record, periods = coherent_record(time, volts, path)
+    record, periods = coherent_record(time, volts, path, FUNDAMENTAL_HZ, MIN_PERIODS,
+                                      MIN_SAMPLES_PER_PERIOD)
 
     spectrum = np.abs(np.fft.rfft(record))
     tone = spectrum[1:]

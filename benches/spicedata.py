@@ -176,3 +176,40 @@ def post_main(name, figures, argv):
     for figure, value in values.items():
         print(f"{figure} = {value:.6g}")
     return 0
+
+
+def coherent_record(time, values, path, hz, min_periods, min_per_period, settle_periods=0,
+                    power_of_two=False):
+    """(samples, periods) of a record for an FFT: the table from settle_periods of hz on, on a
+    fixed rising step, a whole number of at least min_periods periods with at least
+    min_per_period samples each (and a power of two of them, if asked), the closing sample left
+    out."""
+    if len(time) < 2:
+        raise DataError(f"{path}: {len(time)} sample")
+    step = (time[-1] - time[0]) / (len(time) - 1)
+    if step <= 0 or np.max(np.abs(np.diff(time) - step)) > 1e-3 * step:
+        raise DataError(f"{path}: time is not on a fixed rising step")
+
+    period = 1 / hz
+    if settle_periods:
+        settled = time >= settle_periods * period - 1e-3 * step
+        if np.count_nonzero(settled) < 2:
+            raise DataError(f"{path}: the table ends at {time[-1] * 1e6:.6g} us, with no record "
+                            f"after {settle_periods} period of settling")
+        time, values = time[settled], values[settled]
+    periods = (time[-1] - time[0]) / period
+    whole = round(periods)
+    if abs(periods - whole) > 1e-3 * step / period:
+        raise DataError(f"{path}: the record holds {periods:.6g} periods of {hz:g} Hz, not a "
+                        f"whole number")
+    if whole < min_periods:
+        raise DataError(f"{path}: the record holds {periods:.3g} periods, fewer than "
+                        f"{min_periods}")
+
+    samples = len(time) - 1
+    if samples < min_per_period * whole:
+        raise DataError(f"{path}: {samples / whole:.6g} samples a period, fewer than "
+                        f"{min_per_period}")
+    if power_of_two and samples & (samples - 1):
+        raise DataError(f"{path}: {samples} samples, not a power of two")
+    return values[:-1], whole

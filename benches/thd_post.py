@@ -9,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from ac_post import corner_temperature, trim_state  # noqa: E402
-from spicedata import DataError, column, post_main, read_table  # noqa: E402
+from spicedata import DataError, coherent_record, column, post_main, read_table  # noqa: E402
 
 RECORD_FILE = "thd.txt"
 FUNDAMENTAL_HZ = 10e3
@@ -26,39 +26,6 @@ DRIVE_UA = 5.0
 DRIVE_TOLERANCE = 0.1
 
 
-def coherent_record(time, values, path):
-    """(samples, periods) of the record: the part of the table from the end of the settling time,
-    on a fixed step, a whole number of periods with a power of two of samples once the closing
-    sample is left out."""
-    if len(time) < 2:
-        raise DataError(f"{path}: {len(time)} sample")
-    step = (time[-1] - time[0]) / (len(time) - 1)
-    if step <= 0 or np.max(np.abs(np.diff(time) - step)) > 1e-3 * step:
-        raise DataError(f"{path}: time is not on a fixed rising step")
-
-    period = 1 / FUNDAMENTAL_HZ
-    settled = time >= SETTLE_PERIODS * period - 1e-3 * step
-    if np.count_nonzero(settled) < 2:
-        raise DataError(f"{path}: the table ends at {time[-1] * 1e6:.6g} us, with no record after "
-                        f"{SETTLE_PERIODS} period of settling")
-    time, values = time[settled], values[settled]
-    periods = (time[-1] - time[0]) / period
-    whole = round(periods)
-    if abs(periods - whole) > 1e-3 * step / period:
-        raise DataError(f"{path}: the record holds {periods:.6g} periods of "
-                        f"{FUNDAMENTAL_HZ:g} Hz, not a whole number")
-    if whole < MIN_PERIODS:
-        raise DataError(f"{path}: the record holds {whole} period, fewer than {MIN_PERIODS}")
-
-    samples = len(time) - 1
-    if samples < MIN_SAMPLES_PER_PERIOD * whole:
-        raise DataError(f"{path}: {samples / whole:.6g} samples a period, fewer than "
-                        f"{MIN_SAMPLES_PER_PERIOD}")
-    if samples & (samples - 1):
-        raise DataError(f"{path}: {samples} samples, not a power of two")
-    return values[:-1], whole
-
-
 def figures(folder):
     trim_state(folder, corner_temperature())
     path = Path(folder) / RECORD_FILE
@@ -68,8 +35,9 @@ def figures(folder):
     node = column(table, "v(in3)", path)
     if any(np.iscomplexobj(values) for values in (time, out, node)):
         raise DataError(f"{path}: time, i(vout) and v(in3) must be real")
-    record, periods = coherent_record(time, out, path)
-    swing = coherent_record(time, node, path)[0]
+    limits = (FUNDAMENTAL_HZ, MIN_PERIODS, MIN_SAMPLES_PER_PERIOD, SETTLE_PERIODS)
+    record, periods = coherent_record(time, out, path, *limits, power_of_two=True)
+    swing = coherent_record(time, node, path, *limits, power_of_two=True)[0]
 
     # spectrum as peak amplitudes
     spectrum = np.abs(np.fft.rfft(record)) * 2 / len(record)
