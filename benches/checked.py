@@ -26,18 +26,23 @@ class CheckError(Exception):
     pass
 
 
-def _logical_lines(text):
-    """SPICE lines with their '+' continuations joined."""
-    lines = []
+def logical_lines(text):
+    """A netlist's lines with each '+' continuation joined to the line it continues; comment
+    lines may stand between them."""
+    lines, last = [], None
     for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
+        if line.startswith("+"):
+            if last is None:
+                raise CheckError(f"'{line.strip()}': a continuation of nothing")
+            lines[last] += " " + line[1:].strip()
+            continue
+        lines.append(line)
+        if line.strip() and not line.lstrip().startswith("*"):
+            last = len(lines) - 1
     return lines
 
 
-def _words(line):
+def bare_words(line):
     """The words of a SPICE line without its parameter assignments, which may hold quoted
     expressions with spaces."""
     line = re.sub(r"\S+\s*=\s*('[^']*'|\{[^}]*\}|\S+)", " ", line)
@@ -48,8 +53,8 @@ def subcircuits(text):
     """{name: (ports, [instance lines])} of the .subckt blocks of a netlist, names lower case."""
     found = {}
     current = None
-    for line in _logical_lines(text):
-        words = _words(line)
+    for line in logical_lines(text):
+        words = bare_words(line)
         if not words:
             continue
         head = words[0].lower()
@@ -60,7 +65,7 @@ def subcircuits(text):
             found[current] = (words[2:], [])
         elif head == ".ends":
             current = None
-        elif current is not None and head[0] in NODES or (current is not None and head[0] == "x"):
+        elif current is not None and (head[0] in NODES or head[0] == "x"):
             found[current][1].append(words)
     return found
 
@@ -114,8 +119,8 @@ def dut_nets(deck, netlists):
     if not cells:
         raise CheckError("no cell netlist to take the nets from")
     nets, rails = [], None
-    for line in _logical_lines(deck):
-        words = _words(line)
+    for line in logical_lines(deck):
+        words = bare_words(line)
         if not words or words[0][0].lower() != "x":
             continue
         inst = _instance(words, cells)
@@ -133,7 +138,7 @@ def dut_nets(deck, netlists):
         raise CheckError("the deck holds no instance of our cells")
     if rails is None:
         # cells without supply pins (ideal stand-ins) take the deck's own VDD and VSS nets
-        deck_nets = {w.lower() for line in _logical_lines(deck) for w in _words(line)[1:3]}
+        deck_nets = {w.lower() for line in logical_lines(deck) for w in bare_words(line)[1:3]}
         if not {"vdd", "vss"} <= deck_nets:
             raise CheckError("no VDD and VSS to take the rails from")
         rails = "vdd", "vss"

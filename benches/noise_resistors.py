@@ -14,6 +14,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from ac_post import SEARCH_TEMP, corner_temperature, trim_state  # noqa: E402
+from checked import CheckError, bare_words, logical_lines  # noqa: E402
 from spicedata import DataError  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -27,24 +28,8 @@ MARK = "noise_resistors_at"
 TIMEOUT_S = 1800
 
 
-class RewriteError(Exception):
+class RewriteError(CheckError):
     pass
-
-
-def logical_lines(text):
-    """The netlist's lines with each '+' continuation joined to the line it continues; comment
-    lines may stand between them."""
-    lines, last = [], None
-    for line in text.splitlines():
-        if line.startswith("+"):
-            if last is None:
-                raise RewriteError(f"'{line.strip()}': a continuation of nothing")
-            lines[last] += " " + line[1:].strip()
-            continue
-        lines.append(line)
-        if line.strip() and not line.lstrip().startswith("*"):
-            last = len(lines) - 1
-    return lines
 
 
 def _resistor(line):
@@ -57,14 +42,9 @@ def _resistor(line):
     return match[1], list(match.groups()[1:4]), match[5], (match[6] or "").strip()
 
 
-def _plain(line):
-    """The words of a line without its parameter assignments."""
-    return re.sub(r"\S+\s*=\s*('[^']*'|\{[^}]*\}|\S+)", " ", line).split()
-
-
 def _cell_of(line):
     """(name, cell) of an X instance line: the last word before its parameters."""
-    words = _plain(line)
+    words = bare_words(line)
     return words[0].lower(), words[-1].lower() if len(words) > 1 else ""
 
 
@@ -164,7 +144,7 @@ def values_deck(header, netlist, deck, paths):
     for line in logical_lines(deck):
         words = line.split()
         if words and words[0].lower().startswith("x"):
-            plain = _plain(line)
+            plain = bare_words(line)
             lines.append(" ".join([plain[0]] + ["0"] * (len(plain) - 2) + [plain[-1]]))
     lines += [".control", "set numdgt=10"]
     for label, setting in (("corner", None), ("search", f"option temp={SEARCH_TEMP:g}")):
@@ -364,7 +344,7 @@ def main(argv):
         return 2
     try:
         noise = run(breakdown=bool(args))
-    except (OSError, RewriteError, DataError, subprocess.TimeoutExpired) as error:
+    except (OSError, CheckError, DataError, subprocess.TimeoutExpired) as error:
         print(f"noise_resistors: {error}", file=sys.stderr)
         return 1
     print(f"out_noise_with_resistors_na = {noise:.6g}")

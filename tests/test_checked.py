@@ -222,3 +222,11 @@ def test_a_deck_that_does_not_choose_gmin_stepping_fails(cells):
 def test_a_missing_log_is_refused(tmp_path):
     with pytest.raises(DataError, match="no such file"):
         check_state(tmp_path)
+
+
+def test_continuations_join_across_comments_and_one_of_nothing_fails():
+    assert checked.logical_lines("R1 a b\n* note\n+ 1k\n") == ["R1 a b 1k", "* note"]
+    with pytest.raises(checked.CheckError, match="continuation of nothing"):
+        checked.logical_lines("* title\n+ 1k\n")
+    assert checked.bare_words("XM1 d g s b nfet L=1 ad='int((nf+1)/2) * W' m=1") == [
+        "XM1", "d", "g", "s", "b", "nfet"]
