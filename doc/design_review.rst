@@ -762,8 +762,9 @@ part in it probed it against the specification and the plan:
        15 uA sine bursts at N every cycle (0.80 % THD). Four units do not cure it and make N1
        worse.
      - serious
-     - Not taken. The cause lies in U2, whose Z copies carry the X node's Miller current; a cure
-       there is a change of the conveyor, which needs its own plan change and review.
+     - Not taken. The lag that makes the mode lies in U2 (its Y-to-X loop, the Miller current
+       its copies carry, and the ZA- mirror); a cure there is a change of the conveyor, which
+       needs its own plan change and review.
      - Pending row plan:stability:fast_hot
    * - N4
      - Capacitance on IN2 brings the mode back: with the capacitor, 200 fF on IN2 gives Q 4.75
