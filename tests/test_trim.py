@@ -41,7 +41,7 @@ def test_worked_case_bank_covers_the_plans_range(data):
     assert low <= 0.72 and high >= 1.40
     assert bank["step_least"] <= 0.02
     assert bank["parts"] == [2 ** k for k in range(bank["bits"])]
-    # by hand: 14.4 pF less the node's 45 fF (C2's 90 fF halved) over 0.25 pF units
+    # by hand: 14.4 pF less the greater of C1's node (60 fF) and half of C2's (45 fF), over 0.25 pF units
     assert bank["fixed"] == math.floor((0.72 * 20e-12 - 60e-15) / bank["unit_f"])
     assert bank["bits"] == 6
 
