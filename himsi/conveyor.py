@@ -46,6 +46,7 @@ class Case:
     # corners that the sizing is checked at but not searched over; see check_crossings
     crossings: list = field(default_factory=list)
     trim: dict = field(default_factory=dict)
+    bias: dict = field(default_factory=dict)
 
     def corner(self, name):
         for corner in self.corners + self.crossings:
@@ -122,7 +123,8 @@ def load_case(path):
     if len(set(names)) != len(names):
         raise SizingError(f"{path}: a corner name is used twice")
     return Case(data["corner"], data["filter"], data["thd"], data["resistor"],
-                data["conveyor"], str(path), crossings, data.get("trim", {}))
+                data["conveyor"], str(path), crossings, data.get("trim", {}),
+                data.get("bias", {}))
 
 
 # operating point of one transistor, in magnitudes (VSG, VSD, VBS for a pfet)
