@@ -377,7 +377,7 @@ the resistor model) are taken up after this one.
      - serious
      - Out of reach of the present topology; listed (pending row plan:crossing:fs_hot). The
        cause: in the kit's combined set, fs is the fast PMOS corner for the low-VT devices
-       (pfet_01v8_lvt |VTH| 155 mV under tt and 0.165 V at 85 C; nfet_01v8_lvt 27 mV over
+       (pfet_01v8_lvt \|VTH\| 155 mV under tt and 0.165 V at 85 C; nfet_01v8_lvt 27 mV over
        tt). The first stage's output sits one driven-PMOS VSG under VDD, 0.354 V at fs_hot,
        and the mirror's lower device (VSD 0.238 V, VDSAT 0.184 V) and its output cascode
        MLAOC (VSD 0.116 V, VDSAT 0.088 V) must both fit in it; at the negative swing the
@@ -501,7 +501,7 @@ each stands in signoff/pending under plan: until its part exists.
      - The biquad layout's issue; pending row plan:spec:area.
 
 The biquad at schematic level
-----------------------------
+-----------------------------
 
 The biquad's first part (passives from equation (5), the cell's schematic and netlist, the ac
 bench on the schematic, and the R3 and Z-copy faults) against the review of the biquad
@@ -792,13 +792,82 @@ THD at 5 uA met at fast_hot (0.063 %), the noise moved by under 1 %, and the tri
 covering slow_cold. The mode therefore stays open, with the thd row at fast_hot on the pending
 list.
 
+A second study of the mode
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A second study on 25 December 2026 used the same kick and fit on copies of the schematic
+netlists, with one change each, at the searched codes (25, 6 and 52). The scripts were a study
+and are not kept. The least-damped pole seen at N, as Q at its frequency in MHz:
+
+=======================================================  ==============  ==============  ==============
+Change                                                   tt              slow_cold       fast_hot
+=======================================================  ==============  ==============  ==============
+none                                                     3.98 at 15.8    1.57 at 22.8    -210 at 13.3
+0.1 pF from IN2 (U2's XA) to GND                         6.33 at 16.5    3.27 at 23.8    -18.6 at 13.4
+0.25 pF from IN2 to GND                                  63.3 at 16.9    62.5 at 22.9    -8.96 at 13.6
+0.5 pF from IN2 to GND                                   -6.48 at 16.7   -5.34 at 21.3   -4.86 at 13.6
+1 pF from IN2 to GND                                     -3.06 at 15.9   -2.82 at 19.4   -2.99 at 13.3
+U2's nulling resistors doubled                           5.68 at 18.7    7.83 at 27.2    -103 at 14.6
+22.5 kOhm in series with U1's Y3 gate at N               2.46 at 16.6    2.43 at 27.4    12.2 at 13.7
+22.5 kOhm in series with U2's Y1 gate at N               47.9 at 13.3    2.74 at 15.1    -5.57 at 11.8
+N drawn on by U2's ZB+ instead of ZA- (no NMOS mirror)   3.20 at 23.1    3.27 at 33.0    6.30 at 18.2
+0.5 pF and 22.5 kOhm in series, N to GND                 1.80 at 17.4    1.88 at 26.2    2.82 at 13.0
+1 pF and 11 kOhm in series, N to GND                     1.42 at 18.7    1.95 at 28.0    1.56 at 12.7
+1 pF and 5.6 kOhm in series, N to GND                    1.05 at 17.8    1.73 at 29.1    1.47 at 11.5
+2 pF and 5.6 kOhm in series, N to GND                    1.21 at 20.4    1.89 at 29.7    0.99 at 12.4
+the same, and 0.25 pF from IN2 to GND                    1.86 at 19.6    4.05 at 26.0    1.31 at 13.1
+the same, and 0.5 pF from IN2 to GND                     2.53 at 18.1    6.34 at 23.2    1.72 at 13.0
+the same, and 1 pF from IN2 to GND                       3.79 at 15.9    9.44 at 20.1    2.77 at 12.2
+=======================================================  ==============  ==============  ==============
+
+A negative Q is a pole in the right half-plane. A quarter of a picofarad on IN2, less than a
+bond pad, leaves the biquad on the edge of oscillation at tt and slow_cold and oscillating at
+fast_hot, and half a picofarad makes it oscillate at every locked corner. The layout's own
+wiring of U2's XA net (R3 and the IN2 pin) adds capacitance there, so the extracted biquad is
+expected to be worse than the schematic. A resistor and capacitor in series from N to GND (a
+snubber) damps the mode at rest, but not against capacitance on IN2. With 2 pF and 5.6 kOhm the
+ac bench read bp_q 0.778, 0.794 and 0.763 at tt, slow_cold and fast_hot (against 0.702, 0.697
+and 0.704 without it), and the high-pass gain at 2.5 MHz fell to -2.1, -3.2 and -1.0 dB (against
++0.16, +0.04 and +0.29 dB). With a steady 12.5 uA into IN3 at fast_hot, a mode at 3.8 MHz had
+Q 3.3. No snubber was taken.
+
+The runs fit one loop. N is a high-impedance node of about 0.74 pF. U2 copies V(N) onto XA, and
+its ZA- draws the whole current of the XA pin back out of N: the current of R3, of the X node's
+Miller capacitor (about 1.9 pF seen from XA) and of anything else on IN2. The loop is an
+integrator whose gain falls through one near 1 / (2 pi R3 C_N), about 10 MHz. Above that it
+levels out at the capacitance on XA over the capacitance at N, about 2.6 with the Miller
+capacitor alone, and only the follower's own roll-off brings it under one. U2's Y-to-X follower
+has its unity-gain frequency near Gm / (2 pi Cc) = 38.9 uS / (2 pi 1.73 pF), about 3.6 MHz (the
+sizing report's figures). So by 10 to 20 MHz it lags by about 100 degrees, and the mirror adds
+20 more. Anything that adds capacitance on XA raises the loop's level; capacitance at N lowers
+it.
+
+A cure therefore needs one of these, each a change of the plan:
+
+- A follower several times faster than 1 / (2 pi R3 C_N). The output stage sets its second
+  pole, so this needs about three times the output-stage current of each conveyor. The nine
+  output paths of 20 uA take 180 uA of the conveyor's 320 uA, so tripling them puts it near
+  680 uA, beyond the conveyor_supply limit of 400 uA.
+- Several picofarads at N. Then the band-pass from IN2 turns back up above the resonance of the
+  simulated inductor with C_N. On ideal parts the XA current tends to
+  -I(IN2) s C_N R3 / (1 + s C_N R3), so the band-pass returns to its passband gain above
+  1 / (2 pi R3 C_N), which is near 3 MHz for 2.3 pF. With the 0.74 pF of today, that rising
+  part alone is at -12 dB at 2.5 MHz on ideal parts, where the ideal band-pass stands at -17 dB.
+- A change of the conveyor that keeps the Miller current out of the Z copies. This still leaves
+  the filter sensitive to capacitance on IN2.
+- A change of the filter's wiring, so that no copy of an X pin's whole current returns to N.
+  This departs from the reference paper's circuit.
+
+None of these is taken here, and the biquad's issues wait for the choice (pending row
+plan:stability:fast_hot).
+
 False DC states of the kit's resistor
 -------------------------------------
 
 The review of the biquad's schematic landing (F1) found a clean-clone CI red on its host: the
 extracted conveyor's tt mismatch sample 19 settled with the centre tap CB2 at -1.54 MV, 2.8 mA
 from VDD, and a copy error of 5602 %. The kit's combined res_xhigh_po multiplies its body by
-1 - bp2 + bp2 sqrt(1 + (bq2 |V| Efac)^2) with bp2 = -0.1228, which passes zero at 8 to 9 V per
+1 - bp2 + bp2 sqrt(1 + (bq2 \|V\| Efac)^2) with bp2 = -0.1228, which passes zero at 8 to 9 V per
 um of body (about 28 V across a 3.02 um degeneration half, 59 V across a 7.13 um filter
 resistor) and is negative beyond, where the body carries mA whatever the voltage. The MOS
 junctions break down at 12.6 V in the kit's models and can feed such a current. Each ngspice
