@@ -16,14 +16,15 @@ TABLES = build/tables/manifest.json
 SIZES = build/size/fdccii.tcl
 NETLIST = build/netlist/fdccii.spice
 BIQUAD = build/netlist/biquad.spice
+BIAS = build/netlist/bias.spice
 GDS = build/layout/fdccii.gds
 BENCHES = build/benches/conveyor.spice build/benches/conveyor_thd.spice build/benches/ac.spice \
 	build/benches/supply.spice build/benches/psrr.spice build/benches/noise.spice \
 	build/benches/thd.spice
 
-.PHONY: all venv tables size biquad copies layout layout-only benches rules test signoff clean
+.PHONY: all venv tables size biquad bias copies layout layout-only benches rules test signoff clean
 
-all: tables size biquad benches layout rules
+all: tables size biquad bias benches layout rules
 
 # Only the environment's presence is a prerequisite: sign-off rebuilds its faults in a copy of
 # the project, where the files' times need not keep their order, and a fresh install there
@@ -53,6 +54,11 @@ $(SIZES) $(NETLIST) build/size/fdccii.json &: $(TABLES) $(CASE) $(wildcard himsi
 biquad: $(BIQUAD)
 $(BIQUAD) build/size/trim.json build/size/biquad.json &: $(CASE) $(TABLES) design/fdccii.sym himsi/biquad.py himsi/biquad_model.py himsi/trim.py himsi/passives.py himsi/schematic.py | $(VENV)/installed
 	$(PYTHON) -m himsi.cli biquad $(CASE)
+
+# the bias generator: its sizes, predictions, schematic and netlist
+bias: $(BIAS)
+$(BIAS) build/size/bias.tcl build/size/bias.json &: $(CASE) $(TABLES) himsi/bias.py himsi/schematic.py himsi/passives.py | $(VENV)/installed
+	$(PYTHON) -m himsi.cli bias $(CASE)
 
 # the conveyor's schematic and netlist from its last sizing, with the worked case's copy ratios
 # applied again ([conveyor.copies]), without the search
