@@ -6,10 +6,11 @@ pfet_01v8_lvt. Each side is a differential difference amplifier of split-tail, d
 pairs in deep n-well, cascoded into a wide-swing PMOS mirror, driving a PMOS common-source stage
 in unity feedback. The X stage and every Z copy are identical cascoded stacks on one Miller node.
 The conveyor is the building block of the current-mode universal biquad of Gür and Anday ("A
-Novel Current Mode Universal Active-RC Filter Using FDCCIIs"), which comes next together with its
-bias generator. doc/conveyor.rst describes the circuit, doc/filter.rst the filter's passives, the f0 trim and
-the biquad's ac bench, and doc/design_review.rst the review of the plan and how each finding is
-covered.
+Novel Current Mode Universal Active-RC Filter Using FDCCIIs"), built at schematic level, and the
+third block is `bias`, the bias generator that feeds both conveyors. doc/conveyor.rst describes
+the conveyor, doc/filter.rst the filter's passives, the f0 trim and the biquad's benches,
+doc/bias.rst the bias generator, and doc/design_review.rst the review of the plan and how each
+finding is covered.
 
 The tool builds its own gm/ID tables from ngspice, picks every W, L and finger count of the
 conveyor from targets of X impedance, noise and current, explains each choice, predicts the
@@ -36,6 +37,7 @@ use that environment too. The commands below run from the project's root as
 | `himsi biquad design/worked_case.toml` (`make biquad`) | the filter's passives, the trim and the biquad's schematic and netlist alone, from the conveyor's last sizing, without sizing the conveyor again |
 | `himsi biquad CASE --out DIR` | the same for another filter on the same conveyor (tests/cases/filters/), with everything written into DIR, so that the worked case's views stay as they are |
 | `himsi copies design/worked_case.toml` (`make copies`) | the conveyor's schematic and netlist from its last sizing with the worked case's copy ratios, without the search |
+| `himsi bias design/worked_case.toml` (`make bias`) | sizes the bias generator from the case's [bias] targets, predicts its output and supply currents at each corner (as simulated and on silicon), and writes build/size/bias.txt, .json and .tcl, design/bias.sch and .sym, and build/netlist/bias.spice |
 | `himsi report` | prints the last sizing report |
 
 ## Sign-off
