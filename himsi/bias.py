@@ -185,9 +185,49 @@ class Bias:
                 "silicon_dev_pct": (silicon / (t["ib_ua"] * 1e-6) - 1) * 100,
                 "supply_ua": supply * 1e6,
                 "generator_ua": (supply - 2 * ib - 2 * isb) * 1e6,
+                "ib_noise_na": self.ib_noise(corner)[0],
             })
         self.predictions = rows
         return rows
+
+    def _finger_noise(self, kind, corner, dev, current, vds):
+        """Drain noise of a device (A^2/Hz) at 1 kHz and 1 MHz, and its gm."""
+        tables = corner["tables"]
+        per_finger = current / dev.nf
+        vgs = self.tech.vgs(kind, tables, dev.l, per_finger, vds)
+        table = self.tech.table(kind, tables)
+        low, high = (dev.nf * table.noise(dev.l, vgs, vds, f) for f in (1e3, 1e6))
+        gm = dev.nf * table.value("gm", dev.l, vgs, vds)
+        return low, high, gm, vgs
+
+    def ib_noise(self, corner, low=1e3, high=1e6):
+        """IB1's output current noise over low to high (nA rms), transistors only, and each
+        device's share of its power.
+
+        The loop holds MR's current to MP2's and RREF's to MF's, so with k = 1 / (gm_MR R - 1)
+        the output carries (1 + k) of MP1's noise, k of MP2's and MR's, and all of its own
+        mirror device's. Each density is taken as A / f + B through the tables' points at
+        1 kHz and 1 MHz."""
+        current = self.reference_current(corner)
+        r = self.r_ref * passives.simulated_factor(corner, self.case.resistor)
+        parts = {}
+        mr_low, mr_high, gm_mr, _ = self._finger_noise("n", corner, self.devices_named("MR"),
+                                                       current, 0.9)
+        k = 1 / (gm_mr * r - 1)
+        p1 = self._finger_noise("p", corner, self.devices_named("MP1"), current, 0.6)
+        mirror_vsd = min(max(p1[3], 0.05), 2.0)
+        p1 = self._finger_noise("p", corner, self.devices_named("MP1"), current, mirror_vsd)
+        p2 = self._finger_noise("p", corner, self.devices_named("MP2"), current, 0.6)
+        out = self._finger_noise("p", corner, self.devices_named("MOIB1"), current, mirror_vsd)
+        for name, (n_low, n_high), weight in (("MP1", p1[:2], (1 + k) ** 2),
+                                              ("MP2", p2[:2], k * k),
+                                              ("MR", (mr_low, mr_high), k * k),
+                                              ("MOIB1", out[:2], 1.0)):
+            flicker = (n_low - n_high) / (1 / 1e3 - 1 / 1e6)
+            white = n_high - flicker / 1e6
+            parts[name] = weight * (flicker * math.log(high / low) + white * (high - low))
+        total = sum(parts.values())
+        return math.sqrt(total) * 1e9, {name: value / total for name, value in parts.items()}
 
     def devices_named(self, name):
         for dev in self.devices:
@@ -235,14 +275,16 @@ def report(bias):
                          f"({d.value / 1e3:.1f} kOhm)")
         else:
             lines.append(f"{d.name:7s} {d.role:16s} {d.l:5.2f}   -      - (MiM side)")
-    lines += ["", "corner       IB uA  ISB uA  IB dev %  silicon IB dev %  supply uA  own uA"]
+    lines += ["", "corner       IB uA  ISB uA  IB dev %  silicon IB dev %  supply uA  own uA  "
+              "IB noise nA"]
     for row in bias.predictions:
         lines.append(f"{row['corner']:10s} {row['ib_ua']:7.3f} "
                      f"{row['isb_ua']:7.3f} {row['ib_dev_pct']:+9.2f} "
                      f"{row['silicon_dev_pct']:+17.2f} {row['supply_ua']:10.1f} "
-                     f"{row['generator_ua']:7.1f}")
+                     f"{row['generator_ua']:7.1f} {row['ib_noise_na']:12.3f}")
     lines.append("The silicon column applies the kit's declared tempco of res_xhigh_po, which "
-                 "ngspice leaves out.")
+                 "ngspice leaves out. IB noise is IB1's output current noise from 1 kHz to 1 MHz, "
+                 "transistors only, as ngspice computes it.")
     return "\n".join(lines) + "\n"
 
 

@@ -155,3 +155,48 @@ def test_supply_prediction_would_catch_a_lost_output(sized):
     # fall outside the 20 % band
     tt = next(row for row in sized.predictions if row["corner"] == "tt")
     assert (tt["supply_ua"] - tt["isb_ua"]) < 0.8 * tt["supply_ua"]
+
+
+def run_noise(folder):
+    deck = f"""* IB1 output current noise at tt
+.lib {KIT} tt
+.include {NETLIST}
+X1 IB1 ISB1 IB2 ISB2 VDD VSS bias
+VDD VDD 0 0.9 ac 1
+VSS VSS 0 -0.9
+VM1 IB1 L1 0
+XD1 L1 L1 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=2 W=10 nf=2
+VM2 ISB1 L2 0
+XD2 L2 L2 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=4 W=10 nf=2
+VM3 IB2 L3 0
+XD3 L3 L3 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=2 W=10 nf=2
+VM4 ISB2 L4 0
+XD4 L4 L4 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=4 W=10 nf=2
+HSENSE NOUT 0 VM1 1
+RSENSE NOUT 0 1G
+.control
+set num_threads=1
+noise v(nout) VDD dec 50 1k 1meg
+setplot noise2
+print onoise_total
+.endc
+.end
+"""
+    (folder / "noise.sp").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", "noise.sp"], cwd=folder, capture_output=True,
+                          text=True, timeout=600)
+    found = re.findall(r"(?m)^onoise_total = (\S+)$", done.stdout)
+    assert len(found) == 1, f"ngspice printed no noise total:\n{done.stdout[-2000:]}"
+    return float(found[0]) * 1e9
+
+
+def test_ib_noise_against_ngspice_at_tt(sized, case, tmp_path):
+    if not NETLIST.is_file():
+        pytest.fail(f"{NETLIST} is missing; run make")
+    simulated = run_noise(tmp_path)
+    predicted, shares = sized.ib_noise(case.corner("tt"))
+    assert predicted == pytest.approx(simulated, rel=0.2)
+    # leaving out MP1 or the output device, each over a third of the power, moves the figure
+    # by more than a fifth; a device counted twice would stay inside the band
+    assert shares["MP1"] > 0.34 and shares["MOIB1"] > 0.34
+    assert predicted * 2 > simulated * 1.2 and predicted / 2 < simulated * 0.8
