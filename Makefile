@@ -20,7 +20,7 @@ BIAS = build/netlist/bias.spice
 GDS = build/layout/fdccii.gds
 BENCHES = build/benches/conveyor.spice build/benches/conveyor_thd.spice build/benches/ac.spice \
 	build/benches/supply.spice build/benches/psrr.spice build/benches/noise.spice \
-	build/benches/thd.spice
+	build/benches/thd.spice build/benches/bias.spice build/benches/startup.spice
 
 .PHONY: all venv tables size biquad bias copies layout layout-only benches rules test signoff clean
 
@@ -66,7 +66,7 @@ copies: | $(VENV)/installed
 	$(PYTHON) -m himsi.cli copies $(CASE)
 
 benches: $(BENCHES)
-$(BENCHES) &: benches/conveyor.sch benches/conveyor_thd.sch benches/ac.sch benches/supply.sch benches/psrr.sch benches/noise.sch benches/thd.sch benches/checked_analysis.spice benches/checked.py design/fdccii.sym design/biquad.sym benches/trim_search.spice benches/trim_insert.py build/size/trim.json $(NETLIST) $(BIQUAD)
+$(BENCHES) &: benches/conveyor.sch benches/conveyor_thd.sch benches/ac.sch benches/supply.sch benches/psrr.sch benches/noise.sch benches/thd.sch benches/bias.sch benches/startup.sch benches/checked_analysis.spice benches/checked.py design/fdccii.sym design/biquad.sym design/bias.sym benches/trim_search.spice benches/trim_insert.py build/size/trim.json $(NETLIST) $(BIQUAD) $(BIAS)
 	sh benches/netlist.sh build/benches
 
 layout: $(GDS)

@@ -7,13 +7,13 @@ out=${1:-build/benches}
 cells=${2:-build/netlist}
 mkdir -p "$out" "${HOME:?}/.xschem"
 
-for bench in conveyor conveyor_thd ac supply psrr noise thd; do
+for bench in conveyor conveyor_thd ac supply psrr noise thd bias startup; do
     rm -f "$out/$bench.spice"
-    # xschem runs from the project root, where it finds design/fdccii.sym and biquad.sym. The
-    # cells themselves are left out (xschem_libs) because each deck includes their netlists from
-    # build/netlist.
+    # xschem runs from the project root, where it finds design/fdccii.sym, biquad.sym and
+    # bias.sym. The cells themselves are left out (xschem_libs) because each deck includes their
+    # netlists from build/netlist.
     xschem -q -x -n -s --rcfile "${PDK_ROOT:?}/sky130A/libs.tech/xschem/xschemrc" \
-        --tcl 'set undo_type memory; set xschem_libs {/design/fdccii /design/biquad}' \
+        --tcl 'set undo_type memory; set xschem_libs {/design/fdccii /design/biquad /design/bias}' \
         -o "$out" -N "$bench.spice" "benches/$bench.sch" >"$out/$bench.xschem.log" 2>&1
     if [ ! -s "$out/$bench.spice" ] || grep -q "IS MISSING" "$out/$bench.spice"; then
         echo "netlist.sh: xschem did not netlist benches/$bench.sch; see $out/$bench.xschem.log" >&2

@@ -58,11 +58,12 @@ def netlist_benches(folder, cells=None):
 
 
 def stand_in_cells(folder):
-    """A netlist folder with the stand-in as fdccii and the built biquad, for decks whose state
-    checks must name the stand-in's nets."""
+    """A netlist folder with the stand-in as fdccii and the built biquad and bias cell, for decks
+    whose state checks must name the stand-in's nets."""
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(STAND_IN, folder / "fdccii.spice")
-    shutil.copy(ROOT / "build" / "netlist" / "biquad.spice", folder / "biquad.spice")
+    for cell in ("biquad", "bias"):
+        shutil.copy(ROOT / "build" / "netlist" / f"{cell}.spice", folder / f"{cell}.spice")
     return folder
 
 
