@@ -67,7 +67,15 @@ fast_hot    5.107     5.170     46.5       46.8       +21.2 %          +3.4 %
 
 The last column is ngspice's IB against 5 uA. The ISB outputs read twice IB to within 0.3 %.
 ``tests/test_bias.py`` reruns the tt point and holds the tool's IB, ISB and supply current to
-it within 20 %, and the supply current within 5 %. The silicon figures miss the +-15 % of the
+it within 20 %, and the supply current within 5 %.
+
+The tool also predicts IB1's output current noise from 1 kHz to 1 MHz, transistors only, as
+ngspice computes it (ngspice gives res_xhigh_po no noise). The loop holds MR's current to MP2's
+and RREF's to MF's, so with k = 1 / (gm_MR R - 1), about 0.08, the output carries (1 + k) of
+MP1's noise current, k of MP2's and MR's, and all of its own mirror device's. At tt the tool
+gives 1.24 nA, 54 % of the power from MP1 and 44 % from the output device, where an ngspice
+noise analysis of the same netlist and loads gives 1.38 nA (25 December 2026); the test holds
+them within 20 %. The silicon figures miss the +-15 % of the
 bias_spread rows at both extremes; the rows judge the simulated figure, which meets them.
 
 Start-up
