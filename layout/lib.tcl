@@ -8,8 +8,11 @@ namespace eval lay {
     variable diff_end 60
     variable diff_gap 270
     variable endcap 130
-    variable bar_gap 160
-    variable bar_gap_crossed 340
+    # A gate bar keeps 0.34 um from the diffusion.  Its poly contact needs
+    # 0.235 um to p+ diffusion (licon.9 with psdm.5a) and its strap 0.14 um
+    # to the column strap below, and a bar that passes over the endcaps of
+    # other fingers keeps poly spacing from them.
+    variable bar_gap 340
     variable bar_height 270
     variable contact_inset 40
 
@@ -119,14 +122,17 @@ proc lay::nm {value} {
 
 # device table
 
-proc lay::read_table {path} {
+proc lay::read_table {path {cell fdccii}} {
+    # the table sets ${cell}_ports and ${cell}_devices
     if {![file readable $path]} {fail "device table $path not found"}
-    set fdccii_ports {}
-    set fdccii_devices {}
+    set ${cell}_ports {}
+    set ${cell}_devices {}
     if {[catch {source $path} message]} {fail "device table $path: $message"}
-    if {![llength $fdccii_devices]} {fail "device table $path holds no devices"}
+    set ports [set ${cell}_ports]
+    set devices [set ${cell}_devices]
+    if {![llength $devices]} {fail "device table $path holds no devices"}
     set table {}
-    foreach device $fdccii_devices {
+    foreach device $devices {
         foreach key {name model w l nf pins} {
             if {![dict exists $device $key]} {fail "device table $path: entry without $key: $device"}
         }
@@ -140,7 +146,7 @@ proc lay::read_table {path} {
         if {![string is integer -strict $nf] || $nf < 1} {fail "$name: bad nf '$nf'"}
         dict set table $name $device
     }
-    return [list $fdccii_ports $table]
+    return [list $ports $table]
 }
 
 proc lay::is_fet {device} {
@@ -413,11 +419,6 @@ proc lay::row_draw {table items kind body} {
         dict set done $name 1
     }
 
-    # a bar that passes over the endcaps of other fingers keeps poly spacing
-    # from them
-    foreach item $items {
-        if {[lindex $item 0] in {abba dummy}} {set bar_gap $::lay::bar_gap_crossed}
-    }
     set top_bar [expr {$wmax + $bar_gap}]
     set has_top 0
     set has_bottom 0
@@ -751,6 +752,14 @@ proc lay::segment {table spec} {
             dict set object tall [lindex $spec 1]
             return $object
         }
+        crossed {
+            # resistors carry no metal2, so the tracks of the channels
+            # beside them may pass over to the bus on the left
+            if {[lindex $spec 2 0] ne "res"} {fail "only resistors may be crossed by tracks: $spec"}
+            set object [segment $table [list tall {*}[lrange $spec 1 2]]]
+            dict set object crossed 1
+            return $object
+        }
         nmos {return [fet_segment $table [lindex $spec 1] n VSS sub]}
         pmos {return [fet_segment $table [lindex $spec 1] p VDD nwell]}
         pwell {return [fet_segment $table [lindex $spec 2] n [lindex $spec 1] pwell]}
@@ -763,7 +772,7 @@ proc lay::segment {table spec} {
 proc lay::segment_devices {table spec} {
     set names {}
     switch -- [lindex $spec 0] {
-        tall {set names [segment_devices $table [lindex $spec 2]]}
+        tall - crossed {set names [segment_devices $table [lindex $spec 2]]}
         n - p - nmos - pmos - pwell {
             set items [lindex $spec end]
             foreach item $items {
@@ -788,7 +797,8 @@ proc lay::spaced {left right} {
 
 # Floorplan specs: a band is a list of segment specs placed left to right.
 # {skip W} leaves W nm empty, and {tall N SPEC} is a segment that rises
-# past the next N bands, which then keep to its right.
+# past the next N bands, which then keep to its right.  {crossed N SPEC} is
+# a tall resistor segment that the channels' tracks may cross.
 proc lay::segment_width {table spec} {
     lassign [dict get [segment $table $spec] bbox] x1 y1 x2 y2
     return [expr {$x2 - $x1}]
@@ -796,7 +806,7 @@ proc lay::segment_width {table spec} {
 
 proc lay::segment_well {spec} {
     switch -- [lindex $spec 0] {
-        tall {return [segment_well [lindex $spec 2]]}
+        tall - crossed {return [segment_well [lindex $spec 2]]}
         pmos {return nwell}
         pwell {return pwell}
     }
@@ -1102,6 +1112,7 @@ proc lay::build {table ports bands} {
     # the track it lands on
     set pins {}
     set restricted {}
+    set walled {}
     set index 0
     foreach box $band_boxes {
         foreach entry [lindex $box 0] {
@@ -1109,12 +1120,14 @@ proc lay::build {table ports bands} {
             set reach 0
             if {[dict exists $object tall]} {
                 set reach [dict get $object tall]
-                # the channels beside a tall segment keep to its right
+                # the straps in the channels beside a tall segment keep to
+                # its right, and so do their tracks unless they may cross it
                 set edge [expr {[lindex [dict get $object bbox] 2] + $dx + 400}]
                 for {set c [expr {$index + 1}]} {$c <= $index + $reach} {incr c} {
                     if {![dict exists $restricted $c] || [dict get $restricted $c] < $edge} {
                         dict set restricted $c $edge
                     }
+                    if {![dict exists $object crossed]} {dict set walled $c 1}
                 }
             }
             foreach pin [dict get $object pins] {
@@ -1190,7 +1203,7 @@ proc lay::build {table ports bands} {
         if {[dict exists $restricted $c] && $x - $strap / 2 < [dict get $restricted $c]} {
             fail "a strap of $net in channel $c runs over a tall segment"
         }
-        if {[dict exists $restricted $c] && $net in $global} {
+        if {[dict exists $walled $c] && $net in $global} {
             if {$net eq "VSS"} {fail "VSS has a strap in channel $c, beside a tall segment"}
             dict set side_of $net right
         }
@@ -1266,7 +1279,7 @@ proc lay::build {table ports bands} {
                     if {[lindex $pin 0] eq $net} {incr sum [lindex $pin 1]; incr n}
                 }
                 dict set side_of $net [expr {2 * $sum / $n < $total_width ? "left" : "right"}]
-                if {[dict exists $restricted $c]} {dict set side_of $net right}
+                if {[dict exists $walled $c]} {dict set side_of $net right}
             }
         }
         if {[info exists ::env(HIMSI_LAYOUT_DEBUG)]} {
