@@ -18,6 +18,8 @@ NETLIST = build/netlist/fdccii.spice
 BIQUAD = build/netlist/biquad.spice
 BIAS = build/netlist/bias.spice
 GDS = build/layout/fdccii.gds
+BIAS_SIZES = build/size/bias.tcl
+BIAS_GDS = build/layout/bias.gds
 BENCHES = build/benches/conveyor.spice build/benches/conveyor_thd.spice build/benches/ac.spice \
 	build/benches/supply.spice build/benches/psrr.spice build/benches/noise.spice \
 	build/benches/thd.spice build/benches/bias.spice build/benches/startup.spice
@@ -55,9 +57,10 @@ biquad: $(BIQUAD)
 $(BIQUAD) build/size/trim.json build/size/biquad.json &: $(CASE) $(TABLES) design/fdccii.sym himsi/biquad.py himsi/biquad_model.py himsi/trim.py himsi/passives.py himsi/schematic.py | $(VENV)/installed
 	$(PYTHON) -m himsi.cli biquad $(CASE)
 
-# the bias generator: its sizes, predictions, schematic and netlist
+# the bias generator: its sizes, predictions, schematic and netlist, from the worked case and
+# the tables alone
 bias: $(BIAS)
-$(BIAS) build/size/bias.tcl build/size/bias.json &: $(CASE) $(TABLES) himsi/bias.py himsi/schematic.py himsi/passives.py | $(VENV)/installed
+$(BIAS) $(BIAS_SIZES) build/size/bias.json &: $(CASE) $(TABLES) himsi/bias.py himsi/conveyor.py himsi/schematic.py himsi/passives.py | $(VENV)/installed
 	$(PYTHON) -m himsi.cli bias $(CASE)
 
 # the conveyor's schematic and netlist from its last sizing, with the worked case's copy ratios
@@ -69,13 +72,17 @@ benches: $(BENCHES)
 $(BENCHES) &: benches/conveyor.sch benches/conveyor_thd.sch benches/ac.sch benches/supply.sch benches/psrr.sch benches/noise.sch benches/thd.sch benches/bias.sch benches/startup.sch benches/checked_analysis.spice benches/checked.py design/fdccii.sym design/biquad.sym design/bias.sym benches/trim_search.spice benches/trim_insert.py build/size/trim.json $(NETLIST) $(BIQUAD) $(BIAS)
 	sh benches/netlist.sh build/benches
 
-layout: $(GDS)
+layout: $(GDS) $(BIAS_GDS)
 $(GDS): $(SIZES) $(wildcard layout/*.tcl)
 	$(MAKE) --no-print-directory layout-only
 
 layout-only:
 	mkdir -p build/layout
 	HIMSI_DEVICES=$(SIZES) $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/fdccii.tcl < /dev/null
+
+$(BIAS_GDS): $(BIAS_SIZES) layout/bias.tcl layout/lib.tcl
+	mkdir -p build/layout
+	HIMSI_DEVICES=$(BIAS_SIZES) $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/bias.tcl < /dev/null
 
 rules: $(GDS)
 	$(PYTHON_EXE) layout/rules.py --gds $(GDS) --top fdccii --fingers build/layout/fdccii.fingers --devices build/size/fdccii.json
