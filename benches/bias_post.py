@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from spicedata import DataError, check_state, column, read_table  # noqa: E402
+from spicedata import DataError, check_state, column, post_main, read_table  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 OP_FILE = "bias_op.txt"
@@ -89,19 +89,7 @@ def figures(folder):
 
 
 def main(argv):
-    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("bias_post: give the run folder as an argument or in SIGNOFF_DIR", file=sys.stderr)
-        return 2
-    try:
-        values, sources = figures(folder)
-    except DataError as error:
-        print(f"bias_post: {error}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-    print("worst of: " + ", ".join(f"{name} {source.upper()}" for name, source in sources.items()))
-    return 0
+    return post_main("bias_post", figures, argv, named="worst of")
 
 
 if __name__ == "__main__":

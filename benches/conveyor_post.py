@@ -2,7 +2,6 @@
 """Figures of the conveyor bench, from the tables that its deck writes into the run folder."""
 
 import math
-import os
 import sys
 from pathlib import Path
 
@@ -10,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from spicedata import (DataError, at_frequency, check_reach, check_state, column,  # noqa: E402
-                       frequency_scale, integrate_density, read_table)
+                       frequency_scale, integrate_density, post_main, read_table)
 
 OP_FILE = "conveyor_op.txt"
 Y_FILE = "conveyor_y.txt"
@@ -122,19 +121,7 @@ def figures(folder):
 
 
 def main(argv):
-    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("conveyor_post: give the run folder as an argument or in SIGNOFF_DIR", file=sys.stderr)
-        return 2
-    try:
-        values, sources = figures(folder)
-    except DataError as error:
-        print(f"conveyor_post: {error}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-    print("worst of: " + ", ".join(f"{name} {source.upper()}" for name, source in sources.items()))
-    return 0
+    return post_main("conveyor_post", figures, argv, named="worst of")
 
 
 if __name__ == "__main__":

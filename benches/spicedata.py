@@ -161,9 +161,10 @@ def check_state(folder, dc_currents=False):
                             f"currents are not the chip's")
 
 
-def post_main(name, figures, argv):
+def post_main(name, figures, argv, named=None):
     """Exit code of a post script: figures(folder) printed as "name = value" lines, the folder
-    from argv or SIGNOFF_DIR, a refused run said on stderr."""
+    from argv or SIGNOFF_DIR, a refused run said on stderr. With named (such as "worst of"),
+    figures gives (values, sources) and a last line names the source of each figure."""
     folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR")
     if not folder:
         print(f"{name}: give the run folder as an argument or in SIGNOFF_DIR", file=sys.stderr)
@@ -173,8 +174,12 @@ def post_main(name, figures, argv):
     except DataError as error:
         print(f"{name}: {error}", file=sys.stderr)
         return 1
+    if named:
+        values, sources = values
     for figure, value in values.items():
         print(f"{figure} = {value:.6g}")
+    if named:
+        print(f"{named}: " + ", ".join(f"{key} {source.upper()}" for key, source in sources.items()))
     return 0
 
 

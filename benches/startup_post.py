@@ -2,7 +2,6 @@
 """Start-up of the bias cell: when its outputs reach their final currents after the supplies'
 ramp, from the transient and the operating point that its deck writes."""
 
-import os
 import sys
 from pathlib import Path
 
@@ -10,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from bias_post import KINDS, OUTPUTS, design_currents, op_currents  # noqa: E402
-from spicedata import DataError, check_state, column, read_table  # noqa: E402
+from spicedata import DataError, check_state, column, post_main, read_table  # noqa: E402
 
 OP_FILE = "startup_op.txt"
 TRAN_FILE = "startup_tran.txt"
@@ -103,19 +102,7 @@ def figures(folder):
 
 
 def main(argv):
-    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("startup_post: give the run folder as an argument or in SIGNOFF_DIR", file=sys.stderr)
-        return 2
-    try:
-        values, sources = figures(folder)
-    except DataError as error:
-        print(f"startup_post: {error}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-    print("later of: " + ", ".join(f"{kind} {source.upper()}" for kind, source in sources.items()))
-    return 0
+    return post_main("startup_post", figures, argv, named="later of")
 
 
 if __name__ == "__main__":

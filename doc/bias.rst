@@ -78,11 +78,81 @@ noise analysis of the same netlist and loads gives 1.38 nA (25 December 2026); t
 them within 20 %. The silicon figures miss the +-15 % of the
 bias_spread rows at both extremes; the rows judge the simulated figure, which meets them.
 
-Start-up
---------
+Layout
+------
 
-A study on 25 December 2026 ramped both supplies from zero over 10 us and ran 60 us at each
-corner. Every output reached and stayed within 1 % of its final value at 7.4, 9.1 and 6.7 us
-at tt, slow_cold and fast_hot, before the ramp ended. With MSI's gate tied to VDD, the
-generator stayed off at tt and slow_cold for the whole run, and at fast_hot it started from
-leakage at 24 us.
+layout/bias.tcl draws the cell from build/size/bias.tcl with the conveyor's layout library. RPD,
+one straight body of 158.5 um, stands upright on the left, and the capacitor, the NMOS rows, the
+PMOS rows and RREF lie in bands beside it. The cell is 36.6 by 166.5 um (6138 um2 as sign-off
+measures it), and about 26 by 85 um of it beside RPD is empty: a folded RPD would roughly halve
+the cell. Sign-off passes its DRC on the full deck, LVS with pins and device sizes, and its
+extraction with wire resistance.
+
+Benches
+-------
+
+Both benches load each output with a diode-connected nfet_01v8_lvt like the conveyor's own
+reference diodes (2 fingers of 5 um at L 2 um for IB, at L 4 um for ISB) through a 0 V source.
+
+======================  ===================================================================
+Figure                  Meaning
+======================  ===================================================================
+ib_dev_pct              deviation from 5 uA of whichever IB output deviates more, signed
+isb_dev_pct             the same for the ISB outputs against 10 uA
+settle_us               from the end of a 10 us ramp of both supplies until every output is
+                        within 1 % of its final value and stays there
+isb_delay_us            when the later ISB output enters its band, less when the later IB
+                        output does (negative when ISB comes first)
+======================  ===================================================================
+
+The final value is the conducting operating point at full supplies, solved apart in the same
+deck, and the bench refuses it if an output is more than 30 % off its design current. A run in
+which any output is outside its band at the end (60 us) fails the figure. On the extracted
+layout, from ``signoff sim signoff/himsi.toml BENCH --corner CORNER`` on 25 December 2026:
+
+==========  ==========  ===========  =========  ============
+Corner      ib_dev_pct  isb_dev_pct  settle_us  isb_delay_us
+==========  ==========  ===========  =========  ============
+tt          +0.25       +0.18        0          +0.038
+slow_cold   -0.73       -0.62        0          +0.020
+fast_hot    +3.24       +3.18        0          +0.033
+==========  ==========  ===========  =========  ============
+
+Every output settles before the ramp ends, so settle_us reads 0. ISB enters its band 20 to 38 ns
+after IB, where the review's R10 asks for no later (pending row plan:bench:startup); R10's
+concern was a lag of microseconds.
+
+tests/test_bias_startup_fault.py plants tests/faults/bias_weak_startup.patch in a copy of the
+project: MSI's gate goes to VDD, so the start-up branch injects only leakage. The copy's tool
+rebuilds the cell, the start-up bench runs at tt, and the post script must fail, with IB1 at
+2.4e-5 uA at the end of the run. The same steps on the unchanged copy must pass. In a study of
+the schematic netlist on the same day, the cell with that patch stayed off at tt and slow_cold
+and started from leakage after 24 us at fast_hot.
+
+Crossings
+---------
+
+Both benches ran once on the extracted layout at eleven crossings of the plan's corners
+(25 December 2026, the sign-off decks with the kit's corner files changed, scripts not kept):
+
+=====================================  ==========  =========  ============
+Crossing                               ib_dev_pct  settle_us  isb_delay_us
+=====================================  ==========  =========  ============
+ss, 1.62 V, 85 C                       -4.6        0          +0.053
+ss, 1.62 V, 85 C, res and cap high     -18.5       0          +0.046
+ff, 1.98 V, -40 C                      +7.2        0          +0.034
+ff, 1.98 V, -40 C, res and cap low     +27.9       0          +0.037
+ff, 1.62 V, 85 C, res and cap low      +2.7        0          +0.067
+sf, 1.8 V, 27 C                        -7.3        0          +0.019
+fs, 1.8 V, 27 C                        +7.6        0          +0.024
+sf, 1.62 V, -40 C, res and cap high    -11.6       0          -0.001
+fs, 1.98 V, 85 C, res and cap low      +18.5       0          +0.027
+ss, 1.62 V, -40 C, res and cap low     +37.7       refused    refused
+ff, 1.98 V, 85 C, res and cap high     -26.9       0          +0.003
+=====================================  ==========  =========  ============
+
+The generator starts everywhere. A VGS/R reference carries the whole spread of the resistor, and
+where it adds to the transistors' spread IB leaves the +-15 % of the stretch rows. At ss, -40 C
+with res low the start-up bench refuses its final value as more than 30 % off the design
+current. Nothing is mended, and the crossings stay listed (pending row plan:crossings). The
+conveyors were sized for 5 and 10 uA and have not been run with these currents.

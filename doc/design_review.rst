@@ -183,8 +183,10 @@ hand calculation. The table gives the reviewer's case and what the design does n
    * - R10
      - If ISB lags IB at start-up, XA swings to the rail for about 10 us.
      - minor
-     - For the bias generator: ISB must come up no later than IB.
-     - Pending row plan:bench:startup.
+     - The start-up bench prints isb_delay_us. Both come from one mirror gate, and ISB enters
+       its 1 % band 20 to 38 ns after IB on the extracted layout, a listed miss (The bias
+       generator, Benches).
+     - The start-up bench at every locked corner; pending row plan:bench:startup.
    * - R11
      - The design text was wrong after the change, and the tables' 50 mV VDS floor turned a
        headroom refusal into an off-grid error.
@@ -308,10 +310,12 @@ Second review of the plan
      - A bias generator that never starts passes settle_us when final is read at the end of
        the run.
      - serious
-     - Not built yet. Final is the conducting operating point at the same corner, solved
-       apart and checked near the design current; a run where IB or ISB does not reach and
-       stay within 1 % of it fails.
-     - Pending row plan:bench:startup.
+     - Final is the conducting operating point at full supplies, solved apart in the same deck
+       and refused if an output is more than 30 % off its design current. A run where any
+       output is outside 1 % of its final value at the end fails the figure.
+     - ``test_an_output_that_never_settles_fails``,
+       ``test_an_op_far_from_the_design_current_fails`` and
+       ``test_a_start_up_branch_too_weak_to_start_fails_the_bench``; row bias_startup.
 
 Review of the conveyor's landing
 --------------------------------

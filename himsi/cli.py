@@ -194,6 +194,13 @@ def cmd_bias(args, rest):
     return 0
 
 
+def _outputs(parser, cell):
+    """--out, --design and --netlist of a command that writes a cell's views."""
+    parser.add_argument("--out", default=str(ROOT / "build" / "size"))
+    parser.add_argument("--design", type=Path, default=ROOT / "design")
+    parser.add_argument("--netlist", default=str(ROOT / "build" / "netlist" / f"{cell}.spice"))
+
+
 def main(argv=None):
     # the small-signal solves are small matrices, which run slower on many BLAS threads
     for name in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS"):
@@ -205,9 +212,7 @@ def main(argv=None):
     size = sub.add_parser("size", help="size the conveyor of a worked case")
     size.add_argument("case")
     size.add_argument("--tables", default=str(ROOT / "build" / "tables"))
-    size.add_argument("--out", default=str(ROOT / "build" / "size"))
-    size.add_argument("--design", type=Path, default=ROOT / "design")
-    size.add_argument("--netlist", default=str(ROOT / "build" / "netlist" / "fdccii.spice"))
+    _outputs(size, "fdccii")
     size.add_argument("--parasitics", help="an extracted netlist of an earlier layout")
     bq = sub.add_parser("biquad", help="the filter's passives and the biquad's schematic and "
                         "netlist, without sizing the conveyor")
@@ -220,15 +225,11 @@ def main(argv=None):
     cp = sub.add_parser("copies", help="the conveyor's schematic and netlist from its last "
                         "sizing with the worked case's copy ratios, without the search")
     cp.add_argument("case")
-    cp.add_argument("--out", default=str(ROOT / "build" / "size"))
-    cp.add_argument("--design", type=Path, default=ROOT / "design")
-    cp.add_argument("--netlist", default=str(ROOT / "build" / "netlist" / "fdccii.spice"))
+    _outputs(cp, "fdccii")
     bs = sub.add_parser("bias", help="size the bias generator of a worked case")
     bs.add_argument("case")
     bs.add_argument("--tables", default=str(ROOT / "build" / "tables"))
-    bs.add_argument("--out", default=str(ROOT / "build" / "size"))
-    bs.add_argument("--design", type=Path, default=ROOT / "design")
-    bs.add_argument("--netlist", default=str(ROOT / "build" / "netlist" / "bias.spice"))
+    _outputs(bs, "bias")
     rep = sub.add_parser("report", help="print the last sizing report")
     rep.add_argument("--out", default=str(ROOT / "build" / "size"))
     args, rest = parser.parse_known_args(argv)

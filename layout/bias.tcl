@@ -3,28 +3,8 @@
 
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
 
-proc env_or {name default} {
-    if {[info exists ::env($name)] && $::env($name) ne ""} {return $::env($name)}
-    return $default
-}
-
-set table_path [env_or HIMSI_DEVICES build/size/bias.tcl]
-set out_dir [env_or HIMSI_LAYOUT build/layout]
-
-# device order in a row: devices sharing a source sit together, those of one
-# gate length next to each other, so that their diffusions merge
-proc row_items {table names} {
-    set sources {}
-    foreach name $names {
-        dict lappend sources [dict get [dict get $table $name] pins s] $name
-    }
-    set items {}
-    dict for {source members} $sources {
-        set keyed [lmap name $members {list [lay::nm [dict get [dict get $table $name] l]] $name}]
-        foreach entry [lsort -integer -index 0 $keyed] {lappend items [list dev [lindex $entry 1]]}
-    }
-    return $items
-}
+set table_path [lay::env_or HIMSI_DEVICES build/size/bias.tcl]
+set out_dir [lay::env_or HIMSI_LAYOUT build/layout]
 
 # The start-up resistor is one straight body of some 160 um, taller than all
 # the rest of the cell stacked in narrow bands.  It stands upright on the
@@ -53,8 +33,8 @@ proc plan_bands {table limit tall_names} {
 
     set first {}
     foreach name $caps {lappend first [list cap $name]}
-    set rows [lay::pack $table [list [list nmos [row_items $table $nmos]]] $limit]
-    set rows [concat $rows [lay::pack $table [list [list pmos [row_items $table $pmos]]] $limit]]
+    set rows [lay::pack $table [list [list nmos [lay::row_items $table $nmos 1]]] $limit]
+    set rows [concat $rows [lay::pack $table [list [list pmos [lay::row_items $table $pmos 1]]] $limit]]
     if {[llength $resistors]} {lappend rows [list [list res $resistors]]}
 
     set tall [list res $tall_names]
@@ -83,47 +63,15 @@ proc best_layout {table ports} {
     }
     set others [lsearch -all -inline -not -exact $others $longest]
 
-    set best {}
-    set problem ""
+    set plans {}
     foreach tall [list [list $longest] [concat [list $longest] $others]] {
         for {set limit $narrowest} {$limit <= 4 * $narrowest} {incr limit 2000} {
-            if {[catch {lay::build $table $ports [plan_bands $table $limit $tall]} candidate]} {
-                set problem $candidate
-                continue
-            }
-            lassign [dict get $candidate bbox] x1 y1 x2 y2
-            set area [expr {($x2 - $x1) * ($y2 - $y1)}]
-            if {[info exists ::env(HIMSI_LAYOUT_DEBUG)]} {
-                puts "floorplan tall $tall limit [expr {$limit / 1000.0}]: [expr {$area / 1e6}] um2"
-            }
-            if {![llength $best] || $area < [lindex $best 0]} {set best [list $area $candidate]}
+            lappend plans [list "tall $tall limit [expr {$limit / 1000.0}]" \
+                [list plan_bands $table $limit $tall]]
         }
     }
-    if {![llength $best]} {error $problem}
-    return [lindex $best 1]
+    return [lay::smallest $table $ports $plans]
 }
 
-if {[catch {
-    foreach name {bias.mag bias.gds bias.fingers} {file delete [file join $out_dir $name]}
-    lassign [lay::read_table $table_path bias] ports table
-    set layout [best_layout $table $ports]
-
-    drc off
-    snap internal
-    lay::paint_all $layout
-    file mkdir $out_dir
-    set here [pwd]
-    cd $out_dir
-    save bias
-    gds write bias.gds
-    cd $here
-    lay::write_fingers $layout [file join $out_dir bias.fingers] "layout/bias.tcl from $table_path"
-    lassign [dict get $layout bbox] x1 y1 x2 y2
-    puts [format "bias: %.2f x %.2f um, %.0f um2" [expr {($x2 - $x1) / 1000.0}] \
-        [expr {($y2 - $y1) / 1000.0}] [expr {($x2 - $x1) * ($y2 - $y1) / 1.0e6}]]
-} message]} {
-    puts stderr "bias layout failed: $message"
-    puts stderr $::errorInfo
-    exit 1
-}
+lay::draw_cell bias $table_path $out_dir
 quit -noprompt

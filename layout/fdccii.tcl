@@ -3,33 +3,14 @@
 
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
 
-proc env_or {name default} {
-    if {[info exists ::env($name)] && $::env($name) ne ""} {return $::env($name)}
-    return $default
-}
-
-set table_path [env_or HIMSI_DEVICES build/size/fdccii.tcl]
-set out_dir [env_or HIMSI_LAYOUT build/layout]
+set table_path [lay::env_or HIMSI_DEVICES build/size/fdccii.tcl]
+set out_dir [lay::env_or HIMSI_LAYOUT build/layout]
 
 # The rails carry every stack's current, and a few ohms that the X stage and a copy do not
 # share move the copy by a percent: the review measured 3.8 to 4.3 % with 0.32 um rails.
 # X is labelled where the loop senses it, so its wiring stays inside the loop.
 set lay::wide {VDD 2000 VSS 2000 XA 1000 XB 1000}
 set lay::sensed {XA XB}
-
-# device order in a row: devices sharing a source sit together so their
-# diffusions merge, otherwise the order of the table
-proc row_items {table names} {
-    set sources {}
-    foreach name $names {
-        dict lappend sources [dict get [dict get $table $name] pins s] $name
-    }
-    set items {}
-    dict for {source members} $sources {
-        foreach name $members {lappend items [list dev $name]}
-    }
-    return $items
-}
 
 # an input pair with its cascodes in one row of its own p-well: the halves
 # interleaved with one dummy finger at both ends of each interleaved group
@@ -91,8 +72,8 @@ proc plan_bands {table beside_rows shape stretch} {
             cap {foreach name $names {lappend passives [list cap $name]}}
             res {lappend passives [list res $names]}
             pwell {lappend pwells [pair_segment $table $group $names]}
-            nmos {lappend nmos [list nmos [row_items $table $names]]}
-            pmos {lappend pmos [list pmos [row_items $table $names]]}
+            nmos {lappend nmos [list nmos [lay::row_items $table $names]]}
+            pmos {lappend pmos [list pmos [lay::row_items $table $names]]}
         }
     }
     set passives [lsort -index 0 $passives]
@@ -166,49 +147,17 @@ proc plan_bands {table beside_rows shape stretch} {
 # passives, band widths set by the widest fixed band or a square cell, each
 # stretched by up to a fifth; a floorplan that cannot be routed is dropped
 proc best_layout {table ports} {
-    set best {}
-    set problem ""
+    set plans {}
     foreach beside {1 0} {
         foreach shape {0 0.9 1.1} {
             foreach stretch {0 4 8 12 16 20} {
-                if {[catch {lay::build $table $ports [plan_bands $table $beside $shape $stretch]} candidate]} {
-                    set problem $candidate
-                    continue
-                }
-                lassign [dict get $candidate bbox] x1 y1 x2 y2
-                set area [expr {($x2 - $x1) * ($y2 - $y1)}]
-                if {[info exists ::env(HIMSI_LAYOUT_DEBUG)]} {
-                    puts "floorplan beside $beside shape $shape stretch $stretch: [expr {$area / 1e6}] um2"
-                }
-                if {![llength $best] || $area < [lindex $best 0]} {set best [list $area $candidate]}
+                lappend plans [list "beside $beside shape $shape stretch $stretch" \
+                    [list plan_bands $table $beside $shape $stretch]]
             }
         }
     }
-    if {![llength $best]} {error $problem}
-    return [lindex $best 1]
+    return [lay::smallest $table $ports $plans]
 }
 
-if {[catch {
-    foreach name {fdccii.mag fdccii.gds fdccii.fingers} {file delete [file join $out_dir $name]}
-    lassign [lay::read_table $table_path] ports table
-    set layout [best_layout $table $ports]
-
-    drc off
-    snap internal
-    lay::paint_all $layout
-    file mkdir $out_dir
-    set here [pwd]
-    cd $out_dir
-    save fdccii
-    gds write fdccii.gds
-    cd $here
-    lay::write_fingers $layout [file join $out_dir fdccii.fingers] "layout/fdccii.tcl from $table_path"
-    lassign [dict get $layout bbox] x1 y1 x2 y2
-    puts [format "fdccii: %.2f x %.2f um, %.0f um2" [expr {($x2 - $x1) / 1000.0}] \
-        [expr {($y2 - $y1) / 1000.0}] [expr {($x2 - $x1) * ($y2 - $y1) / 1.0e6}]]
-} message]} {
-    puts stderr "fdccii layout failed: $message"
-    puts stderr $::errorInfo
-    exit 1
-}
+lay::draw_cell fdccii $table_path $out_dir
 quit -noprompt

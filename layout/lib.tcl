@@ -1640,3 +1640,79 @@ proc lay::write_fingers {layout path generator} {
     }
     close $out
 }
+
+proc lay::env_or {name default} {
+    if {[info exists ::env($name)] && $::env($name) ne ""} {return $::env($name)}
+    return $default
+}
+
+# draw a cell from its device table with the script's best_layout, write its
+# .mag, .gds and gate list into out_dir, and leave Magic with an error if any
+# step fails
+proc lay::draw_cell {name table_path out_dir} {
+    if {[catch {
+        foreach suffix {mag gds fingers} {file delete [file join $out_dir $name.$suffix]}
+        lassign [lay::read_table $table_path $name] ports table
+        set layout [best_layout $table $ports]
+
+        drc off
+        snap internal
+        lay::paint_all $layout
+        file mkdir $out_dir
+        set here [pwd]
+        cd $out_dir
+        save $name
+        gds write $name.gds
+        cd $here
+        lay::write_fingers $layout [file join $out_dir $name.fingers] "layout/$name.tcl from $table_path"
+        lassign [dict get $layout bbox] x1 y1 x2 y2
+        puts [format "%s: %.2f x %.2f um, %.0f um2" $name [expr {($x2 - $x1) / 1000.0}] \
+            [expr {($y2 - $y1) / 1000.0}] [expr {($x2 - $x1) * ($y2 - $y1) / 1.0e6}]]
+    } message]} {
+        puts stderr "$name layout failed: $message"
+        puts stderr $::errorInfo
+        exit 1
+    }
+}
+
+# the smallest of several floorplans: each plan is a description and a
+# command that returns its bands; a plan that cannot be built or routed is
+# dropped, and the last reason is the error if none can
+proc lay::smallest {table ports plans} {
+    set best {}
+    set problem ""
+    foreach plan $plans {
+        lassign $plan description command
+        if {[catch {lay::build $table $ports [{*}$command]} candidate]} {
+            set problem $candidate
+            continue
+        }
+        lassign [dict get $candidate bbox] x1 y1 x2 y2
+        set area [expr {($x2 - $x1) * ($y2 - $y1)}]
+        if {[info exists ::env(HIMSI_LAYOUT_DEBUG)]} {
+            puts "floorplan $description: [expr {$area / 1e6}] um2"
+        }
+        if {![llength $best] || $area < [lindex $best 0]} {set best [list $area $candidate]}
+    }
+    if {![llength $best]} {error $problem}
+    return [lindex $best 1]
+}
+
+# device order in a row: devices sharing a source sit together so their
+# diffusions merge, and with by_length those of one gate length next to each
+# other; otherwise the order of the table
+proc lay::row_items {table names {by_length 0}} {
+    set sources {}
+    foreach name $names {
+        dict lappend sources [dict get [dict get $table $name] pins s] $name
+    }
+    set items {}
+    dict for {source members} $sources {
+        if {$by_length} {
+            set keyed [lmap name $members {list [lay::nm [dict get [dict get $table $name] l]] $name}]
+            set members [lmap entry [lsort -integer -index 0 $keyed] {lindex $entry 1}]
+        }
+        foreach name $members {lappend items [list dev $name]}
+    }
+    return $items
+}

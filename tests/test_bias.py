@@ -1,7 +1,6 @@
 """The bias generator's sizing and predictions, against its targets, a hand calculation and
 ngspice."""
 
-import math
 import os
 import re
 import subprocess
@@ -103,21 +102,20 @@ def test_silicon_tempco_moves_the_current_the_right_way(sized, case):
     assert factor < passives.simulated_factor(case.corner("fast_hot"), case.resistor)
 
 
+def loaded(ac=False):
+    """The built cell at tt with each output into a diode like the conveyor's own, through a
+    0 V source that senses its current."""
+    lines = [f".lib {KIT} tt", f".include {NETLIST}", "X1 IB1 ISB1 IB2 ISB2 VDD VSS bias",
+             "VDD VDD 0 0.9" + (" ac 1" if ac else ""), "VSS VSS 0 -0.9"]
+    for index, (pin, length) in enumerate((("IB1", 2), ("ISB1", 4), ("IB2", 2), ("ISB2", 4)), 1):
+        lines += [f"VM{index} {pin} L{index} 0",
+                  f"XD{index} L{index} L{index} VSS VSS sky130_fd_pr__nfet_01v8_lvt L={length} W=10 nf=2"]
+    return "\n".join(lines)
+
+
 def run_op(folder):
     deck = f"""* bias generator operating point at tt
-.lib {KIT} tt
-.include {NETLIST}
-X1 IB1 ISB1 IB2 ISB2 VDD VSS bias
-VDD VDD 0 0.9
-VSS VSS 0 -0.9
-VM1 IB1 L1 0
-XD1 L1 L1 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=2 W=10 nf=2
-VM2 ISB1 L2 0
-XD2 L2 L2 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=4 W=10 nf=2
-VM3 IB2 L3 0
-XD3 L3 L3 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=2 W=10 nf=2
-VM4 ISB2 L4 0
-XD4 L4 L4 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=4 W=10 nf=2
+{loaded()}
 .control
 set num_threads=1
 op
@@ -159,19 +157,7 @@ def test_supply_prediction_would_catch_a_lost_output(sized):
 
 def run_noise(folder):
     deck = f"""* IB1 output current noise at tt
-.lib {KIT} tt
-.include {NETLIST}
-X1 IB1 ISB1 IB2 ISB2 VDD VSS bias
-VDD VDD 0 0.9 ac 1
-VSS VSS 0 -0.9
-VM1 IB1 L1 0
-XD1 L1 L1 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=2 W=10 nf=2
-VM2 ISB1 L2 0
-XD2 L2 L2 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=4 W=10 nf=2
-VM3 IB2 L3 0
-XD3 L3 L3 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=2 W=10 nf=2
-VM4 ISB2 L4 0
-XD4 L4 L4 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=4 W=10 nf=2
+{loaded(ac=True)}
 HSENSE NOUT 0 VM1 1
 RSENSE NOUT 0 1G
 .control

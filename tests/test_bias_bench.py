@@ -2,30 +2,22 @@
 an ideal bias cell."""
 
 import json
-import os
-import re
 import shutil
-import subprocess
 import sys
+from functools import partial
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent / "cases" / "benches"))
-from support import ROOT, netlist_benches, printed, run_post, stand_in_cells, write_table  # noqa: E402
+from support import (ROOT, bias_fails, bias_figures, bias_post, netlist_benches, run_bias_deck,  # noqa: E402
+                     stand_in_cells, write_bias_sizing, write_table)
 
 POST = "bias_post.py"
 FIGURES = ["ib1_ua", "ib2_ua", "isb1_ua", "isb2_ua", "ib_dev_pct", "isb_dev_pct"]
 NOMINAL = {"ib1": 5.0, "ib2": 5.0, "isb1": 10.0, "isb2": 10.0}
 IDEAL_BIAS = ROOT / "tests" / "cases" / "benches" / "bias_ideal.spice"
-
-
-def write_sizing(folder, design=None):
-    path = folder / "bias.json"
-    design = {"ib_ua": 5.0, "isb_ua": 10.0} if design is None else design
-    path.write_text(json.dumps({"cell": "bias", "design": design}))
-    return path
 
 
 def write_case(folder, currents=None, log="bench_state_solving op (try 0)\n"):
@@ -37,22 +29,9 @@ def write_case(folder, currents=None, log="bench_state_solving op (try 0)\n"):
     return folder
 
 
-def post(folder, sizing=None):
-    sizing = sizing if sizing is not None else write_sizing(folder)
-    return run_post(POST, folder, env={"BIAS_SIZING": str(sizing)})
-
-
-def figures_of(folder, sizing=None):
-    code, out, err = post(folder, sizing)
-    assert code == 0, err
-    return printed(out), out
-
-
-def fails(folder, phrase, sizing=None):
-    code, out, err = post(folder, sizing)
-    assert code != 0
-    assert " = " not in out, out
-    assert phrase in err, err
+post = partial(bias_post, POST)
+figures_of = partial(bias_figures, POST)
+fails = partial(bias_fails, POST)
 
 
 # hand calculation
@@ -69,7 +48,7 @@ def test_figures_match_hand_calculation(tmp_path):
 
 
 def test_design_values_come_from_the_sizing(tmp_path):
-    sizing = write_sizing(tmp_path, {"ib_ua": 4.0, "isb_ua": 8.0})
+    sizing = write_bias_sizing(tmp_path, {"ib_ua": 4.0, "isb_ua": 8.0})
     values, _ = figures_of(write_case(tmp_path, {"ib1": 4.2, "ib2": 4.0, "isb1": 8.0, "isb2": 7.6}), sizing)
     assert values["ib_dev_pct"] == pytest.approx(5.0, abs=1e-5)
     assert values["isb_dev_pct"] == pytest.approx(-5.0, abs=1e-5)
@@ -155,26 +134,14 @@ def test_a_failed_or_transient_operating_point_fails(tmp_path):
 # the deck on the ideal bias cell
 
 def test_bench_deck_on_the_ideal_cell(tmp_path):
-    ngspice = shutil.which("ngspice")
-    assert ngspice, "ngspice is not on PATH"
-    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
     cells = stand_in_cells(tmp_path / "cells")
     shutil.copy(IDEAL_BIAS, cells / "bias.spice")
     decks = netlist_benches(tmp_path / "benches", cells)
     text = (decks / "bias.spice").read_text()
     assert "x1.nib" in text, "the state check does not cover the ideal cell's nets"
+    run = run_bias_deck(text, "bias", tmp_path / "run", cells / "bias.spice", timeout=120)
 
-    run = tmp_path / "run"
-    run.mkdir()
-    text = text.replace("$PDK_ROOT", os.environ["PDK_ROOT"])
-    text = re.sub(r"(?m)^\.include \.\./netlist/bias\.spice$", f".include {cells / 'bias.spice'}", text)
-    (run / "bias.spice").write_text(text)
-    (run / ".spiceinit").write_text("set num_threads=1\n")
-    done = subprocess.run([ngspice, "-b", "bias.spice"], cwd=run, capture_output=True, text=True, timeout=120)
-    (run / "run.log").write_text(done.stdout + done.stderr)
-    assert done.returncode == 0, (done.stdout + done.stderr)[-3000:]
-
-    values, out = figures_of(run, write_sizing(tmp_path))
+    values, out = figures_of(run, write_bias_sizing(tmp_path))
     assert values["ib2_ua"] == pytest.approx(5.1, rel=1e-6)
     assert values["ib_dev_pct"] == pytest.approx(2.0, abs=1e-4)
     assert values["isb_dev_pct"] == pytest.approx(-2.0, abs=1e-4)

@@ -11,6 +11,9 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tests" / "cases" / "benches"))
+from support import run_bias_deck  # noqa: E402
+
 PATCH = ROOT / "tests" / "faults" / "bias_weak_startup.patch"
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\n"
 
@@ -45,20 +48,8 @@ def start_up(folder, patched):
                           cwd=project, capture_output=True, text=True, timeout=300)
     assert done.returncode == 0, done.stderr
 
-    run = folder / "run"
-    run.mkdir()
-    deck = (project / "build" / "benches" / "startup.spice").read_text()
-    deck = deck.replace("$PDK_ROOT", os.environ["PDK_ROOT"])
-    deck, count = re.subn(r"(?m)^\.include \.\./netlist/bias\.spice$",
-                          f".include {project / 'build' / 'netlist' / 'bias.spice'}", deck)
-    assert count == 1, "the start-up deck includes no bias netlist"
-    (run / "startup.spice").write_text(deck)
-    (run / ".spiceinit").write_text(SPICEINIT)
-    done = subprocess.run(["ngspice", "-b", "startup.spice"], cwd=run, capture_output=True,
-                          text=True, timeout=600,
-                          env=os.environ | {"SPICE_USERINIT_DIR": str(run)})
-    (run / "run.log").write_text(done.stdout + done.stderr)
-    assert done.returncode == 0, (done.stdout + done.stderr)[-3000:]
+    run = run_bias_deck((project / "build" / "benches" / "startup.spice").read_text(), "startup",
+                        folder / "run", project / "build" / "netlist" / "bias.spice", SPICEINIT, 600)
     post = subprocess.run([sys.executable, str(ROOT / "benches" / "startup_post.py")], cwd=ROOT,
                           capture_output=True, text=True, timeout=120,
                           env=os.environ | {"SIGNOFF_DIR": str(run), "OPENBLAS_NUM_THREADS": "1",

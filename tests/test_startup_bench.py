@@ -3,18 +3,17 @@ band is known by hand, and the bench deck on an ideal bias cell."""
 
 import json
 import math
-import os
-import re
 import shutil
-import subprocess
 import sys
+from functools import partial
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent / "cases" / "benches"))
-from support import ROOT, netlist_benches, printed, run_post, stand_in_cells, write_table  # noqa: E402
+from support import (ROOT, bias_fails, bias_figures, bias_post, netlist_benches, run_bias_deck,  # noqa: E402
+                     stand_in_cells, write_table)
 
 POST = "startup_post.py"
 FIGURES = ["settle_us", "ib_settle_us", "isb_settle_us", "isb_delay_us"]
@@ -54,24 +53,9 @@ def write_case(folder, waves=None, final=None, time=None, log="bench_state_solvi
     return folder
 
 
-def post(folder, sizing=None):
-    if sizing is None:
-        sizing = folder / "bias.json"
-        sizing.write_text(json.dumps({"cell": "bias", "design": {"ib_ua": 5.0, "isb_ua": 10.0}}))
-    return run_post(POST, folder, env={"BIAS_SIZING": str(sizing)})
-
-
-def figures_of(folder, sizing=None):
-    code, out, err = post(folder, sizing)
-    assert code == 0, err
-    return printed(out), out
-
-
-def fails(folder, phrase, sizing=None):
-    code, out, err = post(folder, sizing)
-    assert code != 0
-    assert " = " not in out, out
-    assert phrase in err, err
+post = partial(bias_post, POST)
+figures_of = partial(bias_figures, POST)
+fails = partial(bias_fails, POST)
 
 
 # hand calculation
@@ -222,22 +206,10 @@ def test_a_failed_state_check_fails(tmp_path):
 # the deck on the ideal bias cell
 
 def test_bench_deck_on_the_ideal_cell(tmp_path):
-    ngspice = shutil.which("ngspice")
-    assert ngspice, "ngspice is not on PATH"
-    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
     cells = stand_in_cells(tmp_path / "cells")
     shutil.copy(IDEAL_BIAS, cells / "bias.spice")
     text = (netlist_benches(tmp_path / "benches", cells) / "startup.spice").read_text()
-
-    run = tmp_path / "run"
-    run.mkdir()
-    text = text.replace("$PDK_ROOT", os.environ["PDK_ROOT"])
-    text = re.sub(r"(?m)^\.include \.\./netlist/bias\.spice$", f".include {cells / 'bias.spice'}", text)
-    (run / "startup.spice").write_text(text)
-    (run / ".spiceinit").write_text("set num_threads=1\n")
-    done = subprocess.run([ngspice, "-b", "startup.spice"], cwd=run, capture_output=True, text=True, timeout=300)
-    (run / "run.log").write_text(done.stdout + done.stderr)
-    assert done.returncode == 0, (done.stdout + done.stderr)[-3000:]
+    run = run_bias_deck(text, "startup", tmp_path / "run", cells / "bias.spice")
 
     # by hand: an RC of time constant tau behind a ramp of 10 us lags it by
     # (tau / 10 us) (1 - exp(-10 us / tau)) of its final value at the ramp's end, and that lag

@@ -1,5 +1,6 @@
 """Helpers for the bench tests: wrdata tables, and bench decks run on the ideal stand-in cell."""
 
+import json
 import os
 import re
 import shutil
@@ -86,3 +87,49 @@ def run_on_stand_in(deck, folder, **params):
     (folder / "run.log").write_text(log)
     assert done.returncode == 0 and not re.search(r"(?im)^\s*error", log), log[-3000:]
     return folder
+
+
+def write_bias_sizing(folder, design=None):
+    """A bias sizing file with the design values of the outputs."""
+    path = folder / "bias.json"
+    design = {"ib_ua": 5.0, "isb_ua": 10.0} if design is None else design
+    path.write_text(json.dumps({"cell": "bias", "design": design}))
+    return path
+
+
+def bias_post(script, folder, sizing=None):
+    """A bias cell's post script on folder, with the sizing file given or the design values."""
+    sizing = sizing if sizing is not None else write_bias_sizing(folder)
+    return run_post(script, folder, env={"BIAS_SIZING": str(sizing)})
+
+
+def bias_figures(script, folder, sizing=None):
+    code, out, err = bias_post(script, folder, sizing)
+    assert code == 0, err
+    return printed(out), out
+
+
+def bias_fails(script, folder, phrase, sizing=None):
+    code, out, err = bias_post(script, folder, sizing)
+    assert code != 0
+    assert " = " not in out, out
+    assert phrase in err, err
+
+
+def run_bias_deck(text, bench, run, bias_netlist, spiceinit="set num_threads=1\n", timeout=300):
+    """Run a netlisted bias bench deck in its own folder on the bias netlist given, with the
+    kit from PDK_ROOT, and leave ngspice's output in run.log as sign-off does."""
+    ngspice = shutil.which("ngspice")
+    assert ngspice, "ngspice is not on PATH"
+    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
+    run.mkdir(parents=True)
+    text = text.replace("$PDK_ROOT", os.environ["PDK_ROOT"])
+    text, count = re.subn(r"(?m)^\.include \.\./netlist/bias\.spice$", f".include {bias_netlist}", text)
+    assert count == 1, f"the {bench} deck includes no bias netlist"
+    (run / f"{bench}.spice").write_text(text)
+    (run / ".spiceinit").write_text(spiceinit)
+    done = subprocess.run([ngspice, "-b", f"{bench}.spice"], cwd=run, capture_output=True, text=True,
+                          timeout=timeout, env=os.environ | {"SPICE_USERINIT_DIR": str(run)})
+    (run / "run.log").write_text(done.stdout + done.stderr)
+    assert done.returncode == 0, (done.stdout + done.stderr)[-3000:]
+    return run
