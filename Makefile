@@ -26,7 +26,7 @@ BENCHES = build/benches/conveyor.spice build/benches/conveyor_thd.spice build/be
 
 .PHONY: all venv tables size biquad bias copies layout layout-only benches rules test signoff clean
 
-all: tables size biquad bias benches layout rules
+all: tables bias size biquad benches layout rules
 
 # Only the environment's presence is a prerequisite: sign-off rebuilds its faults in a copy of
 # the project, where the files' times need not keep their order, and a fresh install there
@@ -48,13 +48,13 @@ $(TABLES): himsi/tables.py | $(VENV)/installed
 	$(PYTHON) -m himsi.cli tables --out build/tables
 
 size: $(SIZES)
-$(SIZES) $(NETLIST) build/size/fdccii.json &: $(TABLES) $(CASE) $(wildcard himsi/*.py) | $(VENV)/installed
+$(SIZES) $(NETLIST) build/size/fdccii.json &: $(TABLES) $(CASE) $(wildcard himsi/*.py) $(BIAS) | $(VENV)/installed
 	$(PYTHON) -m himsi.cli size $(CASE)
 
 # the trim and the biquad alone, from the worked case, the tables and the conveyor's last sizing:
 # a change of R1 to R3 does not size the conveyor again
 biquad: $(BIQUAD)
-$(BIQUAD) build/size/trim.json build/size/biquad.json &: $(CASE) $(TABLES) design/fdccii.sym himsi/biquad.py himsi/biquad_model.py himsi/trim.py himsi/passives.py himsi/schematic.py | $(VENV)/installed
+$(BIQUAD) build/size/trim.json build/size/biquad.json &: $(CASE) $(TABLES) design/fdccii.sym $(BIAS) himsi/biquad.py himsi/biquad_model.py himsi/trim.py himsi/passives.py himsi/schematic.py himsi/bias.py | $(VENV)/installed
 	$(PYTHON) -m himsi.cli biquad $(CASE)
 
 # the bias generator: its sizes, predictions, schematic and netlist, from the worked case and

@@ -13,28 +13,12 @@ C {lab_pin.sym} 120 -60 0 1 {name=p4 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 0 -160 0 0 {name=p5 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 0 160 0 0 {name=p6 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 120 120 0 1 {name=p7 sig_type=std_logic lab=GND}
-C {lab_pin.sym} -120 0 0 0 {name=p8 sig_type=std_logic lab=IB1}
-C {lab_pin.sym} -120 20 0 0 {name=p9 sig_type=std_logic lab=ISB1}
-C {lab_pin.sym} -120 40 0 0 {name=p10 sig_type=std_logic lab=IB2}
-C {lab_pin.sym} -120 60 0 0 {name=p11 sig_type=std_logic lab=ISB2}
 C {vsource.sym} -640 -480 0 0 {name=VDD value="\{vdd/2\}"}
 C {lab_pin.sym} -640 -510 0 0 {name=p12 sig_type=std_logic lab=VDD}
 C {gnd.sym} -640 -450 0 0 {name=l13 lab=GND}
 C {vsource.sym} -520 -480 0 0 {name=VSS value="\{-vdd/2\}"}
 C {lab_pin.sym} -520 -510 0 0 {name=p14 sig_type=std_logic lab=VSS}
 C {gnd.sym} -520 -450 0 0 {name=l15 lab=GND}
-C {isource.sym} -400 -480 2 0 {name=IIB1 value="5u"}
-C {lab_pin.sym} -400 -510 0 0 {name=p16 sig_type=std_logic lab=IB1}
-C {gnd.sym} -400 -450 0 0 {name=l17 lab=GND}
-C {isource.sym} -280 -480 2 0 {name=IISB1 value="10u"}
-C {lab_pin.sym} -280 -510 0 0 {name=p18 sig_type=std_logic lab=ISB1}
-C {gnd.sym} -280 -450 0 0 {name=l19 lab=GND}
-C {isource.sym} -160 -480 2 0 {name=IIB2 value="5u"}
-C {lab_pin.sym} -160 -510 0 0 {name=p20 sig_type=std_logic lab=IB2}
-C {gnd.sym} -160 -450 0 0 {name=l21 lab=GND}
-C {isource.sym} -40 -480 2 0 {name=IISB2 value="10u"}
-C {lab_pin.sym} -40 -510 0 0 {name=p22 sig_type=std_logic lab=ISB2}
-C {gnd.sym} -40 -450 0 0 {name=l23 lab=GND}
 C {isource.sym} -640 -300 2 0 {name=IIN1 value="0 ac 0"}
 C {lab_pin.sym} -640 -330 0 0 {name=p24 sig_type=std_logic lab=IN1}
 C {gnd.sym} -640 -270 0 0 {name=l25 lab=GND}
@@ -76,12 +60,13 @@ T {Code pins: all at VSS (the least C) until the trim search sets them} 80 -560 
 C {code_shown.sym} -640 200 0 0 {name=MODELS only_toplevel=false value=".lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../netlist/fdccii.spice
 .include ../netlist/biquad.spice
+.include ../netlist/bias.spice
 .param vdd=1.8
 * temper on a node, for the trim search and the post script
 BTEMPER temp_sense 0 V=temper
 * the current out of OUT as a voltage, 1 V per A
 HSENSE nsense 0 VOUT 1"}
-C {code_shown.sym} -640 340 0 0 {name=CONTROL only_toplevel=false value="* Starting guesses near the working state of both conveyors, as in the conveyor bench: the
+C {code_shown.sym} -640 340 0 0 {name=CONTROL only_toplevel=false value="* Starting guesses near the working state of both conveyors and the bias generator: the
 * kit's res_xhigh_po turns negative at tens of volts, so the circuit has DC solutions that no
 * chip reaches; ngspice releases the guesses before it converges
 .nodeset
@@ -95,6 +80,8 @@ C {code_shown.sym} -640 340 0 0 {name=CONTROL only_toplevel=false value="* Start
 + v(x1.xU2.SB1P)=-0.35 v(x1.xU2.SB1N)=-0.35 v(x1.xU2.CB1)=-0.35 v(x1.xU2.QB1)=-0.15 v(x1.xU2.KB1)=0.3 v(x1.xU2.JB1P)=-0.15 v(x1.xU2.JB1N)=-0.15
 + v(x1.xU2.SB2P)=-0.35 v(x1.xU2.SB2N)=-0.35 v(x1.xU2.CB2)=-0.35 v(x1.xU2.QB2)=-0.15 v(x1.xU2.KB2)=0.3 v(x1.xU2.JB2P)=-0.15 v(x1.xU2.JB2N)=-0.15
 + v(x1.xU2.ZCA)=0 v(x1.xU2.ZCB)=0
++ v(x1.IB1)=-0.4 v(x1.ISB1)=-0.4 v(x1.IB2)=-0.4 v(x1.ISB2)=-0.4
++ v(x1.xBIAS.A)=-0.45 v(x1.xBIAS.B)=0.1 v(x1.xBIAS.C)=0.25 v(x1.xBIAS.VCP)=-0.45 v(x1.xBIAS.S)=0.8
 .control
 set wr_singlescale
 set wr_vecnames

@@ -108,14 +108,15 @@ The biquad cell
 
 ``himsi size`` writes design/biquad.sch and design/biquad.sym and netlists them through xschem
 into build/netlist/biquad.spice, which holds the subcircuit biquad alone: xschem is told not to
-descend into the conveyor, whose netlist is its own. ``himsi biquad`` (``make biquad``) does
+descend into the conveyor or the bias generator, whose netlists are their own. ``himsi biquad``
+(``make biquad``) does
 the same from the worked case and the conveyor's symbol without sizing the conveyor, and
 ``himsi copies`` (``make copies``) rewrites the conveyor's schematic and netlist from its last
 sizing with the copy ratios of the worked case, so that a change of R3 or of a Z copy ratio
 rebuilds in seconds. ``himsi biquad CASE --out DIR`` builds another filter on the same
-conveyor into DIR alone: trim.json and biquad.json, DIR/design/biquad.sch and .sym beside a
-copy of the conveyor's symbol, and DIR/netlist/biquad.spice beside a copy of the conveyor's
-netlist, so that a bench netlisted into DIR/benches includes both.
+conveyor into DIR alone: trim.json and biquad.json, DIR/design/biquad.sch and .sym beside
+copies of the conveyor's and the generator's symbols, and DIR/netlist/biquad.spice beside copies
+of their netlists, so that a bench netlisted into DIR/benches includes all three.
 
 ==================  ===============================================================
 Instance            Connections
@@ -125,6 +126,7 @@ U1 (fdccii)         Y1 = Y2 = GND, Y3 = IN1 (node N), Y4 = C1N, ZA+ into C1N, ZB
 U2 (fdccii)         Y1 = N, Y2 = IN3 (the C2 node), Y3 = Y4 = GND, XA = IN2 on R3, first
                     ZA+ into the C2 node, ZA- from N, second ZA+ into OUT; XB on RXB; ZB+
                     and ZB- on GND
+BIAS (bias)         IB1 and ISB1 into U1's IB and ISB, IB2 and ISB2 into U2's
 R1, R2, R3, RXB     res_xhigh_po from the X terminal to GND, body on VSS; RXB is drawn as
                     R3, so that U2's side B sees the load of its side A
 C1, C2              banks of MiM units (The f0 trim), top plates on C1N or the C2 node;
@@ -134,9 +136,9 @@ MSC1_k, MSC2_k      the switches: nfet_01v8_lvt in deep n-well from C1Bk or C2Bk
                     gate on TRIMk, body on GND
 ==================  ===============================================================
 
-The pins are IN1, IN2, IN3, OUT, TRIM0 to TRIM5, VDD, VSS and GND, and IB1, ISB1, IB2 and
-ISB2, which the benches feed from ideal sources (5 and 10 uA) until the bias generator is
-placed inside.
+The pins are IN1, IN2, IN3, OUT, TRIM0 to TRIM5, VDD, VSS and GND. The bias generator BIAS
+sits inside and feeds IB1, ISB1, IB2 and ISB2, the IB and ISB of U1 and U2 (The bias
+generator).
 
 The f0 trim
 -----------
@@ -286,9 +288,8 @@ and their post script refuses a run whose search or analyses went wrong.
 =======  ==================================================================================
 Bench    Figure
 =======  ==================================================================================
-supply   idd_ua, the larger of the VDD and VSS currents at the searched code. Until the bias
-         generator is inside, IB1, ISB1, IB2 and ISB2 are fed from VDD, so both rails carry
-         their 30 uA
+supply   idd_ua, the larger of the VDD and VSS currents at the searched code, the bias
+         generator's included
 psrr     psrr_db, 20 log10 of (1 V / 22.5 kOhm) over the OUT current that 1 V of AC at 10 kHz
          on one rail drives, for the worse rail. An input current of 1 V / 22.5 kOhm gives
          the same current at OUT in the passband, so the figure compares what a rail leaks to

@@ -12,8 +12,7 @@ from scipy.optimize import brentq
 from himsi import passives, schematic
 from himsi.circuit import CAP, FINGER_W, NFET, PFET, RES, RES_W, Device
 
-PINS = [("IB1", "out", 120, -40), ("ISB1", "out", 120, -20), ("IB2", "out", 120, 0),
-        ("ISB2", "out", 120, 20), ("VDD", "inout", 0, -100), ("VSS", "inout", 0, 100)]
+PINS = schematic.BIAS_PINS
 PORTS = [name for name, _, _, _ in PINS]
 GENERATOR = "himsi.schematic (himsi bias) from the sized bias generator"
 TARGETS = ("ib_ua", "isb_ua", "density_ua_um", "reference_l", "mirror_l", "cascode_l",

@@ -1,7 +1,8 @@
 """The biquad cell: two conveyors and the filter's passives, and its xschem views.
 
 The connections are the plan's (The filter): U1 simulates the grounded inductor R1 R2 C1 at
-N, U2 the series R3 and C2 from N, and U2's second ZA+ copies that current to OUT.
+N, U2 the series R3 and C2 from N, and U2's second ZA+ copies that current to OUT. The bias
+generator inside feeds both conveyors' IB and ISB.
 """
 
 from __future__ import annotations
@@ -22,10 +23,6 @@ PINS = [
     ("VDD", "inout", 0, -160),
     ("VSS", "inout", 0, 160),
     ("GND", "inout", 120, 120),
-    ("IB1", "in", -120, 0),
-    ("ISB1", "in", -120, 20),
-    ("IB2", "in", -120, 40),
-    ("ISB2", "in", -120, 60),
 ]
 
 
@@ -48,6 +45,8 @@ U1 = {"Y1": "GND", "Y2": "GND", "Y3": "IN1", "Y4": "C1N", "XA": "XA1", "XB": "XB
 U2 = {"Y1": "IN1", "Y2": "IN3", "Y3": "GND", "Y4": "GND", "XA": "IN2", "XB": "XB2",
       "ZAP1": "IN3", "ZAP2": "OUT", "ZAN": "IN1", "ZBP": "GND", "ZBN": "GND",
       "IB": "IB2", "ISB": "ISB2", "VDD": "VDD", "VSS": "VSS"}
+# the generator's outputs, one pair a conveyor
+BIAS = {"IB1": "IB1", "ISB1": "ISB1", "IB2": "IB2", "ISB2": "ISB2", "VDD": "VDD", "VSS": "VSS"}
 # each resistor's X terminal; the other end is on GND and the body on VSS, the substrate
 RESISTORS = {"R1": "XA1", "R2": "XB1", "R3": "IN2", "RXB": "XB2"}
 # each capacitor's signal node, on the top plate (c0)
@@ -65,6 +64,7 @@ def devices(filt, trim):
         if sorted(pins_of) != sorted(FDCCII_PORTS):
             raise ValueError(f"{name}: pins {sorted(pins_of)} are not the conveyor's")
         out.append(Device(name, schematic.FDCCII, dict(pins_of), "conveyor", name))
+    out.append(Device("BIAS", schematic.BIAS, dict(BIAS), "bias", "bias"))
     parts = filt["parts"]
     for name, node in RESISTORS.items():
         # U2.XB's load is drawn as R3, XA's load, so that side B works as in the conveyor bench
@@ -96,6 +96,9 @@ def build(filt, trim, design, netlist_path, generator=GENERATOR):
     design = Path(design)
     if not (design / "fdccii.sym").is_file():
         raise schematic.NetlistError(f"no conveyor symbol {design / 'fdccii.sym'}: run himsi size")
+    if not (design / "bias.sym").is_file():
+        raise schematic.NetlistError(f"no bias generator symbol {design / 'bias.sym'}: "
+                                     f"run himsi bias")
     found = devices(filt, trim)
     parsed = schematic.build(found, design / "biquad.sch", design / "biquad.sym", netlist_path,
                              pins=pins(trim["banks"]["C1"]["bits"]), generator=generator)

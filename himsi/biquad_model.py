@@ -39,6 +39,7 @@ class Biquad:
     def __init__(self, tech, devices, case, corner, resistors):
         self.model = Model(tech, devices, case, corner)
         self.model.solve()
+        self.case_conveyor = case.conveyor
         self.resistors = dict(resistors)
         self.bank = None
 
@@ -115,10 +116,12 @@ class Biquad:
         """The small-signal impedance into a pin of the biquad at freq (Ohm, complex)."""
         return complex(self.network().solve(freq, [(pin, 1.0)])[pin])
 
-    def supply_ua(self):
-        """The larger supply current of the biquad in uA, with the bias pins fed from VDD: both
-        conveyors' VDD current and the 30 uA of IB and ISB, which VSS returns."""
-        return 2 * self.model.supply_current() * 1e6
+    def supply_ua(self, generator_ua):
+        """The larger supply current of the biquad in uA: both conveyors' own VDD current and
+        the bias generator's, which includes the IB and ISB it sends them and VSS returns."""
+        c = self.case_conveyor
+        own = self.model.supply_current() - (c["ib_ua"] + c["isb_ua"]) * 1e-6
+        return 2 * own * 1e6 + generator_ua
 
     def output_noise(self, low=1e3, high=1e6, points=61):
         """Integrated noise of the current out of OUT over low to high (nA rms), and each
@@ -218,8 +221,12 @@ def design_trim(case, filt, devices, tech):
 def predict_biquad(tech, devices, case, trim, resistors):
     """Supply current and output noise of the biquad at each corner, at the code that the
     search would set there."""
+    from . import bias
     from .trim import switch_ron
 
+    generator = bias.Bias(case, tech, bias.targets(case.bias, case.source))
+    generator.size()
+    generator_ua = {row["corner"]: row["supply_ua"] for row in generator.predict()}
     out = {}
     for corner in case.corners:
         model = Biquad(tech, devices, case, corner, resistors)
@@ -229,7 +236,8 @@ def predict_biquad(tech, devices, case, trim, resistors):
         model.set_bank(trim["banks"], trim["switches"], trim["codes"][corner["name"]]["code"],
                        ron, trim.get("wiring"))
         noise, share = model.output_noise()
-        out[corner["name"]] = {"supply_ua": model.supply_ua(), "noise_na": noise,
+        out[corner["name"]] = {"supply_ua": model.supply_ua(generator_ua[corner["name"]]),
+                               "noise_na": noise,
                                "noise_share": share,
                                "in2_10k_ohm": abs(model.impedance("IN2", 1e4))}
     return out

@@ -71,7 +71,7 @@ def cmd_size(args, rest):
 
 def _biquad(case, filt, devices, tech, design, netlist, out, command, generator=None):
     """The trim and the biquad's schematic and netlist, with the trim written to out."""
-    from himsi import biquad, biquad_model, report, schematic, trim
+    from himsi import bias, biquad, biquad_model, report, schematic, trim
 
     try:
         found = biquad_model.design_trim(case, filt, devices, tech)
@@ -82,8 +82,12 @@ def _biquad(case, filt, devices, tech, design, netlist, out, command, generator=
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     (out / "trim.json").write_text(json.dumps(found, indent=1) + "\n")
-    predicted = biquad_model.predict_biquad(tech, devices, case, found,
-                                            biquad_model.resistor_values(filt))
+    try:
+        predicted = biquad_model.predict_biquad(tech, devices, case, found,
+                                                biquad_model.resistor_values(filt))
+    except bias.BiasError as error:
+        print(f"{command}: refused: {error}", file=sys.stderr)
+        return 1
     print(report.biquad_report(predicted), end="")
     (out / "biquad.json").write_text(json.dumps(predicted, indent=1) + "\n")
     try:
@@ -115,14 +119,16 @@ def cmd_biquad(args, rest):
     if args.out is None:
         out, design, netlist = Path(args.sizing), ROOT / "design", ROOT / "build" / "netlist"
     else:
-        # another filter's views go beside copies of the conveyor's symbol and netlist, where
-        # xschem and a bench netlisted into OUT/benches look for them
+        # another filter's views go beside copies of the conveyor's and the generator's symbols
+        # and netlists, where xschem and a bench netlisted into OUT/benches look for them
         out = Path(args.out)
         design, netlist = out / "design", out / "netlist"
         for source, folder in ((ROOT / "design" / "fdccii.sym", design),
-                               (ROOT / "build" / "netlist" / "fdccii.spice", netlist)):
+                               (ROOT / "build" / "netlist" / "fdccii.spice", netlist),
+                               (ROOT / "design" / "bias.sym", design),
+                               (ROOT / "build" / "netlist" / "bias.spice", netlist)):
             if not source.is_file():
-                print(f"himsi biquad: {source} is missing; run himsi size first",
+                print(f"himsi biquad: {source} is missing; run himsi size and himsi bias first",
                       file=sys.stderr)
                 return 1
             folder.mkdir(parents=True, exist_ok=True)

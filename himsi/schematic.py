@@ -53,6 +53,14 @@ KIT = {
 # the conveyor's own symbol, found beside a schematic in design/
 KIT[FDCCII] = ("fdccii.sym", tuple(PORTS),
                {name: (x, y) for name, _, x, y in SYMBOL_PINS})
+# the bias generator's symbol, also found beside a schematic in design/
+BIAS = "bias"
+BIAS_PINS = [("IB1", "out", 120, -40), ("ISB1", "out", 120, -20), ("IB2", "out", 120, 0),
+             ("ISB2", "out", 120, 20), ("VDD", "inout", 0, -100), ("VSS", "inout", 0, 100)]
+KIT[BIAS] = ("bias.sym", tuple(name for name, _, _, _ in BIAS_PINS),
+             {name: (x, y) for name, _, x, y in BIAS_PINS})
+# cells with symbols of our own, netlisted on their own
+CELLS = (FDCCII, BIAS)
 
 # placement grid: one column a group, one row of columns a side
 COLUMN_PITCH = 420
@@ -128,7 +136,7 @@ def _properties(dev):
     if dev.model == CAP:
         return (f"name={dev.name} model=cap_mim_m3_1 W={_fmt(dev.w)} L={_fmt(dev.l)} "
                 "MF=1 spiceprefix=X")
-    if dev.model == FDCCII:
+    if dev.model in CELLS:
         return f"name=X{dev.name}"
     raise ValueError(f"{dev.name}: no xschem symbol for model {dev.model}")
 
@@ -149,7 +157,7 @@ def _device(dev, x, y, counter):
         px, py = x + dx, y + dy
         if dx < 0:
             ex, ey, right = px - STUB, py, False
-        elif dev.model == FDCCII and dx > 0:
+        elif dev.model in CELLS and dx > 0:
             ex, ey, right = px + STUB, py, True
         elif dx > 0 and dy == 0:
             ex, ey, right = px + 3 * STUB, py, True
@@ -385,7 +393,7 @@ def mismatches(devices, parsed, rel=1e-6):
             found.append(f"{name}: model {entry['model']}, expected {dev.model}")
         params = entry["params"]
         expected = {"l": dev.l}
-        if dev.model == FDCCII:
+        if dev.model in CELLS:
             expected = {}
         elif dev.is_fet:
             expected.update(w=dev.width, nf=dev.nf, mult=1)
@@ -408,7 +416,7 @@ def build(devices, sch_path, sym_path, netlist_path, pins=None, generator=GENERA
     """Write schematic and symbol, netlist them, and hold the netlist to the device list."""
     pins = SYMBOL_PINS if pins is None else pins
     write_schematic(devices, sch_path, sym_path, pins, generator)
-    cells = sorted({dev.model for dev in devices if dev.model == FDCCII})
+    cells = sorted({dev.model for dev in devices if dev.model in CELLS})
     parsed = netlist(sch_path, netlist_path, [name for name, _, _, _ in pins], cells)
     if cells and re.search(r"(?im)^\.subckt\s+(" + "|".join(cells) + r")\b",
                            Path(netlist_path).read_text()):

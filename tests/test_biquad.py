@@ -95,19 +95,30 @@ def test_netlist_through_xschem(filt, tmp_path):
     design = tmp_path / "design"
     design.mkdir()
     shutil.copy(ROOT / "design" / "fdccii.sym", design)
+    shutil.copy(ROOT / "design" / "bias.sym", design)
     found = biquad.build(passives.filter_passives(filt, circuit.RES_W), small_trim(), design,
                          tmp_path / "biquad.spice")
     text = (tmp_path / "biquad.spice").read_text()
     assert re.search(r"(?m)^\.subckt biquad IN1 IN2 IN3 OUT TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 "
-                     r"VDD VSS GND IB1 ISB1 IB2 ISB2$", text)
-    # the conveyor is netlisted on its own, and no instance carries m= other than 1
-    assert not re.search(r"(?im)^\.subckt fdccii", text)
+                     r"VDD VSS GND$", text)
+    # the generator feeds both conveyors inside the cell
+    assert re.search(r"(?m)^XBIAS IB1 ISB1 IB2 ISB2 VDD VSS bias$", text)
+    # the conveyor and the generator are netlisted on their own, and no instance carries m=
+    # other than 1
+    assert not re.search(r"(?im)^\.subckt (fdccii|bias)", text)
     assert not re.search(r"\bm=(?!1\b)", text)
     assert len(found) == len(re.findall(r"(?m)^X", text))
 
 
 def test_netlist_without_the_conveyor_symbol_fails(filt, tmp_path):
     with pytest.raises(schematic.NetlistError, match="no conveyor symbol"):
+        biquad.build(passives.filter_passives(filt, circuit.RES_W), small_trim(), tmp_path,
+                     tmp_path / "biquad.spice")
+
+
+def test_netlist_without_the_generator_symbol_fails(filt, tmp_path):
+    shutil.copy(ROOT / "design" / "fdccii.sym", tmp_path)
+    with pytest.raises(schematic.NetlistError, match="no bias generator symbol"):
         biquad.build(passives.filter_passives(filt, circuit.RES_W), small_trim(), tmp_path,
                      tmp_path / "biquad.spice")
 
@@ -124,7 +135,8 @@ def test_another_filter_is_built_into_its_own_folder(tmp_path):
     # f0 100 kHz and Q 2 on the worked case's conveyor, written beside copies of the conveyor's
     # symbol and netlist, while the worked case's views stay as they were
     needed = [BUILD / "size" / "fdccii.json", BUILD / "tables" / "manifest.json",
-              BUILD / "netlist" / "fdccii.spice", ROOT / "design" / "fdccii.sym"]
+              BUILD / "netlist" / "fdccii.spice", ROOT / "design" / "fdccii.sym",
+              BUILD / "netlist" / "bias.spice", ROOT / "design" / "bias.sym"]
     for path in needed:
         assert path.is_file(), f"{path} is missing; run make"
     kept = [ROOT / "design" / "biquad.sch", ROOT / "design" / "biquad.sym",
@@ -142,4 +154,6 @@ def test_another_filter_is_built_into_its_own_folder(tmp_path):
     assert json.loads((out / "trim.json").read_text())["target_hz"] == 100000
     assert (out / "netlist" / "fdccii.spice").read_bytes() == needed[2].read_bytes()
     assert (out / "design" / "fdccii.sym").read_bytes() == needed[3].read_bytes()
+    assert (out / "netlist" / "bias.spice").read_bytes() == needed[4].read_bytes()
+    assert (out / "design" / "bias.sym").read_bytes() == needed[5].read_bytes()
     assert "from the filter of" in (out / "design" / "biquad.sch").read_text()

@@ -63,7 +63,7 @@ def in2_ohm(tmp_path_factory):
     text = text[:start] + ("alter @iin2[acmag]=1\nac lin 1 10k 10k\nlet in2_tmp = abs(v(in2))\n"
                            "echo in2_ohm = $&in2_tmp\n") + text[text.index(".endc"):]
     folder = tmp_path_factory.mktemp("in2")
-    for name in ("fdccii.spice", "biquad.spice"):
+    for name in ("fdccii.spice", "bias.spice", "biquad.spice"):
         (folder / name).write_text((BUILD / "netlist" / name).read_text())
     (folder / "in2.spice").write_text(text)
     (folder / ".spiceinit").write_text("set num_threads=1\n")

@@ -88,8 +88,9 @@ def run_with_resistors(folder):
     (folder / "header.spice").write_text(
         HEADER.format(process="tt", vdd=1.8, temp=27, res="typical", cap="typical",
                       res_file="nom", cap_file="nom", kit=kit) + ".option seed=1\n.param vdd=1.8\n")
+    cells = ("fdccii.spice", "bias.spice", "biquad.spice")
     (folder / "cells.spice").write_text("".join((BUILD / "netlist" / name).read_text()
-                                                for name in ("fdccii.spice", "biquad.spice")))
+                                                for name in cells))
     (folder / ".spiceinit").write_text("set num_threads=1\n")
     env = os.environ | {"SIGNOFF_HEADER": str(folder / "header.spice"),
                         "SIGNOFF_NETLIST": str(folder / "cells.spice"), "SIGNOFF_DIR": str(folder),

@@ -68,19 +68,16 @@ def deck(lib, code, bits):
     sources = "".join(f"VTRIM{k} TRIM{k} GND {0.9 if code >> k & 1 else -0.9}\n"
                       for k in range(bits))
     return f"""* finite-difference run of the biquad at tt
-X1 IN1 IN2 IN3 OUT {trims} VDD VSS GND IB1 ISB1 IB2 ISB2 biquad
+X1 IN1 IN2 IN3 OUT {trims} VDD VSS GND biquad
 {sources.rstrip()}
 VDD VDD GND 0.9
 VSS VSS GND -0.9
-IIB1 GND IB1 5u
-IISB1 GND ISB1 10u
-IIB2 GND IB2 5u
-IISB2 GND ISB2 10u
 IIN2 GND IN2 0 ac 0
 IIN3 GND IN3 0 ac 0
 VOUT OUT GND 0
 .lib {lib} tt
 .include fdccii.spice
+.include bias.spice
 .include biquad.spice
 .control
 set wr_singlescale
@@ -100,10 +97,11 @@ wrdata lp.txt i(vout)
 """
 
 
-def run_once(folder, fdccii, biquad, lib, code, bits):
+def run_once(folder, fdccii, bias, biquad, lib, code, bits):
     """{"w0": band-pass centre, "q": band-pass Q, "lp_f0": low-pass 90 degree point} in Hz."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "fdccii.spice").write_text(fdccii)
+    (folder / "bias.spice").write_text(bias)
     (folder / "biquad.spice").write_text(biquad)
     (folder / "fd.spice").write_text(deck(lib, code, bits))
     (folder / ".spiceinit").write_text("set num_threads=1\n")
@@ -151,10 +149,12 @@ def finite_differences(folder, netlists=BUILD / "netlist", sizes=BUILD / "size" 
                        trims=BUILD / "size" / "trim.json"):
     """{(figure, part): d ln figure / d ln part} from ngspice, and the unperturbed run."""
     lib = lib_path()
-    for path in (lib, netlists / "fdccii.spice", netlists / "biquad.spice", sizes, trims):
+    for path in (lib, netlists / "fdccii.spice", netlists / "bias.spice", netlists / "biquad.spice",
+                 sizes, trims):
         if not path.is_file():
             raise RunError(f"{path} is missing")
     fdccii = (netlists / "fdccii.spice").read_text()
+    bias = (netlists / "bias.spice").read_text()
     biquad = (netlists / "biquad.spice").read_text()
     drawn, code, bits = drawn_values(sizes, trims)
     jobs = {("base", 0): biquad}
@@ -163,7 +163,7 @@ def finite_differences(folder, netlists=BUILD / "netlist", sizes=BUILD / "size" 
             jobs[(part, sign)] = perturbed(biquad, part, sign * STEP * drawn[part])
     with ThreadPoolExecutor(WORKERS) as pool:
         results = dict(zip(jobs, pool.map(
-            lambda key: run_once(Path(folder) / f"{key[0]}_{key[1]:+d}", fdccii, jobs[key], lib,
+            lambda key: run_once(Path(folder) / f"{key[0]}_{key[1]:+d}", fdccii, bias, jobs[key], lib,
                                  code, bits),
             jobs)))
     span = math.log(1 + STEP) - math.log(1 - STEP)
