@@ -78,6 +78,18 @@ noise analysis of the same netlist and loads gives 1.38 nA (25 December 2026); t
 them within 20 %. The silicon figures miss the +-15 % of the
 bias_spread rows at both extremes; the rows judge the simulated figure, which meets them.
 
+Inside the biquad
+-----------------
+
+The biquad holds the generator as BIAS, with IB1 and ISB1 on U1 and IB2 and ISB2 on U2, so the
+biquad's pins are only IN1 to IN3, OUT, the code pins, VDD, VSS and GND, and its supply row
+counts the generator. The biquad benches give its nets starting guesses near the working state
+beside the conveyors', because without them the first operating point at slow_cold overflowed
+the expression of a conveyor's res_xhigh_po during gmin stepping, and sign-off fails a run whose
+log holds an error. ``signoff sim signoff/himsi.toml supply --schematic`` on 25 December 2026
+read 657.2, 637.1 and 689.4 uA at tt, slow_cold and fast_hot, where the tool predicts 656.0,
+640.5 and 666.2 uA. The biquad's layout, with the generator inside, is not drawn yet.
+
 Layout
 ------
 
