@@ -47,9 +47,10 @@ The project is judged by the `signoff` command, which must be installed on the m
     signoff run signoff/himsi.toml
 
 It runs DRC, LVS and extraction on the layouts of the conveyor and the bias generator, the
-conveyor's bench on the extracted netlist, with wire resistance and capacitance, at every locked
-corner and over mismatch, and the biquad's ac, supply, PSRR, noise and THD benches, each after
-the f0 trim's search, on its schematic netlist until its layout exists. A second noise bench,
+conveyor's bench and the generator's bias and start-up benches on the extracted netlists, with
+wire resistance and capacitance, at every locked corner and over mismatch, and the biquad's ac,
+supply, PSRR, noise and THD benches, each after the f0 trim's search, on its schematic netlist
+until its layout exists. A second noise bench,
 noise_resistors, runs that netlist again with each res_xhigh_po as a linear resistor, because
 ngspice gives the kit's resistor no thermal noise.
 Only a run whose last line is SIGNOFF PASS is signed off.
