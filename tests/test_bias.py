@@ -1,5 +1,4 @@
-"""The bias generator's sizing and predictions, against its targets, a hand calculation and
-ngspice."""
+"""The bias generator's sizing and predictions, against its targets and ngspice."""
 
 import os
 import re
@@ -81,9 +80,9 @@ def test_outputs_copy_the_reference_in_the_ratio_of_the_targets(sized):
         assert nf[f"MC{name}"] == nf[f"MO{name}"]
 
 
-def test_reference_current_against_a_hand_calculation(sized, case):
-    # by hand: the loop settles where MR's VGS equals I R, so I is VGS over R, with the VGS
-    # looked up once at the solved current
+def test_reference_current_solves_the_loop(sized, case):
+    # the loop settles where MR's VGS equals I R, so the solved current is the tables' VGS at
+    # that current over R
     tt = case.corner("tt")
     current = sized.reference_current(tt)
     vgs = sized._reference_vgs(tt, current)
