@@ -22,7 +22,8 @@ BIAS_SIZES = build/size/bias.tcl
 BIAS_GDS = build/layout/bias.gds
 BENCHES = build/benches/conveyor.spice build/benches/conveyor_thd.spice build/benches/ac.spice \
 	build/benches/supply.spice build/benches/psrr.spice build/benches/noise.spice \
-	build/benches/thd.spice build/benches/bias.spice build/benches/startup.spice
+	build/benches/thd.spice build/benches/bias.spice build/benches/startup.spice \
+	build/benches/stability.spice
 
 .PHONY: all venv tables size biquad bias copies layout layout-only benches rules test signoff clean
 
@@ -69,7 +70,7 @@ copies: | $(VENV)/installed
 	$(PYTHON) -m himsi.cli copies $(CASE)
 
 benches: $(BENCHES)
-$(BENCHES) &: benches/conveyor.sch benches/conveyor_thd.sch benches/ac.sch benches/supply.sch benches/psrr.sch benches/noise.sch benches/thd.sch benches/bias.sch benches/startup.sch benches/checked_analysis.spice benches/checked.py design/fdccii.sym design/biquad.sym design/bias.sym benches/trim_search.spice benches/trim_insert.py build/size/trim.json $(NETLIST) $(BIQUAD) $(BIAS)
+$(BENCHES) &: benches/conveyor.sch benches/conveyor_thd.sch benches/ac.sch benches/supply.sch benches/psrr.sch benches/noise.sch benches/thd.sch benches/bias.sch benches/startup.sch benches/stability.sch benches/checked_analysis.spice benches/checked.py design/fdccii.sym design/biquad.sym design/bias.sym benches/trim_search.spice benches/trim_insert.py build/size/trim.json $(NETLIST) $(BIQUAD) $(BIAS)
 	sh benches/netlist.sh build/benches
 
 layout: $(GDS) $(BIAS_GDS)

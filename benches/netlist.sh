@@ -7,7 +7,7 @@ out=${1:-build/benches}
 cells=${2:-build/netlist}
 mkdir -p "$out" "${HOME:?}/.xschem"
 
-for bench in conveyor conveyor_thd ac supply psrr noise thd bias startup; do
+for bench in conveyor conveyor_thd ac supply psrr noise thd bias startup stability; do
     rm -f "$out/$bench.spice"
     # xschem runs from the project root, where it finds design/fdccii.sym, biquad.sym and
     # bias.sym. The cells themselves are left out (xschem_libs) because each deck includes their
