@@ -434,6 +434,36 @@ ran from 2 to 10, the fundamental from 4.86 to 5.08 uA and the C2 node's swing f
 142 mV. In six samples an analysis needed a second or third try, and every sample ended on the
 working state.
 
+The stability bench
+-------------------
+
+benches/stability.sch kicks node N (pin IN1) with 2 uA for 1 ns at 5 ns, after the trim search
+and from the checked operating point at the corner's temperature, and writes V(IN1) on a 0.25 ns
+step to 600 ns. benches/stability_post.py fits V(IN1) from 21 ns, 15 ns after the kick, on a
+0.5 ns grid with a matrix pencil at orders 8 to 16. It keeps the poles between 2 and 80 MHz that
+three of the five orders agree on and prints the ringing frequency and Q of the least damped
+(design review, The mode at N). A growing mode is fitted only until V(IN1) has moved 20 mV from
+its start. On a kicked parallel RLC tank of 10 MHz and Q 3 in ngspice the script reads 9.860 MHz
+and Q 3.000, as the hand figures give. The stretch row stability_q asks for a Q between 0 and 2
+and has no goal. ``signoff sim signoff/himsi.toml stability --schematic --corner CORNER`` on
+25 December 2026, the three corners side by side on one core each:
+
+==================  ========  ===========  ==========
+Figure              tt        slow_cold    fast_hot
+==================  ========  ===========  ==========
+trim_code           25        6            53
+mode_mhz            15.86     22.69        13.56
+mode_q              3.97      1.57         312
+Run time            36 s      40 s         39 s
+==================  ========  ===========  ==========
+
+At tt and slow_cold the figures are those of the study within 1 %. The study read Q -210 at
+fast_hot with code 52, before the bias generator was placed inside the biquad. Here the search
+ends on code 53 and the pole lies just inside the left half-plane, with a damping ratio of
+0.0016. A pole that near the axis can cross it with a change as small as one code, and we have
+not run code 52 with the generator inside to tell which change moved it. The row is missed at tt
+and fast_hot.
+
 Noise with the resistors
 ------------------------
 
