@@ -782,9 +782,11 @@ part in it probed it against the specification and the plan:
        the capacitor; without it, stable at +31 to +130 without hsa, unstable with it). No
        sign-off bench sees the mode: ac, noise and PSRR read met at fast_hot.
      - minor
-     - No stability bench yet; the THD bench at fast_hot is the only one that sees it, and its
-       row stays open.
-     - Pending rows himsi:spec:thd/schematic and plan:stability:fast_hot
+     - The stability bench now kicks N and fits the mode at every corner, with the stretch row
+       stability_q (Q from 0 to 2, no goal), which it misses at tt and fast_hot (The filter's
+       passives, The stability bench). The THD row at fast_hot stays open.
+     - ``tests/test_stability_bench.py``; pending rows himsi:spec:thd/schematic and
+       plan:stability:fast_hot
    * - N6
      - With the capacitor, R3 doubled reads no bp_q at slow_cold: the run was refused as in N1.
      - minor

@@ -6,6 +6,7 @@ import re
 import shutil
 import subprocess
 import sys
+from functools import partial
 from pathlib import Path
 
 import numpy as np
@@ -16,7 +17,7 @@ CASES = ROOT / "tests" / "cases" / "benches"
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(CASES))
 import stability_post  # noqa: E402
-from support import printed, run_post, write_table  # noqa: E402
+from support import trim_fails, trim_figures, trim_post, write_table  # noqa: E402
 
 POST = "stability_post.py"
 STEP = 0.25e-9
@@ -50,21 +51,9 @@ def record(folder, modes=((15.8, 4, 2e-3),), noise=NOISE_V, time=None, values=No
     return folder
 
 
-def run(folder, temp="27"):
-    code, out, err = run_post(POST, folder, {"SIGNOFF_TEMP": temp})
-    return code, printed(out), err
-
-
-def figures_of(folder):
-    code, got, err = run(folder)
-    assert code == 0, err
-    return got
-
-
-def fails(folder, phrase, temp="27"):
-    code, got, err = run(folder, temp)
-    assert code == 1 and got == {}, err
-    assert phrase in err, err
+run = partial(trim_post, POST)
+figures_of = partial(trim_figures, POST)
+fails = partial(trim_fails, POST)
 
 
 # modes of known frequency and Q

@@ -6,6 +6,7 @@ import re
 import shutil
 import subprocess
 import sys
+from functools import partial
 from pathlib import Path
 
 import numpy as np
@@ -17,7 +18,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(CASES))
 import checked  # noqa: E402
 import trim_insert  # noqa: E402
-from support import printed, run_post, write_table  # noqa: E402
+from support import trim_fails, trim_figures, trim_post, write_table  # noqa: E402
 
 POST = "thd_post.py"
 HZ = 10e3
@@ -48,21 +49,9 @@ def record(folder, tones=None, hz=HZ, step=STEP, end=3 * PERIOD, time=None, ampl
     return folder
 
 
-def run(folder, temp="27"):
-    code, out, err = run_post(POST, folder, {"SIGNOFF_TEMP": temp})
-    return code, printed(out), err
-
-
-def figures_of(folder):
-    code, got, err = run(folder)
-    assert code == 0, err
-    return got
-
-
-def fails(folder, phrase, temp="27"):
-    code, got, err = run(folder, temp)
-    assert code == 1 and got == {}, err
-    assert phrase in err, err
+run = partial(trim_post, POST)
+figures_of = partial(trim_figures, POST)
+fails = partial(trim_fails, POST)
 
 
 def test_one_percent_of_third_harmonic_reads_one_percent(tmp_path):

@@ -133,3 +133,22 @@ def run_bias_deck(text, bench, run, bias_netlist, spiceinit="set num_threads=1\n
     (run / "run.log").write_text(done.stdout + done.stderr)
     assert done.returncode == 0, (done.stdout + done.stderr)[-3000:]
     return run
+
+
+def trim_post(script, folder, temp="27"):
+    """(exit code, figures, stderr) of a biquad bench's post script run at the corner's
+    temperature."""
+    code, out, err = run_post(script, folder, {"SIGNOFF_TEMP": temp})
+    return code, printed(out), err
+
+
+def trim_figures(script, folder):
+    code, got, err = trim_post(script, folder)
+    assert code == 0, err
+    return got
+
+
+def trim_fails(script, folder, phrase, temp="27"):
+    code, got, err = trim_post(script, folder, temp)
+    assert code == 1 and got == {}, err
+    assert phrase in err, err
