@@ -651,7 +651,10 @@ revision and the plan's items it touches. Figures are from ``signoff sim signoff
        and slow_cold (Q 1.6). Undriven from its operating point the biquad oscillates at
        13.0 MHz, so no THD is measured at fast_hot. The ac bench sweeps to 5 MHz and an ac
        analysis cannot show the half-plane. A capacitor at N was proposed, probed and put to
-       one reviewer, whose cases it fails, so it is not taken (The mode at N, below)
+       one reviewer, whose cases it fails, so it is not taken (The mode at N, below). With the
+       bias generator inside, the stability bench reads the pole just inside the left
+       half-plane at fast_hot (Q +312, code 53), and the THD run is still refused, its record
+       not of a settled drive
      - The THD bench's refusal at fast_hot (The filter's passives, The THD bench); pending rows
        himsi:spec:thd/schematic and plan:stability:fast_hot
    * - Study, THD at slow_cold over 30 mismatch samples

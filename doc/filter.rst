@@ -415,6 +415,12 @@ XA at -11.7 V and a centre tap of U1 near -1.7 kV. The try from a transient op s
 +0.138 V, the state that the ac bench once met, and left it at 7.7 us. Under KLU the transient's
 own operating point was not found.
 
+These figures are from before the bias generator was placed inside the biquad. With it, the
+transient at fast_hot stays on the working state, but the post script refuses the record because
+0.674 % of the fundamental lies between its harmonics, so the drive never settles (CI on 25
+December 2026). The stability bench reads the pole there just inside the left half-plane (The
+stability bench, below).
+
 The same mode is damped at the other corners: Q about 4 at 15.8 MHz at tt and 1.3 at 20.8 MHz at
 slow_cold, with falling phase. At fast_hot code 0 leaves it in the left half-plane (Q about 60 at
 13.1 MHz), and codes 52 and 63 do not. In a scratch copy, 0.5 pF from N to GND moved the peak to
