@@ -112,13 +112,18 @@ def test_a_growing_mode_is_fitted_before_it_runs_away(tmp_path):
     assert got["mode_q"] == pytest.approx(-8.0, rel=0.02)
 
 
-@pytest.mark.parametrize("end, ok", [(120.5e-9, True), (120e-9, False)])
-def test_a_record_just_either_side_of_200_samples(tmp_path, end, ok):
-    folder = record(tmp_path, time=STEP * np.arange(round(end / STEP) + 1))
+def passes_or_fails(folder, ok, phrase):
+    """A record just inside a limit reads the Q 4 mode; one just past it fails with phrase."""
     if ok:
         assert figures_of(folder)["mode_q"] == pytest.approx(4.0, rel=0.02)
     else:
-        fails(folder, "199 samples of 0.5 ns to fit, fewer than 200 (the record ends at 120 ns)")
+        fails(folder, phrase)
+
+
+@pytest.mark.parametrize("end, ok", [(120.5e-9, True), (120e-9, False)])
+def test_a_record_just_either_side_of_200_samples(tmp_path, end, ok):
+    folder = record(tmp_path, time=STEP * np.arange(round(end / STEP) + 1))
+    passes_or_fails(folder, ok, "199 samples of 0.5 ns to fit, fewer than 200 (the record ends at 120 ns)")
 
 
 def test_a_swing_of_20_mv_early_in_the_record_leaves_too_few_samples(tmp_path):
@@ -131,19 +136,13 @@ def test_a_swing_of_20_mv_early_in_the_record_leaves_too_few_samples(tmp_path):
 @pytest.mark.parametrize("first, ok", [(4.75e-9, True), (5e-9, False)])
 def test_a_record_that_starts_just_either_side_of_the_kick(tmp_path, first, ok):
     folder = record(tmp_path, time=first + STEP * np.arange(round((END - first) / STEP) + 1))
-    if ok:
-        assert figures_of(folder)["mode_q"] == pytest.approx(4.0, rel=0.02)
-    else:
-        fails(folder, "the record starts at 5 ns, not before the kick at 5 ns")
+    passes_or_fails(folder, ok, "the record starts at 5 ns, not before the kick at 5 ns")
 
 
 @pytest.mark.parametrize("step, ok", [(0.5e-9, True), (0.51e-9, False)])
 def test_a_record_step_just_either_side_of_the_grid(tmp_path, step, ok):
     folder = record(tmp_path, time=step * np.arange(round(END / step) + 1))
-    if ok:
-        assert figures_of(folder)["mode_q"] == pytest.approx(4.0, rel=0.02)
-    else:
-        fails(folder, "a step of 0.51 ns in the fitted part, more than 0.5 ns")
+    passes_or_fails(folder, ok, "a step of 0.51 ns in the fitted part, more than 0.5 ns")
 
 
 # agreement between the orders
